@@ -1,0 +1,65 @@
+import measure
+
+
+LO_HZ = 910e6
+LO_WINDOW = 70 / LO_HZ   # 76.9 ns of whole LO periods
+SETTLED_BEFORE_EDGE = 3e-9
+
+
+def main():
+    waves, time, vdd = measure.run_record("cal.dat")
+    output = measure.vector(waves, "v(bbout_p)") - measure.vector(waves, "v(bbout_n)")
+    rf_pin = measure.vector(waves, "v(rfpin)")
+
+    # EDGES
+    # E0 captures CAL_EN, E2 is the first strobe and E8 gives done.
+    enabled = measure.crossing(time, measure.vector(waves, "v(cal_en)"), vdd / 2)
+    edges = measure.rising_edges(time, measure.vector(waves, "v(clk)"), vdd / 2, enabled, 9)
+    first_strobe, last_strobe, done_edge = edges[2], edges[7], edges[8]
+    for before, after in ((edges[1], first_strobe), (last_strobe, done_edge)):
+        if after - before < LO_WINDOW + 40e-9:
+            raise measure.MeasureError(f"no clock pause between {before:g} and {after:g} s")
+    finished = measure.crossing(time, measure.vector(waves, "v(done)"), vdd / 2, after=enabled)
+    if not 0 < finished - done_edge < 5e-9:
+        raise measure.MeasureError(f"done at {finished:g} s, not at the eighth edge {done_edge:g} s")
+
+    # WINDOWS
+    def settled_mean(edge):
+        return measure.mean(time, output, edge - SETTLED_BEFORE_EDGE - LO_WINDOW, edge - SETTLED_BEFORE_EDGE)
+
+    pretrim = settled_mean(first_strobe)
+    final_lna_off = settled_mean(done_edge)
+    ripple = measure.tone(time, output, LO_HZ, first_strobe - SETTLED_BEFORE_EDGE - LO_WINDOW,
+                          first_strobe - SETTLED_BEFORE_EDGE)
+    residual_start = finished + 60e-9
+    residual_stop = residual_start + 2 * LO_WINDOW
+    residual = measure.mean(time, output, residual_start, residual_stop)
+    lo_at_pin = measure.tone(time, rf_pin, LO_HZ, residual_start, residual_stop)
+
+    code = measure.final_code(waves, time, finished + 50e-9, vdd)
+
+    figures = {
+        "residual_mv": abs(residual) * 1e3,
+        "pretrim_mv": abs(pretrim) * 1e3,
+        "code_final": code,
+        "code_margin": measure.code_margin(code),
+        "dc_lna_off_mv": final_lna_off * 1e3,
+        "dc_lna_on_mv": residual * 1e3,
+        "lo_ripple_mv": ripple * 1e3,
+        "lo_pin_dbm": measure.dbm(lo_at_pin),
+    }
+
+    # LNA SHIFT
+    # The half step leaves at the same edge as the LNA comes back, so its share of the jump is
+    # taken out with the step measured between the start code and the final code.
+    if abs(code - 32) >= 2:
+        step = (pretrim - final_lna_off) / (code - 32)
+        figures["step_mv"] = step * 1e3
+        figures["lna_shift_mv"] = (residual - final_lna_off + step / 2) * 1e3
+    else:
+        print(f"lna_shift_mv not measured: final code {code} is too close to the start code")
+    measure.report(figures)
+
+
+if __name__ == "__main__":
+    measure.run(main)

@@ -1,0 +1,159 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILES
+# ngspice writes them with wrdata, wr_singlescale and wr_vecnames set: one header line of
+# names, then one row a time point with time in the first column.
+
+def load(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2 or header[0] != "time":
+            raise MeasureError(f"{path}: header does not start with time: {header[:3]}")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()[:60]}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+
+
+def environment(name):
+    if not os.environ.get(name):
+        raise MeasureError(f"{name} is not set")
+    return os.environ[name]
+
+
+def run_record(file_name):
+    """The waveform file that the deck wrote in its run folder, its time and the corner's supply."""
+    waves = load(os.path.join(environment("SIGNOFF_DIR"), file_name))
+    return waves, vector(waves, "time"), float(environment("SIGNOFF_VDD"))
+
+
+def vector(waves, name):
+    key = name.lower()
+    if key not in waves:
+        raise MeasureError(f"no vector {name} among {sorted(waves)[:8]}")
+    return waves[key]
+
+
+# TIME-DOMAIN MEASURES
+
+def crossing(time, value, level, rising=True, after=0.0):
+    above = value > level
+    for index in range(1, len(time)):
+        if time[index] <= after or above[index - 1] == above[index] or above[index] != rising:
+            continue
+        t0, t1 = time[index - 1], time[index]
+        v0, v1 = value[index - 1], value[index]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if when > after:
+            return when
+    edge = "rising" if rising else "falling"
+    raise MeasureError(f"no {edge} crossing of {level:g} after {after:g} s")
+
+
+def window(time, value, start, stop):
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return grid, np.interp(grid, time, value)
+
+
+def rising_edges(time, value, level, after, count):
+    """The first count rising crossings after a time; fewer is an error."""
+    edges = []
+    while len(edges) < count:
+        after = crossing(time, value, level, after=after)
+        edges.append(after)
+        after += 1e-12
+    return edges
+
+
+def mean(time, value, start, stop):
+    grid, samples = window(time, value, start, stop)
+    return np.trapezoid(samples, grid) / (stop - start)
+
+
+def value_at(time, value, at):
+    if not (time[0] <= at <= time[-1]):
+        raise MeasureError(f"time {at:g} s lies outside the run")
+    return float(np.interp(at, time, value))
+
+
+def tone(time, value, frequency, start, stop):
+    """Peak amplitude of one frequency, over a window that holds whole periods of it."""
+    periods = (stop - start) * frequency
+    if periods < 1 or abs(periods - round(periods)) > 1e-3:
+        raise MeasureError(f"window of {periods:.4f} periods of {frequency:g} Hz is not whole")
+    grid, samples = window(time, value, start, stop)
+    phase = 2 * math.pi * frequency * grid
+    real = np.trapezoid(samples * np.cos(phase), grid)
+    imaginary = np.trapezoid(samples * np.sin(phase), grid)
+    return 2 * math.hypot(real, imaginary) / (stop - start)
+
+
+def dbm(peak_volts, resistance=50.0):
+    if peak_volts <= 0:
+        raise MeasureError("no power in a zero amplitude")
+    return 10 * math.log10(peak_volts ** 2 / (2 * resistance) / 1e-3)
+
+
+def code_margin(code, bits=6):
+    top = 2 ** bits - 1
+    if not 0 <= code <= top:
+        raise MeasureError(f"code {code} outside 0 to {top}")
+    return min(code, top - code)
+
+
+def code_from_pins(levels, threshold):
+    """Pins in order MSB first; a level between the rails is an error."""
+    code = 0
+    for level in levels:
+        if abs(level - threshold) < 0.25 * threshold:
+            raise MeasureError(f"pin at {level:.3f} V is neither high nor low")
+        code = 2 * code + (1 if level > threshold else 0)
+    return code
+
+
+def final_code(waves, time, at, vdd):
+    """The code on the CODE pins at a time, MSB first."""
+    return code_from_pins([value_at(time, vector(waves, f"v(code{bit})"), at) for bit in range(5, -1, -1)],
+                          vdd / 2)
+
+
+def report(figures):
+    for name, number in figures.items():
+        if number is None or not math.isfinite(number):
+            raise MeasureError(f"{name} is not a number")
+        print(f"{name} = {number:.6g}")
+
+
+def run(main):
+    try:
+        main()
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)

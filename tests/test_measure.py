@@ -1,0 +1,121 @@
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tb"))
+import measure  # noqa: E402
+
+
+def uneven_time(stop, points, seed=7):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.5, 1.5, points)
+    return np.concatenate(([0.0], np.cumsum(steps) / np.sum(steps) * stop))
+
+
+class ToneTest(unittest.TestCase):
+    def test_known_amplitude_on_uneven_steps(self):
+        time = uneven_time(400e-9, 40000)
+        value = 0.3 + 0.025 * np.sin(2 * math.pi * 5e6 * time + 0.4) + 0.002 * np.sin(2 * math.pi * 910e6 * time)
+        self.assertAlmostEqual(measure.tone(time, value, 5e6, 0, 400e-9), 0.025, delta=0.025 * 1e-3)
+        self.assertAlmostEqual(measure.tone(time, value, 910e6, 0, 400e-9), 0.002, delta=0.002 * 2e-2)
+
+    def test_other_frequency_reads_nothing(self):
+        time = uneven_time(400e-9, 40000)
+        value = 0.025 * np.sin(2 * math.pi * 5e6 * time)
+        self.assertLess(measure.tone(time, value, 10e6, 0, 400e-9), 0.025 * 1e-2)
+
+    def test_window_of_part_periods_fails(self):
+        time = uneven_time(400e-9, 4000)
+        with self.assertRaises(measure.MeasureError):
+            measure.tone(time, np.sin(2 * math.pi * 5e6 * time), 5e6, 0, 300e-9)
+
+    def test_window_outside_run_fails(self):
+        time = uneven_time(400e-9, 4000)
+        with self.assertRaises(measure.MeasureError):
+            measure.tone(time, time, 5e6, 200e-9, 600e-9)
+
+
+class TimeDomainTest(unittest.TestCase):
+    def test_mean_of_known_offset(self):
+        time = uneven_time(1e-6, 20000)
+        value = -4.3e-3 + 1e-3 * np.sin(2 * math.pi * 910e6 * time)
+        self.assertAlmostEqual(measure.mean(time, value, 100e-9, 300e-9), -4.3e-3, delta=2e-6)
+
+    def test_crossing_edges(self):
+        time = np.linspace(0, 100e-9, 1001)
+        value = np.where((time > 20e-9) & (time < 60e-9), 1.8, 0.0)
+        self.assertAlmostEqual(measure.crossing(time, value, 0.9), 20.05e-9, delta=0.06e-9)
+        self.assertAlmostEqual(measure.crossing(time, value, 0.9, rising=False), 59.95e-9, delta=0.06e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.crossing(time, value, 0.9, after=61e-9)
+
+    def test_rising_edges_of_a_clock(self):
+        time = np.linspace(0, 200e-9, 20001)
+        clock = 1.8 * ((np.arange(len(time)) // 2000) % 2)
+        edges = measure.rising_edges(time, clock, 0.9, 30e-9, 3)
+        self.assertEqual(len(edges), 3)
+        for edge, expected in zip(edges, (60e-9, 100e-9, 140e-9)):
+            self.assertAlmostEqual(edge, expected, delta=0.02e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.rising_edges(time, clock, 0.9, 30e-9, 5)
+
+    def test_power_reference(self):
+        self.assertAlmostEqual(measure.dbm(math.sqrt(2 * 50 * 1e-9)), -60.0, places=6)
+        with self.assertRaises(measure.MeasureError):
+            measure.dbm(0.0)
+
+
+class CodeTest(unittest.TestCase):
+    def test_margin_in_both_orders(self):
+        self.assertEqual(measure.code_margin(5), 5)
+        self.assertEqual(measure.code_margin(60), 3)
+        self.assertEqual(measure.code_margin(0), 0)
+        with self.assertRaises(measure.MeasureError):
+            measure.code_margin(64)
+
+    def test_pins_msb_first(self):
+        self.assertEqual(measure.code_from_pins([1.8, 0, 0, 0, 0, 1.8], 0.9), 33)
+        self.assertEqual(measure.code_from_pins([0, 1.8, 1.8, 1.8, 1.8, 0], 0.9), 30)
+        with self.assertRaises(measure.MeasureError):
+            measure.code_from_pins([1.8, 0.9, 0, 0, 0, 0], 0.9)
+
+
+class FileTest(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_reads_named_columns(self):
+        path = self.write("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+        waves = measure.load(path)
+        self.assertEqual(list(measure.vector(waves, "V(B)")), [2.0, 4.0])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.load("/nonexistent/run/channel.dat")
+
+    def test_garbled_rows_fail(self):
+        for text in ("time v(a)\n0 1\n1e-9\n", "time v(a)\n0 1\n1e-9 x\n", "v(a) time\n0 1\n1 2\n",
+                     "time v(a)\n0 1\n", "time v(a)\n1e-9 1\n0 2\n"):
+            with self.assertRaises(measure.MeasureError, msg=text):
+                measure.load(self.write(text))
+
+    def test_missing_vector_fails(self):
+        waves = measure.load(self.write("time v(a)\n0 1\n1e-9 3\n"))
+        with self.assertRaises(measure.MeasureError):
+            measure.vector(waves, "v(b)")
+
+    def test_report_refuses_nan(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.report({"gain_db": float("nan")})
+
+
+if __name__ == "__main__":
+    unittest.main()

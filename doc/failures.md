@@ -1,0 +1,98 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Figures are from `signoff sim` runs of the named bench at the named corner.
+
+## Bias cell
+
+- **Copies off by -5% to +6% across corners.** The plain NMOS copy had its drain at the PMOS
+  mirror's gate while the pin diode sat at the pin voltage, and DIBL moved the current (still 1% per
+  0.3 V at L = 8 um). Fix: an NMOS cascode on the reference copy, biased from a loop-free replica
+  stack so the copy's drain sits at the pin voltage.
+- **No room for that cascode at ss_cold.** Standard PMOS needs 1.1 to 1.2 V of VSG at 20 uA, which
+  put the mirror gate at 0.48 V at 1.7 V. Fix: low-VT PMOS mirror.
+- **Reference cascode in triode.** Its bias device (1/4) set the cascode gate far too low. Fix: 4/2.
+- **Every output 2.2 to 2.8% low.** The 1 Mohm reference shunt takes the pin voltage over 1 Mohm.
+  Fix: low-VT pin diode to keep the pin near 0.5 V, and the reference copy made 2.5% wider.
+
+## LNA
+
+- **LNA current 3.09 to 3.76 mA, +25% at ff_hot.** The input device's output conductance with the
+  cascode gate at VDD, and a 1 um mirror device shifting differently from the 100 um input device.
+  Fix: ratio centred between the corners (2.89, 3.13 and 3.41 mA at tt, ss_cold and ff_hot).
+- **Cascode gate 2.1 ns to 10% on disable.** The enable inverter was too weak for the 1.8 pF
+  decoupling. Fix: 10/40 um inverter and 1.2 pF, 0.45 to 0.85 ns.
+- **Gain 11.2 dB with the real mixer.** Its Gm units at L = 0.18 um load the LNA output more than the
+  stand-in did. Fix: RL from 54 to 61 ohm.
+- **Wrong MSB decision in the channel.** Disabling the LNA lifted its output by 0.18 V, which Cc
+  coupled onto the Gm gate. The Gm current jumped by about 0.7 mA and the BB output carried a 90 mV
+  differential transient (time constant about 7 ns) that was still 2.8 mV off at the first strobe.
+  The search kept bit 5 wrongly and ended at code 32 with -3.9 mV (channel, tt). Fix: a stand-in
+  sink, a copy of the input device at the same gate voltage behind its own cascode, carries the
+  LNA's current through RL while the LNA is off, so OUT stays put.
+- **Wrong MSB decision again at ss_cold** (code 32, -5.2 mV). The stand-in's cascode gate was driven
+  from the signal cascode's gate through an inverter, so for about 2 ns neither cascode conducted.
+  The fast rise of OUT kicked the Gm gate by up to 150 mV, and the switches folded that kick into a
+  270 mV differential transient that was 5 mV off at the first strobe. Fix: both cascode gates are
+  driven in parallel from EN by matched inverters with matched 1.2 pF capacitors, so they cross
+  once, where each cascode passes about half its current. The transient fell to 29 mV, 0.3 mV off at
+  the first strobe, and the search ends at code 31 with 1.8 mV. Steering each device's current as
+  a differential pair, with the copy running all the time, did as well but doubled the LNA's current
+  (about 5 mW), so it was not kept.
+
+## Mixer and LO limiter
+
+- **Gm bias off by up to 27% across corners.** A narrow diode at 20 uA tracked the 7 um Gm units
+  poorly, and the diode's drain voltage differed from SW by up to 0.4 V. Fix: IBIAS is mirrored up
+  to 0.15 mA through an L = 2 um PMOS reference and fed into one Gm unit wired as a diode behind its
+  own LO-driven switch pair, with a 0.3 V lift.
+- **Mixer gain 4.8 dB at tt.** The 0.15 um Gm's output conductance took a third of the signal current
+  from the 6 um switches. Fix: Gm at L = 0.18 um, switches 18 um wide.
+- **Cc time constant 5.0 ns.** The 20 uA diode's 5.3 kohm sat in series with the bias resistor. Fix:
+  the low-impedance unit diode and a 5.9 kohm resistor.
+- **Standard PMOS replica diode left the replica switch no drain voltage.** Fix: low-VT PMOS.
+- **SW at 0.51 to 0.56 V at ss_cold.** The LO high level sat only 0.2 V below VDD. Fix: a shared
+  80 ohm limiter load, 387 ohm a side and wider switches (0.63 V).
+- **Limiter bias node at 1.17 V at tt**, headed past the bias cell's compliance at ss_cold, from a
+  15 kohm level shift. Fix: the pair gates return to the output common mode.
+- **Limiter tail +-11% across corners** with a 1/0.5 diode against a 75/0.5 tail. Fix: 2/1 against
+  138/1.
+- **bb_settle 43 ns at ss_cold with the real filter.** C1 (8 pF a side) and C2 with R2 put two poles
+  below 50 MHz at ss_cold, where RL and the poly rise. Fix: C1 and C2 cut by a quarter; the LO ripple
+  across the BB amp inputs rises from 0.34 to 0.61 mV peak at ff_hot.
+
+## BB amp and comparator
+
+- **PMOS cascode bias near collapse** (cascode gate at 0.32 V at tt). PMOS VT is near 1 V in this
+  kit. Fix: low-VT cascodes and bias diode, gate near 0.9 V.
+- **Common-mode loop margin 50 deg** with the whole output sink steered by the CMFB. Fix: a fixed and
+  a steered part, 68 deg.
+- **Output common mode 16 mV low.** The fixed sink did not match the current left over by the fold.
+  Fix: fixed sink at 1.5 times 20 uA.
+- **Output pole 52 MHz with 1 pF and the comparator.** Fix: 15% more gm and 13% less load resistance,
+  58 MHz at tt, at 0.86 mA instead of 0.6 mA.
+- **Comparator repeated its previous decision at +-0.25 mV.** The NAND latch loaded the StrongARM
+  nodes by its state. Fix: two inverters a side between them.
+- **Full-swing glitches on the losing output.** The losing node dipped to 0.7 V before the regular-VT
+  latch PMOS turned on. Fix: low-VT latch PMOS and a skewed first inverter.
+- **Kickback of 125 mV common mode and 9 mV differential on the BB output**, which made bb_settle
+  64 ns. Fix: a static preamplifier ahead of the StrongARM, 6 mV and 1.2 mV.
+- **Decision time 2.08 ns** with L = 1 latch devices. Fix: L = 0.5, 1.05 ns.
+
+## Search logic and co-simulation
+
+- **"time reversal in Icarus Shim VPI" and "XSPICE time is behind vtime".** The bit under test follows
+  the comparator through a mux, so the logic answers an input within the same time step. The
+  co-simulation cannot step back when ngspice rejects a step. Fix: d_cosim declared irreversible with
+  a 100 ps output delay (a gate delay), longer than the 25 ps maximum step, so outputs never truncate
+  a step.
+- **Logic unknown after power-up in simulation.** RST_N low from t = 0 gives the asynchronous reset
+  no edge. Fix: every bench starts RST_N high and drops it at 1 ns.
+
+## Benches
+
+- **bb_settle read the kickback of later strobes.** Fix: the comparator strobes up to the step and
+  then stops, and the band is half of the step actually measured (32 codes over 64).
+- **Channel residual window ran into the tone.** Fix: 140 whole LO periods and the tone at 700 ns.
+- **A crossing found twice** by the edge search, because the time test came before interpolation.
+  Found by the measurement's own test. Fix: the interpolated time must lie after the start.
