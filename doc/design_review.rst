@@ -96,7 +96,9 @@ on the schematic at tt, ss_cold and ff_hot.
      - An internal target of -86 dBm of LO at the RF pin.
      - The cal bench prints the output DC at the final code with the LNA off (the half step still
        applied, since it leaves at the same edge as the LNA returns) and on, the shift with the
-       measured half step taken out, and the LO at the RF pin.
+       measured half step taken out, and the LO at the RF pin. In the sign-off run the shift was
+       -0.03 to 0.28 mV in the 15 samples whose final code lay two or more codes from the start
+       code (the others cannot give the step), and the LO at the pin stayed below -144 dBm.
    * - R1
      - BBOUT had no specified load. A 2 pF load a side slows the output pole to about 11 ns, and a
        16-step move is about 6 mV off at the next strobe.

@@ -31,7 +31,31 @@ From the sign-off run on the schematic (`signoff run signoff/nitpick_zero.toml`,
 85 C, R and C low). Mismatch rows use ten fixed-seed samples at each corner. Worst value over the
 corners and samples.
 
-RESULTS_TABLE
+| Figure | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Residual offset after one calibration, whole channel (function_tt) | at most 10 mV | 1.34 mV | tt | met, schematic |
+| Residual offset after one calibration, whole channel (function) | at most 10 mV | 1.79 mV | ss_cold | met, schematic |
+| Conversion gain, 915 MHz to 5 MHz (conv_gain) | at least 28 dB | 34.5 dB (34.5 to 43.6) | ff_hot | met on the schematic; the row binds the extracted core, pending |
+| S11, 902 to 928 MHz (s11) | at most -8 dB | -13.0 dB | ff_hot | met, schematic |
+| LNA noise figure at 915 MHz (lna_nf) | at most 4.5 dB | 2.68 dB | ff_hot | met, .noise estimate |
+| Residual offset, LNA re-enabled, 30 mismatch samples (residual) | at most 10 mV | 4.36 mV | ss_cold sample 8 | met on the schematic; the row binds the extracted core, pending |
+| Final code's distance from either end (trim_range) | at least 1 code | 28 codes | tt sample 2 | met, schematic |
+| Offset before calibration (pretrim, printed) | none | 26.8 mV (0.6 to 26.8) | | printed |
+| Calibration time (cal_time) | at most 400 ns | 360.3 ns | ss_cold | met, transistors and logic |
+| Supply power while receiving (power) | at most 18 mW | 12.1 mW | tt | met, schematic |
+| BB settling to half a step (bb_settle) | at most 40 ns | 34.5 ns | ss_cold | met, schematic |
+| CMFB phase margin (cmfb_pm) | at least 45 deg | 68.1 deg | tt | met, schematic |
+| LO leakage at the RF pin (lo_leak, stretch) | at most -60 dBm | below -195 dBm | all | met, schematic without mismatch |
+| Model gain against transistors (model_gain), IIP3 (iip3, stretch) | 1 dB, -12 dBm | | | pending: no model yet |
+| Logic bench, Verilator, reset test (sar_*) | 0 | | | pending: not built yet |
+| Flow slack and routing (flow_*) | 0 | | | pending: not built yet |
+
+The run: the CI script on a clean clone of the first-cut commit (921e59d), `make test`, 778 s of
+wall time on this machine's 8 cores. The LO leakage is the LO's fundamental at the RF pin in a run
+without mismatch, where the single-balanced core cancels it. With mismatch the cal bench prints up to
+-145 dBm (`lo_pin_dbm`). Neither models substrate, package or bond-wire coupling. The design review's own bounds are checked by
+`tests/review_figures.py` (bias currents, switched current, LO ripple, saturation margins, and the
+noise estimate at the comparator, which misses its budget and is listed).
 
 Pending rows and parts are listed in `signoff/pending`, which CI prints.
 
@@ -61,6 +85,36 @@ stops. CAL_EN to DONE is 320 to 360 ns.
 The DAC's differential current is (2 code - 63) units, so every code draws the same common-mode
 current. One step is two units. The half-step cell sits on the N side during the search and on the
 P side after it, so the residual lies within half a step.
+
+## Blocks
+
+| Block | Cell | Ports |
+|---|---|---|
+| Bias | `bias` | IBIAS I_LNA I_MIX I_LO I_BB I_DAC VDD VSS |
+| LNA | `lna` | G S OUT EN IBIAS VDD VSS |
+| Mixer core | `mixer_core` | RF SW LOP LON OUTP OUTN VDD VSS |
+| Mixer | `mixer` | IN LOP LON DACP DACN OUTP OUTN IBIAS VDD VSS |
+| LO limiter | `lo_limiter` | INP INN OUTP OUTN IBIAS VDD VSS |
+| BB amp | `bbamp` | INP INN OUTP OUTN IBIAS VDD VSS |
+| Comparator | `comparator` | INP INN CLK OUTP OUTN VDD VSS |
+| DAC array | `dac_array` | OUTP OUTN B0..B5 BB0..BB5 H HB VB VDD VSS |
+| Offset DAC | `offset_dac` | OUTP OUTN CODE5..CODE0 HALF IBIAS VDD VSS |
+| Logic buffer | `logic_buf` | A Y VDD VSS |
+| Search logic | `sar_cal` | clk rst_n cal_en cmp, code[5:0] half lna_en cmp_clk_en cmp_clk done |
+| Top | `rx_i` | RFG RFS LO_P LO_N BBOUT_P BBOUT_N CLK CAL_EN RST_N DONE CODE5..CODE0 IBIAS VDD VSS |
+
+The mixer has two output pairs: DACP/DACN are the core's load nodes, where the offset DAC sinks its
+current ahead of the filter, and OUTP/OUTN are the filtered outputs to the BB amp. The search logic
+gates the comparator clock itself (`cmp_clk`, a latch-based gate), so the comparator cell takes a
+plain clock. The logic's outputs reach the analog blocks through bridges with 100 ps edges into
+transistor inverters, and every logic input and output pin has a `logic_buf`.
+
+## Layout
+
+Nothing is drawn yet. The conversion gain and residual offset rows are bound to the extracted core.
+Once the mixer core and the DAC array are drawn, each gets a configuration of kind analog (DRC, LVS,
+extraction), and the channel and cal benches simulate the netlists extracted in the same run and
+fail if these are missing. Until then every figure is from the schematic and says so.
 
 ## Files
 
