@@ -52,14 +52,16 @@ xbl5 SW PBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd
 xcore RF SW LOP LON DACP DACN VDD VSS mixer_core
 
 * OUTPUT FILTER
-* C1 is 3.76 pF across the outputs plus 0.52 pF to ground, 8 pF a side against RL for 48 MHz
+* C1 is 2.8 pF across the outputs plus 0.4 pF to ground, 6 pF a side against RL for about 65 MHz.
+* A quarter under the first cut, so bb_settle holds at ss_cold; the LO ripple at the comparator
+* stays under 0.3 mV peak.
 xc1a DACP DACN sky130_fd_pr__cap_mim_m3_1 w=26 l=27
 xc1b DACP DACN sky130_fd_pr__cap_mim_m3_1 w=26 l=27
 xc1p DACP VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc1n DACN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* R2 is 1 kohm to keep its kT/C low. C2 is 1.47 pF across plus 0.25 pF to ground, 3.3 pF a side
-* with the BB amp input for 48 MHz.
+* R2 is 1 kohm to keep its kT/C low. C2 is 1.06 pF across plus 0.18 pF to ground, about 2.9 pF a
+* side with the BB amp input, for about 55 MHz.
 xr2p DACP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 xr2n DACN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 xc2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=23 l=23
