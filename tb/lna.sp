@@ -3,11 +3,7 @@ LNA with board input network, bias cell, and the mixer as its load
 .include ../cells/lna.sp
 .include ../cells/lo_limiter.sp
 .include ../cells/mixer.sp
-
-* BOARD PARTS
-* Lg with Q = 30 and Ls (bond wire) with Q = 20, each a lumped L and its series R at 915 MHz
-.param lg=25n ls=2n
-.param rlg={2*3.14159265*915e6*lg/30} rls={2*3.14159265*915e6*ls/20}
+.include board.sp
 
 * SUPPLIES
 * The LNA has its own supply source so that its current can be read alone.
@@ -23,12 +19,7 @@ RREF ibias 0 1Meg
 * antenna and the noise factor is referred to T0 = 290 K at any simulation temperature.
 Vrf src 0 dc 0 ac 1
 Rsrc src pin 50 noisy=0
-Cdc pin a 100p
-Lg a b {lg}
-Rlg b g {rlg}
-Cpad g 0 0.25p
-Ls s c {ls}
-Rls c 0 {rls}
+Xboard pin g s board
 
 * ENABLE
 * bridge output, 100 ps edges; low from 30 ns to 70 ns
@@ -81,7 +72,7 @@ let load = load + onoise_r.xlna.xrl3.rbody^2 + onoise_r.xlna.xrl3.rhead^2 + onoi
 let noise_load_pct = 100*load/total
 let noise_gate_bias_pct = 100*(onoise_r.xlna.xrb.rbody^2 + onoise_r.xlna.xrb.rhead^2)/total
 let noise_mixer_bias_pct = 100*(onoise_r.xmix.xrb.rbody^2 + onoise_r.xmix.xrb.rhead^2)/total
-let noise_lg_pct = 100*onoise_rlg^2/total
+let noise_lg_pct = 100*onoise_r.xboard.rlg^2/total
 let noise_input_device_pct = 100*onoise.m.xlna.xm1.msky130_fd_pr__nfet_01v8^2/total
 print nf_db noise_input_device_pct noise_lg_pct noise_load_pct noise_gate_bias_pct noise_mixer_bias_pct
 

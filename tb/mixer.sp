@@ -18,9 +18,13 @@ ilo 0 ibias_lo dc 20u
 xlim lop_in lon_in lo_p lo_n ibias_lo vdd_lo 0 lo_limiter
 
 * RF
-* LNA output stand-in, its 150 ohm poly load returned to 1.3 V through the source
-vrf rf_src 0 dc 1.3 sin(1.3 1m 915e6) ac 1
-xrs rf_src in 0 sky130_fd_pr__res_high_po w=5.73 l=1.4
+* LNA output stand-in: its load, four 5.73/3 poly strips (61 ohm), returned to its 1.62 V level
+* through the source
+vrf rf_src 0 dc 1.62 sin(1.62 1m 915e6) ac 1
+xrs1 rf_src in 0 sky130_fd_pr__res_high_po w=5.73 l=3
+xrs2 rf_src in 0 sky130_fd_pr__res_high_po w=5.73 l=3
+xrs3 rf_src in 0 sky130_fd_pr__res_high_po w=5.73 l=3
+xrs4 rf_src in 0 sky130_fd_pr__res_high_po w=5.73 l=3
 
 * bias cell stand-in
 imix 0 ibias_mix dc 20u
