@@ -1,14 +1,32 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/nitpick_zero.toml
 BUILD := build
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all sim test test-sar signoff clean
+.PHONY: all gds pictures crossings sim test test-sar signoff clean
 
-all: $(BUILD)/sar.vvp
+all: $(BUILD)/sar.vvp gds
 
 $(BUILD)/sar.vvp: rtl/sar_cal.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $<
+
+# LAYOUT
+# The drawn cells, mixer_core and dac_array, written into build/gds.
+gds:
+	$(LAYOUT_PYTHON) layout/draw.py $(BUILD)/gds
+
+# PNG views of the drawn cells for the documents
+pictures: gds
+	$(LAYOUT_PYTHON) layout/picture.py $(BUILD)/gds doc/figures
+
+# CROSSINGS
+# Each block's shortest bench, and the whole channel, at the crossings of tb/crossings.toml.
+# Run outside CI; the results are recorded in doc/crossings.md.
+CROSSINGS := ss_hot,ss_cold_1v9,ff_hot_1v7,ff_cold,ss_rc_low,ff_rc_high
+crossings: all
+	$(SIGNOFF) sim tb/crossings.toml lna mixer mixer_core bbamp dac_array settle channel \
+	  --corner $(CROSSINGS) --samples 0 2>&1 | tee $(BUILD)/crossings.log
 
 # CHANNEL AT TYPICAL
 sim: all

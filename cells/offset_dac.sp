@@ -1,5 +1,6 @@
-.subckt offset_dac OUTP OUTN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF IBIAS VDD VSS
 .include dac_array.sp
+
+.subckt offset_dac OUTP OUTN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF IBIAS VDD VSS
 
 * UNIT MIRROR
 XREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=32 ad=2.32 as=2.32 pd=20.6 ps=20.6  $ 32 unit fingers, so 20 uA gives 0.625 uA a unit

@@ -1,4 +1,3 @@
-.subckt rx_i RFG RFS LO_P LO_N BBOUT_P BBOUT_N CLK CAL_EN RST_N DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 IBIAS VDD VSS
 .include bias.sp
 .include lna.sp
 .include lo_limiter.sp
@@ -7,6 +6,8 @@
 .include bbamp.sp
 .include comparator.sp
 .include logic_buf.sp
+
+.subckt rx_i RFG RFS LO_P LO_N BBOUT_P BBOUT_N CLK CAL_EN RST_N DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 IBIAS VDD VSS
 
 * ANALOG PATH
 XBIAS IBIAS I_LNA I_MIX I_LO I_BB I_DAC VDD VSS bias

@@ -2,13 +2,14 @@ nitpick-zero calibration: pretrim, search and residual, no tone
 .include fixture.sp
 
 * SCHEDULE
-* Clock edges cross mid-rail at 20.1 ns + k 40 ns, as in the channel bench, but the clock
-* holds low for three periods after the second synchroniser edge and for two before done.
-* The first pause shows the pretrim offset at the start code with the LNA off, and the
-* second the final code with the LNA still off and the half step still applied.
-.param t_cal=100.6n t_tone=2u t_stop=930n rf_emf=0
+* Clock edges cross mid-rail at 20.1 ns + k 40 ns, and the search runs on that clock from
+* the capture of CAL_EN to the last strobe, as in the product. The pretrim offset is read before
+* CAL_EN, at the reset code with the half step on the P side and the LNA on, as after done.
+* After the last strobe the clock holds low for two periods, which delays only the registering
+* of bit 0, so the final code can be read with the LNA still off and the half step applied.
+.param t_cal=180.6n t_tone=2u t_stop=850n rf_emf=0
 VCLKF clk_free 0 pulse(0 {vdd} 20n 200p 200p 19.8n 40n)
-VCLKG clk_gate 0 pwl(0 1 210n 1 210.2n 0 330n 0 330.2n 1 570n 1 570.2n 0 650n 0 650.2n 1)
+VCLKG clk_gate 0 pwl(0 1 530n 1 530.2n 0 610n 0 610.2n 1)
 BCLK clk_emf 0 v=v(clk_free)*v(clk_gate)
 
 * 50 ps steps, 22 a LO period, gave the residual within 0.01 mV of a 25 ps run at ff_hot.

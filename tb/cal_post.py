@@ -4,6 +4,7 @@ import measure
 LO_HZ = 910e6
 LO_WINDOW = 70 / LO_HZ   # 76.9 ns of whole LO periods
 SETTLED_BEFORE_EDGE = 3e-9
+CLOCK_PERIOD = 40e-9
 
 
 def main():
@@ -12,25 +13,26 @@ def main():
     rf_pin = measure.vector(waves, "v(rfpin)")
 
     # EDGES
-    # E0 captures CAL_EN, E2 is the first strobe and E8 gives done.
+    # E0 captures CAL_EN, E2 is the first strobe, E7 the last and E8 gives done.
     enabled = measure.crossing(time, measure.vector(waves, "v(cal_en)"), vdd / 2)
     edges = measure.rising_edges(time, measure.vector(waves, "v(clk)"), vdd / 2, enabled, 9)
-    first_strobe, last_strobe, done_edge = edges[2], edges[7], edges[8]
-    for before, after in ((edges[1], first_strobe), (last_strobe, done_edge)):
-        if after - before < LO_WINDOW + 40e-9:
-            raise measure.MeasureError(f"no clock pause between {before:g} and {after:g} s")
+    last_strobe, done_edge = edges[7], edges[8]
+    measure.check_periods(edges[:8], CLOCK_PERIOD)
+    if done_edge - last_strobe < LO_WINDOW + 40e-9:
+        raise measure.MeasureError(f"no clock pause between {last_strobe:g} and {done_edge:g} s")
     finished = measure.crossing(time, measure.vector(waves, "v(done)"), vdd / 2, after=enabled)
     if not 0 < finished - done_edge < 5e-9:
         raise measure.MeasureError(f"done at {finished:g} s, not at the eighth edge {done_edge:g} s")
 
     # WINDOWS
+    # Pretrim before CAL_EN, the final code with the LNA off in the pause, the residual after done.
     def settled_mean(edge):
         return measure.mean(time, output, edge - SETTLED_BEFORE_EDGE - LO_WINDOW, edge - SETTLED_BEFORE_EDGE)
 
-    pretrim = settled_mean(first_strobe)
+    pretrim = settled_mean(enabled)
     final_lna_off = settled_mean(done_edge)
-    ripple = measure.tone(time, output, LO_HZ, first_strobe - SETTLED_BEFORE_EDGE - LO_WINDOW,
-                          first_strobe - SETTLED_BEFORE_EDGE)
+    ripple = measure.tone(time, output, LO_HZ, done_edge - SETTLED_BEFORE_EDGE - LO_WINDOW,
+                          done_edge - SETTLED_BEFORE_EDGE)
     residual_start = finished + 60e-9
     residual_stop = residual_start + 2 * LO_WINDOW
     residual = measure.mean(time, output, residual_start, residual_stop)
@@ -47,17 +49,19 @@ def main():
         "dc_lna_on_mv": residual * 1e3,
         "lo_ripple_mv": ripple * 1e3,
         "lo_pin_dbm": measure.dbm(lo_at_pin),
+        "extracted_cells": len(measure.extracted_cells(measure.environment("SIGNOFF_DIR"))),
     }
 
     # LNA SHIFT
     # The half step leaves at the same edge as the LNA comes back, so its share of the jump is
-    # taken out with the step measured between the start code and the final code.
+    # taken out with the step measured between the reset code and the final code, both with the
+    # LNA on and the half step on the P side.
     if abs(code - 32) >= 2:
-        step = (pretrim - final_lna_off) / (code - 32)
+        step = (pretrim - residual) / (code - 32)
         figures["step_mv"] = step * 1e3
         figures["lna_shift_mv"] = (residual - final_lna_off + step / 2) * 1e3
     else:
-        print(f"lna_shift_mv not measured: final code {code} is too close to the start code")
+        print(f"lna_shift_mv not measured: final code {code} is too close to the reset code")
     measure.report(figures)
 
 

@@ -70,6 +70,7 @@ def main():
         "lna_off_first_strobe_ua": abs(measure.mean(time, lna_signal, edges[2] - 5e-9, edges[2])) * 1e6,
         "gate_first_strobe_mv": abs(gate_first_strobe - gate_off) * 1e3,
         "gate_window_start_mv": abs(gate_window_start - gate_on) * 1e3,
+        "extracted_cells": len(measure.extracted_cells(measure.environment("SIGNOFF_DIR"))),
     }
     for block, device in BIAS_INPUTS.items():
         current = measure.vector(waves, DEVICE.format(device))

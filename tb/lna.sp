@@ -52,6 +52,12 @@ XBBN outn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * stand-in of the baseband amplifier's bias diode, fed by I_BB
 XDBB ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* BIAS LOOP PROBE
+* A series source and a shunt current source across the probe resistor in front of XA's gate. The
+* source shorts the resistor, so the operating point and every other run are unchanged.
+vprobe xlna.sense_g xlna.sense dc 0 ac 0
+iprobe 0 xlna.sense_g dc 0 ac 0
+
 .control
 * OPERATING POINT
 op
@@ -84,8 +90,31 @@ meas ac s11_max_db max s11_db
 let gain = db(2*v(xmix.rf)/v(src))
 meas ac gain_db find gain at=915e6
 
+* BIAS LOOP GAIN
+* Middlebrook's method: the voltage and current loop gains combined into the loop gain.
+save v(xlna.sense) v(xlna.sense_g) vprobe#branch
+alter @vrf[acmag]=0
+alter @vprobe[acmag]=1
+ac dec 40 100k 10g
+let loop_v = -v(xlna.sense)/v(xlna.sense_g)
+set voltage_plot = $curplot
+alter @vprobe[acmag]=0
+alter @iprobe[acmag]=1
+ac dec 40 100k 10g
+let loop_i = i(vprobe)/(1 - i(vprobe))
+let loop_v = {$voltage_plot}.loop_v
+let loop = (loop_v*loop_i - 1)/(loop_v + loop_i + 2)
+let loop_db = db(loop)
+let loop_phase = cph(loop)*180/pi
+meas ac bias_ugf_hz when loop_db=0 fall=1
+meas ac bias_phase find loop_phase when loop_db=0 fall=1
+meas ac bias_dc_db find loop_db at=100k
+let bias_pm_deg = 180 + bias_phase
+print bias_pm_deg
+alter @iprobe[acmag]=0
+
 * CURRENTS AND ENABLE
-save v(vdd) v(xmix.rf) v(xlna.vcas) i(vlna) @m.xlna.xm2.msky130_fd_pr__nfet_01v8[id] @m.xlna.xmb.msky130_fd_pr__nfet_01v8[id] @m.xmix.xdio.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(xmix.rf) v(xlna.vcas) v(xlna.vg) i(vlna) @m.xlna.xm2.msky130_fd_pr__nfet_01v8[id] @m.xlna.xmb.msky130_fd_pr__nfet_01v8[id] @m.xmix.xdio.msky130_fd_pr__nfet_01v8[id]
 save @m.xlim.xdio.msky130_fd_pr__nfet_01v8[id] @m.xdbb.msky130_fd_pr__nfet_01v8[id] @m.xddac.msky130_fd_pr__nfet_01v8[id]
 tran 10p 110n 0 20p
 * The LNA's current is the signal cascode's; the supply also carries the steered copy.
@@ -138,6 +167,13 @@ meas tran t_cascode_low when cascode=0.1 fall=1
 meas tran t_cascode_high when cascode=0.9 rise=1
 let cascode_off_ns = (t_cascode_low - 30n)*1e9
 let cascode_on_ns = (t_cascode_high - 70.1n)*1e9
-print en_off_settle_ns en_on_settle_ns en_on_current_ns en_on_gate_ns cascode_off_ns cascode_on_ns gate_step_mv gate_glitch_mv supply_step_pct
+* XM4's gate-drain capacitance kicks the gate bias VG when EN falls. Its time constant is taken
+* from the tail 5 and 10 ns after the edge, against VG at the end of the low phase.
+meas tran vg_5 find v(xlna.vg) at=35n
+meas tran vg_10 find v(xlna.vg) at=40n
+meas tran vg_off find v(xlna.vg) at=69n
+let bias_tau_ns = 5/ln(abs((vg_5 - vg_off)/(vg_10 - vg_off)))
+
+print bias_tau_ns en_off_settle_ns en_on_settle_ns en_on_current_ns en_on_gate_ns cascode_off_ns cascode_on_ns gate_step_mv gate_glitch_mv supply_step_pct
 .endc
 .end

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -51,6 +52,23 @@ def run_record(file_name):
     return waves, vector(waves, "time"), float(environment("SIGNOFF_VDD"))
 
 
+def extracted_cells(folder):
+    """The cells that a run simulated from their extracted layout, read from its cells.spice."""
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(path):
+        raise MeasureError(f"no cell list {path}")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines or not lines[0].startswith("* The cells of bench"):
+        raise MeasureError(f"{path} does not start as a cell list")
+    names = []
+    for line in lines:
+        match = re.match(r"^\*\s+(\S+), extracted by Magic\s*$", line)
+        if match:
+            names.append(match.group(1))
+    return names
+
+
 def vector(waves, name):
     key = name.lower()
     if key not in waves:
@@ -90,6 +108,15 @@ def rising_edges(time, value, level, after, count):
         edges.append(after)
         after += 1e-12
     return edges
+
+
+def check_periods(edges, period, tolerance=0.01):
+    """Each interval between successive edges is one period, within a share of it."""
+    if len(edges) < 2:
+        raise MeasureError("fewer than two edges to time")
+    for before, after in zip(edges, edges[1:]):
+        if abs(after - before - period) > tolerance * period:
+            raise MeasureError(f"edges at {before:g} and {after:g} s are not one {period:g} s period apart")
 
 
 def mean(time, value, start, stop):

@@ -53,6 +53,15 @@ class TimeDomainTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.crossing(time, value, 0.9, after=61e-9)
 
+    def test_periods_of_a_clock(self):
+        measure.check_periods([20.1e-9, 60.1e-9, 100.1e-9, 140.1e-9], 40e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.check_periods([20.1e-9, 60.1e-9, 180.1e-9, 220.1e-9], 40e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.check_periods([20.1e-9, 40.1e-9, 60.1e-9], 40e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.check_periods([20.1e-9], 40e-9)
+
     def test_rising_edges_of_a_clock(self):
         time = np.linspace(0, 200e-9, 20001)
         clock = 1.8 * ((np.arange(len(time)) // 2000) % 2)
@@ -119,3 +128,30 @@ class FileTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ExtractedCellsTest(unittest.TestCase):
+    HEADER = "* The cells of bench channel\n"
+
+    def listing(self, text):
+        folder = tempfile.mkdtemp()
+        with open(os.path.join(folder, "cells.spice"), "w") as handle:
+            handle.write(text)
+        return folder
+
+    def test_counts_extracted_cells(self):
+        text = (self.HEADER + "* dac_array, extracted by Magic\n.subckt dac_array A\n.ends\n* bias\n"
+                ".subckt bias A\n.ends\n* mixer_core, extracted by Magic\n.subckt mixer_core A\n.ends\n")
+        self.assertEqual(measure.extracted_cells(self.listing(text)), ["dac_array", "mixer_core"])
+
+    def test_schematic_cells_count_none(self):
+        text = self.HEADER + "* dac_array\n.subckt dac_array A\n.ends\n* mixer_core\n.subckt mixer_core A\n.ends\n"
+        self.assertEqual(measure.extracted_cells(self.listing(text)), [])
+
+    def test_missing_listing_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.extracted_cells(tempfile.mkdtemp())
+
+    def test_garbled_listing_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.extracted_cells(self.listing("XM1 a b c d nfet\n* dac_array, extracted by Magic\n"))

@@ -1,0 +1,630 @@
+import os
+import sys
+
+import klayout.db as db
+
+# LAYERS
+# GDS layer and datatype of the kit
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "via2": (69, 44), "met3": (70, 20),
+    "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5),
+}
+
+# RULES
+# Dimensions that pass both the KLayout and the Magic decks of the kit, in um
+CUT = 0.17               # licon and mcon
+LICON_SPACE = 0.17
+MCON_SPACE = 0.19
+DIFF_ENCLOSE_SIDE = 0.04
+DIFF_ENCLOSE_END = 0.06
+LICON_TO_GATE = 0.055
+SD_END = DIFF_ENCLOSE_END + CUT + LICON_TO_GATE   # 0.285
+SD_MID = 2 * LICON_TO_GATE + CUT                  # 0.28
+POLY_ENDCAP = 0.13
+LI_WIDTH = 0.17
+LI_END = 0.08
+MET1_SIDE = 0.03
+MET1_END = 0.06
+MET1_MIN_LENGTH = 0.37
+VIA = 0.15
+VIA_SPACE = 0.17
+VIA_LANDING = (0.26, 0.32)
+IMPLANT_ENCLOSE = 0.125
+NWELL_ENCLOSE = 0.18
+TAP_WIDTH = 0.41
+GATE_PAD = (0.33, 0.27)
+GATE_PAD_GAP = 0.2
+NPC_ENCLOSE = 0.1
+DIFF_SPACE = 0.27
+VIA2 = 0.2
+VIA2_LANDING = 0.37      # met2 around via2, 0.085 on every side
+TRACK = 0.3              # met2 line width
+STRAP = CUT + 2 * MET1_SIDE
+PAD_WIDE, PAD_HIGH = 0.27, 0.33
+SWITCH_LENGTH = 0.15
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Canvas:
+    """One cell of a layout, drawn in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*pair) for key, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[f"{layer}.label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+    def cuts(self, layer, xc, y1, y2, space):
+        """A column of square cuts centred on xc, filling y1 to y2; at least one."""
+        count = max(1, int((y2 - y1 + space) // (CUT + space)))
+        span = count * CUT + (count - 1) * space
+        start = (y1 + y2) / 2 - span / 2
+        for k in range(count):
+            bottom = start + k * (CUT + space)
+            self.box(layer, xc - CUT / 2, bottom, xc + CUT / 2, bottom + CUT)
+        return start, start + span
+
+    def stack(self, xc, y1, y2):
+        """licon, li, mcon and met1 over a contact column of diffusion or tap from y1 to y2.
+        Returns the met1 strip."""
+        bottom, top = self.cuts("licon", xc, y1 + DIFF_ENCLOSE_END, y2 - DIFF_ENCLOSE_END, LICON_SPACE)
+        self.box("li", xc - LI_WIDTH / 2, bottom - LI_END, xc + LI_WIDTH / 2, top + LI_END)
+        bottom, top = self.cuts("mcon", xc, bottom, top, MCON_SPACE)
+        low, high = bottom - MET1_END, top + MET1_END
+        if high - low < MET1_MIN_LENGTH:
+            grow = (MET1_MIN_LENGTH - (high - low)) / 2
+            low, high = low - grow, high + grow
+        return self.box("met1", xc - CUT / 2 - MET1_SIDE, low, xc + CUT / 2 + MET1_SIDE, high)
+
+    def via(self, xc, yc):
+        """met1 to met2 at a point, with landings on both."""
+        self.box("via", xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
+        wide, high = VIA_LANDING
+        self.box("met1", xc - wide / 2, yc - high / 2, xc + wide / 2, yc + high / 2)
+        self.box("met2", xc - high / 2, yc - wide / 2, xc + high / 2, yc + wide / 2)
+
+    def poly_contact(self, xc, yc):
+        """Poly pad with licon, npc, li, mcon and a met1 landing, centred on a point."""
+        wide, high = GATE_PAD
+        self.box("poly", xc - wide / 2, yc - high / 2, xc + wide / 2, yc + high / 2)
+        self.box("licon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
+        self.box("npc", xc - CUT / 2 - NPC_ENCLOSE, yc - CUT / 2 - NPC_ENCLOSE,
+                 xc + CUT / 2 + NPC_ENCLOSE, yc + CUT / 2 + NPC_ENCLOSE)
+        self.box("li", xc - CUT / 2 - LI_END, yc - LI_WIDTH / 2, xc + CUT / 2 + LI_END, yc + LI_WIDTH / 2)
+        self.box("mcon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
+        return self.box("met1", xc - MET1_MIN_LENGTH / 2, yc - CUT / 2 - MET1_SIDE,
+                        xc + MET1_MIN_LENGTH / 2, yc + CUT / 2 + MET1_SIDE)
+
+
+# DEVICES
+
+def implant(canvas, x1, y1, x2, y2, p_type, well=False):
+    """Implant around a diffusion or tap box, and an nwell where asked."""
+    canvas.box("psdm" if p_type else "nsdm", x1 - IMPLANT_ENCLOSE, y1 - IMPLANT_ENCLOSE,
+               x2 + IMPLANT_ENCLOSE, y2 + IMPLANT_ENCLOSE)
+    if well:
+        canvas.box("nwell", x1 - NWELL_ENCLOSE, y1 - NWELL_ENCLOSE, x2 + NWELL_ENCLOSE, y2 + NWELL_ENCLOSE)
+
+
+def mos_length(length, fingers):
+    """Diffusion length of a device with contacted source and drain between its gates."""
+    return 2 * SD_END + fingers * length + (fingers - 1) * SD_MID
+
+
+def mos(canvas, x, y, width, length, fingers, pmos=False, gate="top"):
+    """A MOS device with vertical gates over a horizontal diffusion whose lower-left corner is
+    at (x, y). Every source and drain is contacted up to met1; the gates are joined by a poly
+    bar above (or below) the diffusion with one contact at its middle.
+    Returns the met1 strips of the contacted columns, left to right (source first), the gate's
+    met1 landing and the diffusion box."""
+    total = mos_length(length, fingers)
+    diffusion = canvas.box("diff", x, y, x + total, y + width)
+    implant(canvas, x, y, x + total, y + width, pmos, pmos)
+
+    columns = []
+    left = x + DIFF_ENCLOSE_END + CUT / 2
+    columns.append(canvas.stack(left, y, y + width))
+    gate_left = x + SD_END
+    gates = []
+    for k in range(fingers):
+        g1 = gate_left + k * (length + SD_MID)
+        gates.append((g1, g1 + length))
+        xc = g1 + length + LICON_TO_GATE + CUT / 2
+        columns.append(canvas.stack(xc, y, y + width))
+
+    high, wide = GATE_PAD[1], GATE_PAD[0]
+    if gate == "top":
+        bar_low, bar_high = y + width + GATE_PAD_GAP, y + width + GATE_PAD_GAP + high
+    else:
+        bar_low, bar_high = y - GATE_PAD_GAP - high, y - GATE_PAD_GAP
+    for g1, g2 in gates:
+        if gate == "top":
+            canvas.box("poly", g1, y - POLY_ENDCAP, g2, bar_high)
+        else:
+            canvas.box("poly", g1, bar_low, g2, y + width + POLY_ENDCAP)
+    bar_left = min(gates[0][0], (gates[0][0] + gates[-1][1]) / 2 - wide / 2)
+    bar_right = max(gates[-1][1], (gates[0][0] + gates[-1][1]) / 2 + wide / 2)
+    canvas.box("poly", bar_left, bar_low, bar_right, bar_high)
+    landing = canvas.poly_contact((gates[0][0] + gates[-1][1]) / 2, (bar_low + bar_high) / 2)
+    return columns, landing, diffusion
+
+
+def tap(canvas, x, y, length, pmos_body=False):
+    """A horizontal body tap strip, TAP_WIDTH high, contacted along its length to met1.
+    pmos_body draws an n-tap in its own nwell."""
+    canvas.box("tap", x, y, x + length, y + TAP_WIDTH)
+    implant(canvas, x, y, x + length, y + TAP_WIDTH, not pmos_body, pmos_body)
+    # The contact row is a contact column laid on its side.
+    x1, y1, x2, y2 = Transposed(canvas).stack(y + TAP_WIDTH / 2, x, x + length)
+    return y1, x1, y2, x2
+
+
+class Transposed(Canvas):
+    """Draws into another canvas with x and y exchanged, so that fingers() lays a device on its
+    side with horizontal gates."""
+
+    def __init__(self, canvas):
+        self.layout, self.cell, self.index = canvas.layout, canvas.cell, canvas.index
+
+    def box(self, layer, x1, y1, x2, y2):
+        drawn = Canvas.box(self, layer, y1, x1, y2, x2)
+        return drawn[1], drawn[0], drawn[3], drawn[2]
+
+
+# FINGERS AND GATES
+
+def fingers(canvas, x, y, width, length, count, pmos=False):
+    """count gates over one diffusion from (x, y), every column contacted up to met1, gates left
+    open at both ends for gate_bar. Returns the column centres and the gates."""
+    total = mos_length(length, count)
+    canvas.box("diff", x, y, x + total, y + width)
+    implant(canvas, x, y, x + total, y + width, pmos, pmos)
+    columns, gates = [], []
+    for k in range(count + 1):
+        xc = x + DIFF_ENCLOSE_END + CUT / 2 + k * (length + SD_MID)
+        canvas.stack(xc, y, y + width)
+        columns.append(xc)
+    for k in range(count):
+        g1 = x + SD_END + k * (length + SD_MID)
+        canvas.box("poly", g1, y - POLY_ENDCAP, g1 + length, y + width + POLY_ENDCAP)
+        gates.append((g1, g1 + length))
+    return columns, gates
+
+
+def gate_contact(canvas, xc, yc):
+    """Poly contact with a narrow met1 landing that fits between two source straps."""
+    canvas.box("poly", xc - PAD_WIDE / 2, yc - PAD_HIGH / 2, xc + PAD_WIDE / 2, yc + PAD_HIGH / 2)
+    canvas.box("licon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
+    canvas.box("npc", xc - CUT / 2 - NPC_ENCLOSE, yc - CUT / 2 - NPC_ENCLOSE,
+               xc + CUT / 2 + NPC_ENCLOSE, yc + CUT / 2 + NPC_ENCLOSE)
+    canvas.box("li", xc - CUT / 2, yc - MET1_MIN_LENGTH / 2, xc + CUT / 2, yc + MET1_MIN_LENGTH / 2)
+    canvas.box("mcon", xc - CUT / 2, yc - CUT / 2, xc + CUT / 2, yc + CUT / 2)
+    return canvas.box("met1", xc - STRAP / 2, yc - MET1_MIN_LENGTH / 2, xc + STRAP / 2,
+                      yc + MET1_MIN_LENGTH / 2)
+
+
+def gate_bar(canvas, gates, edge, below, contacts, gap=GATE_PAD_GAP):
+    """Poly bar PAD_HIGH high joining gates at gap beyond the diffusion edge, with a contact at each x
+    in contacts. Returns the bar's centre line."""
+    low, top = (edge - gap - PAD_HIGH, edge - gap) if below else (edge + gap, edge + gap + PAD_HIGH)
+    for g1, g2 in gates:
+        canvas.box("poly", g1, min(low, edge), g2, max(top, edge))
+    left = min([gates[0][0]] + [x - PAD_WIDE / 2 for x in contacts])
+    right = max([gates[-1][1]] + [x + PAD_WIDE / 2 for x in contacts])
+    canvas.box("poly", left, low, right, top)
+    for x in contacts:
+        gate_contact(canvas, x, (low + top) / 2)
+    return (low + top) / 2
+
+
+# ROUTING
+
+def strap(canvas, xc, y1, y2, wide=STRAP):
+    return canvas.box("met1", xc - wide / 2, y1, xc + wide / 2, y2)
+
+
+def line(canvas, xc, y1, y2):
+    return canvas.box("met2", xc - TRACK / 2, y1, xc + TRACK / 2, y2)
+
+
+def via2(canvas, xc, yc):
+    canvas.box("via2", xc - VIA2 / 2, yc - VIA2 / 2, xc + VIA2 / 2, yc + VIA2 / 2)
+    canvas.box("met2", xc - VIA2_LANDING / 2, yc - VIA2_LANDING / 2, xc + VIA2_LANDING / 2,
+               yc + VIA2_LANDING / 2)
+
+
+STEP = TRACK / 2 + 0.15 + VIA2_LANDING / 2
+CROSS_HALF = STEP + VIA2_LANDING / 2
+
+
+def crossover(canvas, x0, y_high, y_low):
+    """Two met2 tracks swap at x0. The first net comes in high from the left and leaves low on a
+    met2 step; the second comes in low and leaves high over a met3 bridge. Each track is drawn out
+    to x0 +- CROSS_HALF."""
+    canvas.box("met2", x0 - CROSS_HALF, y_high - TRACK / 2, x0 + TRACK / 2, y_high + TRACK / 2)
+    canvas.box("met2", x0 - TRACK / 2, y_low - TRACK / 2, x0 + CROSS_HALF, y_low + TRACK / 2)
+    canvas.box("met2", x0 - TRACK / 2, y_low - TRACK / 2, x0 + TRACK / 2, y_high + TRACK / 2)
+    canvas.box("met2", x0 - CROSS_HALF, y_low - TRACK / 2, x0 - STEP, y_low + TRACK / 2)
+    canvas.box("met2", x0 + STEP, y_high - TRACK / 2, x0 + CROSS_HALF, y_high + TRACK / 2)
+    via2(canvas, x0 - STEP, y_low)
+    via2(canvas, x0 + STEP, y_high)
+    canvas.box("met3", x0 - CROSS_HALF, y_low - VIA2_LANDING / 2, x0 + CROSS_HALF,
+               y_high + VIA2_LANDING / 2)
+
+
+def tap_column(canvas, xc, y1, y2):
+    """A vertical p-tap strip rising from the tap rail at y1, contacted clear of the rail's own
+    contacts."""
+    canvas.box("tap", xc - TAP_WIDTH / 2, y1, xc + TAP_WIDTH / 2, y2)
+    implant(canvas, xc - TAP_WIDTH / 2, y1, xc + TAP_WIDTH / 2, y2, True)
+    canvas.stack(xc, y1 + TAP_WIDTH + 0.3, y2)
+
+
+# MIXER CORE
+# Loads and switches are cross-coupled quads of halves lying on their side, left and right of the
+# axis. Each half keeps the schematic's W bin (at least 7 um), since the kit's models are binned by
+# finger width and the Gm units must track the 7/0.18 bias diode and replica in the mixer.
+GM_WIDTH, GM_LENGTH = 7.0, 0.18
+SWITCH_WIDTH = 9.0
+LOAD_WIDTH, LOAD_LENGTH = 12.0, 0.5
+INNER = 1.0              # quads start this far from the axis
+OUT_X = 0.3              # OUTP and OUTN lines either side of the axis
+SIDE_X = 14.0            # p-tap strips and VSS straps at both sides
+DUMMY_PAD = 0.35         # dummy gate contacts beyond the diffusion end
+SW_RISERS = (2.5, 5.0, 7.5)
+VDD_RISERS = (3.0, 6.0, 9.0, 12.0)
+
+
+def quad(canvas, y, width, length, pmos):
+    """The two halves of a cross-coupled quad with a dummy above and below each, from height y.
+    Returns columns and gates of each part by (name, side); columns are heights, low drain first."""
+    side = Transposed(canvas)
+    dummy = mos_length(length, 1)
+    rows = [y, y + dummy + DIFF_SPACE, y + dummy + 2 * DIFF_SPACE + mos_length(length, 2)]
+    parts = {}
+    for sign in (-1, 1):
+        v = INNER if sign > 0 else -INNER - width
+        for name, u, count in (("low", rows[0], 1), ("stack", rows[1], 2), ("high", rows[2], 1)):
+            parts[name, sign] = fingers(side, u, v, width, length, count, pmos)
+        implant(side, y, v, rows[2] + dummy, v + width, pmos)
+    return parts
+
+
+def tie_dummy(canvas, part, outer, sign):
+    """Contacts a dummy's gate beyond the outer end of its quad half and covers its columns and
+    gate with one met1 plate. Returns the gate's height."""
+    columns, gates = part
+    g1, g2 = gates[0]
+    pad = outer + sign * DUMMY_PAD
+    side = Transposed(canvas)
+    side.box("poly", g1, min(outer, pad), g2, max(outer, pad))
+    gate_contact(side, (g1 + g2) / 2, pad)
+    canvas.box("met1", sign * INNER, columns[0] - STRAP / 2, pad, columns[1] + STRAP / 2)
+    return (g1 + g2) / 2
+
+
+def draw_mixer_core(canvas):
+    side = Transposed(canvas)
+    load_outer = INNER + LOAD_WIDTH
+    switch_outer = INNER + SWITCH_WIDTH
+
+    # HEIGHTS
+    y_rf = TAP_WIDTH + 0.5
+    y_gm = y_rf + 0.9
+    lo_low = y_gm + GM_WIDTH + 1.0
+    lo_high = lo_low + 0.6
+    sw_low, sw_high = lo_high + 0.45, lo_high + 1.05
+    y_ptap = sw_high + 0.25
+    y_switch = y_ptap + TAP_WIDTH + DIFF_SPACE
+    switch_top = y_switch + 2 * mos_length(SWITCH_LENGTH, 1) + mos_length(SWITCH_LENGTH, 2) + 2 * DIFF_SPACE
+    y_load = switch_top + 0.34 + NWELL_ENCLOSE + 0.2
+    load_top = y_load + 2 * mos_length(LOAD_LENGTH, 1) + mos_length(LOAD_LENGTH, 2) + 2 * DIFF_SPACE
+    y_ntap = load_top + 0.4
+
+    # BODY TIES
+    tap(canvas, -SIDE_X - TAP_WIDTH / 2, 0, 2 * SIDE_X + TAP_WIDTH)
+    canvas.box("met1", -SIDE_X - TAP_WIDTH / 2, 0, SIDE_X + TAP_WIDTH / 2, TAP_WIDTH)
+    canvas.label("met1", "VSS", 0, TAP_WIDTH / 2)
+    tap(canvas, -load_outer, y_ntap, 2 * load_outer, pmos_body=True)
+    canvas.box("met1", -load_outer, y_ntap, load_outer, y_ntap + TAP_WIDTH)
+    canvas.box("nwell", -load_outer - NWELL_ENCLOSE, y_load - NWELL_ENCLOSE,
+               load_outer + NWELL_ENCLOSE, y_ntap + TAP_WIDTH + NWELL_ENCLOSE)
+    canvas.label("met1", "VDD", 0, y_ntap + TAP_WIDTH / 2)
+
+    # GM UNITS
+    # Six 7/0.18 units as single fingers, drains (SW) shared in pairs, one dummy at each end
+    count = 8
+    columns, gates = fingers(canvas, -mos_length(GM_LENGTH, count) / 2, y_gm, GM_WIDTH, GM_LENGTH, count)
+    drains = columns[2:7:2]
+    for xc in columns:
+        if xc in drains:
+            strap(canvas, xc, y_gm + GM_WIDTH / 2, sw_high)
+        else:
+            strap(canvas, xc, 0, y_gm + GM_WIDTH / 2)
+    for k, xc in enumerate(drains):
+        yc = gate_bar(canvas, gates[1 + 2 * k:3 + 2 * k], y_gm, True, [xc])
+        strap(canvas, xc, y_rf, yc)
+        canvas.via(xc, y_rf)
+    canvas.box("met2", drains[0] - 0.16, y_rf - 0.2, drains[-1] + 0.16, y_rf + 0.2)
+    canvas.label("met2", "RF", 0, y_rf)
+    for gate, pair in ((gates[0], columns[:2]), (gates[-1], columns[-2:])):
+        yc = gate_bar(canvas, [gate], y_gm + GM_WIDTH, False, [(gate[0] + gate[1]) / 2])
+        canvas.box("met1", pair[0] - STRAP / 2, y_gm + GM_WIDTH / 2, pair[1] + STRAP / 2,
+                   yc + MET1_MIN_LENGTH / 2)
+
+    # SWITCH QUAD
+    # Left half: xswn over xswp; right half: xswp over xswn. Gates contacted at the outer ends,
+    # the upper one nearer the quad; sources (SW) taken down to the SW bar on met2, over a p-tap
+    # row that ties the lower dummies.
+    parts = quad(canvas, y_switch, SWITCH_WIDTH, SWITCH_LENGTH, False)
+    switch_rows, switch_gates = parts["stack", -1]
+    lo_x = (switch_outer + 0.6, switch_outer + 1.3)
+    for sign in (-1, 1):
+        outer = sign * switch_outer
+        for k, (g1, g2) in enumerate(switch_gates):
+            x = sign * lo_x[1 - k]
+            side.box("poly", g1, min(outer, x), g2, max(outer, x))
+            gate_contact(side, (g1 + g2) / 2, x)
+            canvas.via(x, (g1 + g2) / 2)
+            line(canvas, x, lo_high if k == 1 else lo_low, (g1 + g2) / 2)
+        for name in ("low", "high"):
+            y = tie_dummy(canvas, parts[name, sign], outer, sign)
+            canvas.box("met1", outer, y - STRAP / 2, sign * SIDE_X, y + STRAP / 2)
+        for x in SW_RISERS:
+            line(canvas, sign * x, sw_low + 0.3, switch_rows[1])
+            canvas.via(sign * x, switch_rows[1])
+            canvas.via(sign * x, sw_low + 0.3)
+    canvas.box("met1", -SW_RISERS[-1] - 0.5, sw_low, SW_RISERS[-1] + 0.5, sw_high)
+    canvas.label("met1", "SW", 0, (sw_low + sw_high) / 2)
+    tap(canvas, -switch_outer, y_ptap, 2 * switch_outer)
+    low_dummy = parts["low", -1][0]
+    canvas.box("met1", -switch_outer, y_ptap + TAP_WIDTH / 2 - STRAP / 2, switch_outer, low_dummy[1] + STRAP / 2)
+
+    # LO
+    # The upper gate's net (LON on the left) runs on the high track and steps over at the axis
+    lo_reach = (lo_x[0] + 0.15, lo_x[1] + 0.15)
+    crossover(canvas, 0, lo_high, lo_low)
+    canvas.box("met2", -lo_reach[0], lo_high - TRACK / 2, -CROSS_HALF, lo_high + TRACK / 2)
+    canvas.box("met2", CROSS_HALF, lo_high - TRACK / 2, lo_reach[0], lo_high + TRACK / 2)
+    canvas.box("met2", -lo_reach[1], lo_low - TRACK / 2, -CROSS_HALF, lo_low + TRACK / 2)
+    canvas.box("met2", CROSS_HALF, lo_low - TRACK / 2, lo_reach[1], lo_low + TRACK / 2)
+    canvas.label("met2", "LON", -lo_x[0], lo_high)
+    canvas.label("met2", "LOP", lo_x[0], lo_high)
+
+    # LOAD QUAD
+    # Left half: xldp over xldn; right half: xldn over xldp. Gates joined at the outer ends and
+    # taken to VSS, sources (VDD) and the dummies up to the n-tap on met2.
+    load_parts = quad(canvas, y_load, LOAD_WIDTH, LOAD_LENGTH, True)
+    load_rows, load_gates = load_parts["stack", -1]
+    for sign in (-1, 1):
+        outer = sign * load_outer
+        yc = gate_bar(side, load_gates, outer, sign < 0, [load_rows[1]])
+        canvas.box("met1", yc, load_rows[1] - STRAP / 2, sign * SIDE_X, load_rows[1] + STRAP / 2)
+        for name in ("low", "high"):
+            tie_dummy(canvas, load_parts[name, sign], outer, sign)
+        low_dummy = load_parts["low", sign][0]
+        for x in VDD_RISERS:
+            line(canvas, sign * x, low_dummy[0], y_ntap + TAP_WIDTH / 2)
+            for y in (low_dummy[0], load_rows[1], load_parts["high", sign][0][1], y_ntap + TAP_WIDTH / 2):
+                canvas.via(sign * x, y)
+        strap(canvas, sign * SIDE_X, 0, load_rows[1] + STRAP / 2, TAP_WIDTH)
+        tap_column(canvas, sign * SIDE_X, 0, switch_top)
+
+    # OUTPUTS
+    # Every drain row meets the line on its own side. Going down, the left drains are OUTP, OUTN,
+    # OUTN, OUTP, so the lines swap at each quad's source row: OUTP steps on met2 in the loads and
+    # OUTN in the switches, which keeps the two equal.
+    for y in (load_rows[2], load_rows[0], switch_rows[2], switch_rows[0]):
+        for sign in (-1, 1):
+            canvas.box("met1", sign * OUT_X, y - STRAP / 2, sign * (INNER + 0.3), y + STRAP / 2)
+            canvas.via(sign * OUT_X, y)
+    for y1, y2 in ((load_rows[0], load_rows[2]), (switch_rows[0], switch_rows[2])):
+        crossover(side, (y1 + y2) / 2, OUT_X, -OUT_X)
+    for x in (-OUT_X, OUT_X):
+        line(canvas, x, switch_rows[1] + CROSS_HALF, load_rows[1] - CROSS_HALF)
+        line(canvas, x, load_rows[1] + CROSS_HALF, load_rows[2])
+    canvas.label("met2", "OUTP", -OUT_X, load_rows[2])
+    canvas.label("met2", "OUTN", OUT_X, load_rows[2])
+
+
+# DAC ARRAY
+# PLACEMENT
+# Top row first. Digits are the segments, H the half-step pair (XHU1 is the lower one) and D a
+# dummy. The core is 9 by 8 inside a ring of dummies. Every core place pairs with its reflection
+# through the array centre, except that the LSB's mirror place holds a dummy.
+PLACES = """
+DDDDDDDDDDD
+DD545D545DD
+D545353545D
+D453525354D
+D542HD1545D
+D54510H245D
+D453525354D
+D545353545D
+DD545D545DD
+DDDDDDDDDDD
+"""
+
+UNIT_WIDTH = 0.5
+UNIT_LENGTH = 8
+PITCH_X = 9.2
+PITCH_Y = 6.6
+UNIT_X = 0.5                          # diffusion from the place's left edge
+UNIT_Y = TAP_WIDTH + 0.4              # diffusion above the row's tap
+TRACK_Y = 2.2                         # first met2 track above the row's base
+TRACK_PITCH = 0.5
+TRACKS = ["VB", "S0", "S1", "S2", "S3", "S4", "S5", "SH", "HM"]
+BUSES = TRACKS[1:]
+BAND_Y = 1.0                          # height in each row that no met2 track crosses
+
+# SWITCHES
+# Bit, source net, width, diffusion centre and the row whose free band carries the source feed
+SWITCHES = [
+    ("H", "SH", 0.42, 1.0, 0),
+    ("0", "S0", 0.5, 7.6, 1),
+    ("1", "S1", 1, 14.2, 2),
+    ("2", "S2", 2, 20.8, 3),
+    ("3", "S3", 4, 27.4, 4),
+    ("4", "S4", 8, 35.0, 5),
+    ("5", "S5", 16, 49.0, 7),
+]
+
+
+def places():
+    """(column, row, symbol) of every place, row 0 at the bottom."""
+    rows = PLACES.split()
+    return [(column, len(rows) - 1 - row, symbol)
+            for row, line in enumerate(rows) for column, symbol in enumerate(line)]
+
+
+def climb(canvas, strip, y):
+    """met1 from a contact column up to a via at height y."""
+    x1, y1, x2, y2 = strip
+    canvas.box("met1", x1, y1, x2, y)
+    canvas.via((x1 + x2) / 2, y)
+
+
+def drop(canvas, strip, rail):
+    x1, y1, x2, y2 = strip
+    canvas.box("met1", x1, rail[1], x2, y2)
+
+
+def unit(canvas, rail, column, row, drain, source):
+    """One sink unit. drain and source name a track, or VSS for the row's tap rail; a unit whose
+    drain is on VSS is a dummy, and its gate goes there too."""
+    x0, y0 = column * PITCH_X, row * PITCH_Y
+    columns, landing, diffusion = mos(canvas, x0 + UNIT_X, y0 + UNIT_Y, UNIT_WIDTH, UNIT_LENGTH, 1)
+    for strip, net in ((columns[0], source), (columns[1], drain)):
+        if net == "VSS":
+            drop(canvas, strip, rail)
+        else:
+            climb(canvas, strip, y0 + TRACK_Y + TRACK_PITCH * TRACKS.index(net))
+    if drain == "VSS":
+        drop(canvas, landing, rail)
+    else:
+        climb(canvas, landing, y0 + TRACK_Y)
+
+
+def switch_pair(canvas, x, bit, source, width, centre, feed_row, bus_x, outp_x, outn_x, edge):
+    """Two switches on one diffusion: OUTP drain, P gate (pad on top), shared source, N gate
+    (pad below), OUTN drain."""
+    y = centre - width / 2
+    canvas.box("diff", x, y, x + mos_length(SWITCH_LENGTH, 2), y + width)
+    implant(canvas, x, y, x + mos_length(SWITCH_LENGTH, 2), y + width, False)
+    left = x + DIFF_ENCLOSE_END + CUT / 2
+    middle = left + CUT / 2 + LICON_TO_GATE + SWITCH_LENGTH + SD_MID / 2
+    right = middle + SD_MID / 2 + SWITCH_LENGTH + LICON_TO_GATE + CUT / 2
+    strips = [canvas.stack(xc, y, y + width) for xc in (left, middle, right)]
+
+    # The pads lean outward by 0.04 to keep 0.21 of poly spacing from the other gate.
+    pad_high = GATE_PAD[1]
+    ports = ("B" + bit, "BB" + bit) if bit != "H" else ("H", "HB")
+    for gate_x, pad_y, lean, port in ((x + SD_END, y + width + GATE_PAD_GAP + pad_high / 2, -0.04, ports[0]),
+                                      (x + SD_END + SWITCH_LENGTH + SD_MID, y - GATE_PAD_GAP - pad_high / 2, 0.04, ports[1])):
+        xc = gate_x + SWITCH_LENGTH / 2 + lean
+        canvas.box("poly", gate_x, min(y - POLY_ENDCAP, pad_y), gate_x + SWITCH_LENGTH,
+                   max(y + width + POLY_ENDCAP, pad_y))
+        canvas.poly_contact(xc, pad_y)
+        canvas.via(xc, pad_y)
+        canvas.box("met2", xc, pad_y - VIA_LANDING[0] / 2, edge, pad_y + VIA_LANDING[0] / 2)
+        canvas.label("met2", port, edge - 0.2, pad_y)
+
+    # OUTPUT AND SOURCE FEEDS
+    canvas.box("met1", outp_x, centre - 0.115, strips[0][0], centre + 0.115)
+    canvas.box("met1", strips[2][2], centre - 0.115, outn_x, centre + 0.115)
+    feed_y = feed_row * PITCH_Y + BAND_Y
+    canvas.via(middle, feed_y)
+    canvas.via(bus_x, feed_y)
+    canvas.box("met2", bus_x, feed_y - VIA_LANDING[0] / 2, middle, feed_y + VIA_LANDING[0] / 2)
+
+
+def draw_dac_array(canvas):
+    grid = places()
+    columns = max(c for c, r, s in grid) + 1
+    rows = max(r for c, r, s in grid) + 1
+    right = columns * PITCH_X
+    vb_x, vss_x = -2.05, -1.15
+    bus_x = {net: right + 0.8 + 0.7 * k for k, net in enumerate(BUSES)}
+    outp_x = right + 0.8 + 0.7 * len(BUSES) + 0.3
+    switch_x = outp_x + 0.8
+    outn_x = switch_x + mos_length(SWITCH_LENGTH, 2) + 0.45
+    edge = outn_x + 1.2
+
+    # TAP RAILS
+    rails = [tap(canvas, vss_x - 0.25, row * PITCH_Y, right - vss_x + 0.25) for row in range(rows)]
+    top = rows * PITCH_Y
+    canvas.box("met1", vss_x - 0.25, 0, vss_x + 0.25, top)
+    canvas.label("met1", "VSS", vss_x, top / 2)
+
+    # UNITS
+    halves = iter(("HM", "SH"))
+    for column, row, symbol in sorted(grid, key=lambda place: (place[1], place[0])):
+        if symbol == "D":
+            unit(canvas, rails[row], column, row, "VSS", "VSS")
+        elif symbol == "H":
+            drain = next(halves)
+            unit(canvas, rails[row], column, row, drain, "VSS" if drain == "HM" else "HM")
+        else:
+            unit(canvas, rails[row], column, row, "S" + symbol, "VSS")
+
+    # TRACKS AND BUSES
+    track_rows = sorted({r for c, r, s in grid if s != "D"})
+    for row in track_rows:
+        y = row * PITCH_Y + TRACK_Y
+        canvas.box("met2", vb_x, y - VIA_LANDING[0] / 2, right, y + VIA_LANDING[0] / 2)
+        canvas.via(vb_x, y)
+        for k, net in enumerate(BUSES, 1):
+            yk = y + TRACK_PITCH * k
+            canvas.box("met2", 0, yk - VIA_LANDING[0] / 2, bus_x[net], yk + VIA_LANDING[0] / 2)
+            canvas.via(bus_x[net], yk)
+    low = BAND_Y - 0.3
+    high = track_rows[-1] * PITCH_Y + TRACK_Y + TRACK_PITCH * len(BUSES) + 0.3
+    canvas.box("met1", vb_x - 0.15, low, vb_x + 0.15, high)
+    canvas.label("met1", "VB", vb_x, high - 0.5)
+    for net, x in bus_x.items():
+        canvas.box("met1", x - 0.15, low, x + 0.15, high)
+
+    # SWITCHES
+    for bit, source, width, centre, feed_row in SWITCHES:
+        switch_pair(canvas, switch_x, bit, source, width, centre, feed_row, bus_x[source],
+                    outp_x, outn_x, edge)
+    canvas.box("met1", outp_x - 0.15, low, outp_x + 0.15, high)
+    canvas.box("met1", outn_x - 0.15, low, outn_x + 0.15, high)
+    canvas.label("met1", "OUTP", outp_x, high - 0.5)
+    canvas.label("met1", "OUTN", outn_x, high - 0.5)
+
+    # UNUSED SUPPLY
+    # Nothing in the array draws from VDD, so its port is a labelled pad of its own.
+    canvas.box("met1", edge - 0.6, high - 1, edge, high)
+    canvas.label("met1", "VDD", edge - 0.3, high - 0.5)
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(out, exist_ok=True)
+    for name, draw in CELLS.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        canvas = Canvas(layout, name)
+        draw(canvas)
+        layout.write(os.path.join(out, f"{name}.gds"))
+
+
+CELLS = {"mixer_core": draw_mixer_core, "dac_array": draw_dac_array}
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+# PNG views of the drawn cells, in the kit's layer colours.
+PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                          "libs.tech", "klayout", "tech", "sky130A.lyp")
+WIDTH = 900
+
+
+def picture(gds, png):
+    if not os.path.isfile(gds):
+        raise SystemExit(f"picture: no layout {gds}")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, True)
+    if os.path.isfile(PROPERTIES):
+        view.load_layer_props(PROPERTIES)
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox()
+    height = int(WIDTH * box.height() / box.width())
+    view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
+    view.save_image(png, WIDTH, height)
+
+
+def main():
+    gds_folder, png_folder = sys.argv[1], sys.argv[2]
+    os.makedirs(png_folder, exist_ok=True)
+    for cell in ("mixer_core", "dac_array"):
+        picture(os.path.join(gds_folder, f"{cell}.gds"), os.path.join(png_folder, f"{cell}.png"))
+
+
+if __name__ == "__main__":
+    main()

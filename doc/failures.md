@@ -79,6 +79,25 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
   64 ns. Fix: a static preamplifier ahead of the StrongARM, 6 mV and 1.2 mV.
 - **Decision time 2.08 ns** with L = 1 latch devices. Fix: L = 0.5, 1.05 ns.
 
+## Layout
+
+- **Extracted mixer gain -15 dB at ss_cold** (switched current 0.7 uA) in a first drawing with
+  3.5 um Gm, 2.25 um switch and 3 um load fingers, which passed LVS on the merged widths. The kit's
+  models are binned by finger width, and the narrow fingers no longer tracked the 7/0.18 bias
+  diode and replica. Fix: every finger at least 7 um wide (Gm 7, switch halves 9, load halves 12),
+  so the switches and the loads became cross-coupled quads.
+- **nsdm.1 and psdm.1 (KLayout)** between islands of the mixer core's quads and their dummies.
+  Fix: one implant box over each half of a quad.
+- **psdm.1 (KLayout)** where the mixer core's side tap strip started above the tap rail. Fix: the
+  strip starts on the rail.
+- **met1 notch (m1.2, met1.2) and an LVS mismatch** where the mixer core's drain extensions stopped
+  short of the contact strips. Fix: the extensions overlap the strips.
+- **poly.2 in both decks** in the DAC switch pairs, whose gate pads sat 0.19 um from the other
+  gate. Fix: each pad moved 0.04 um outward.
+- **met1.2 in both decks** between the DAC's VDD pad and the OUTN line. Fix: a narrower pad.
+- **DAC step row judged at tt only.** A row with samples and no corners runs at the typical
+  corner. Fix: the three corners named in the row.
+
 ## Search logic and co-simulation
 
 - **"time reversal in Icarus Shim VPI" and "XSPICE time is behind vtime".** The bit under test follows
