@@ -39,9 +39,10 @@ XPC SENSE PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.
 * With no current in XR1, XNB pulls SENSE low and XA lifts VG, so the loop has no zero-current
 * state and needs no start-up circuit.
 * XPD's density at about 50 uA, so XPC's drain sits at XPD's
-XA VG SENSE_G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* The testbench breaks the loop across this resistor for its loop-gain probe
-XPROBE SENSE SENSE_G VSS sky130_fd_pr__res_high_po w=0.69 l=1  $ 1 kohm against XA's 40 fF, a pole near 4 GHz
+XA VG_A SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The testbench breaks the loop across this resistor for its loop-gain probe. It sits in series
+* with XA's drain, a current source, so its noise does not reach VG.
+XPROBE VG_A VG VSS sky130_fd_pr__res_high_po w=0.69 l=1
 * about 1.8 kohm at 50 uA, which with about 0.3 pF at VG keeps that pole well above the loop's
 XD VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.3 pF sets the dominant pole, so VG recovers with 1.5 to 2 ns

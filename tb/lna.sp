@@ -53,10 +53,10 @@ XBBN outn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XDBB ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BIAS LOOP PROBE
-* A series source and a shunt current source across the probe resistor in front of XA's gate. The
+* A series source and a shunt current source across the probe resistor at XA's drain. The
 * source shorts the resistor, so the operating point and every other run are unchanged.
-vprobe xlna.sense_g xlna.sense dc 0 ac 0
-iprobe 0 xlna.sense_g dc 0 ac 0
+vprobe xlna.vg xlna.vg_a dc 0 ac 0
+iprobe 0 xlna.vg dc 0 ac 0
 
 .control
 * OPERATING POINT
@@ -92,11 +92,11 @@ meas ac gain_db find gain at=915e6
 
 * BIAS LOOP GAIN
 * Middlebrook's method: the voltage and current loop gains combined into the loop gain.
-save v(xlna.sense) v(xlna.sense_g) vprobe#branch
+save v(xlna.vg) v(xlna.vg_a) vprobe#branch
 alter @vrf[acmag]=0
 alter @vprobe[acmag]=1
 ac dec 40 100k 10g
-let loop_v = -v(xlna.sense)/v(xlna.sense_g)
+let loop_v = -v(xlna.vg_a)/v(xlna.vg)
 set voltage_plot = $curplot
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
