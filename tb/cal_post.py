@@ -1,23 +1,20 @@
 import measure
 
 
-LO_HZ = 910e6
-LO_WINDOW = 70 / LO_HZ   # 76.9 ns of whole LO periods
+LO_WINDOW = 70 / measure.LO_HZ   # 76.9 ns of whole LO periods
 SETTLED_BEFORE_EDGE = 3e-9
-CLOCK_PERIOD = 40e-9
 
 
 def main():
     waves, time, vdd = measure.run_record("cal.dat")
-    output = measure.vector(waves, "v(bbout_p)") - measure.vector(waves, "v(bbout_n)")
+    output = measure.baseband(waves)
     rf_pin = measure.vector(waves, "v(rfpin)")
 
     # EDGES
     # E0 captures CAL_EN, E2 is the first strobe, E7 the last and E8 gives done.
-    enabled = measure.crossing(time, measure.vector(waves, "v(cal_en)"), vdd / 2)
-    edges = measure.rising_edges(time, measure.vector(waves, "v(clk)"), vdd / 2, enabled, 9)
+    enabled, edges = measure.calibration_edges(waves, time, vdd, 9)
     last_strobe, done_edge = edges[7], edges[8]
-    measure.check_periods(edges[:8], CLOCK_PERIOD)
+    measure.check_periods(edges[:8], measure.CLOCK_PERIOD)
     if done_edge - last_strobe < LO_WINDOW + 40e-9:
         raise measure.MeasureError(f"no clock pause between {last_strobe:g} and {done_edge:g} s")
     finished = measure.crossing(time, measure.vector(waves, "v(done)"), vdd / 2, after=enabled)
@@ -31,12 +28,12 @@ def main():
 
     pretrim = settled_mean(enabled)
     final_lna_off = settled_mean(done_edge)
-    ripple = measure.tone(time, output, LO_HZ, done_edge - SETTLED_BEFORE_EDGE - LO_WINDOW,
+    ripple = measure.tone(time, output, measure.LO_HZ, done_edge - SETTLED_BEFORE_EDGE - LO_WINDOW,
                           done_edge - SETTLED_BEFORE_EDGE)
     residual_start = finished + 60e-9
     residual_stop = residual_start + 2 * LO_WINDOW
     residual = measure.mean(time, output, residual_start, residual_stop)
-    lo_at_pin = measure.tone(time, rf_pin, LO_HZ, residual_start, residual_stop)
+    lo_at_pin = measure.tone(time, rf_pin, measure.LO_HZ, residual_start, residual_stop)
 
     code = measure.final_code(waves, time, finished + 50e-9, vdd)
 

@@ -3,8 +3,7 @@ import math
 import measure
 
 
-LO_HZ = 910e6
-LO_WINDOW = 140 / LO_HZ   # 153.8 ns of whole LO periods
+LO_WINDOW = 140 / measure.LO_HZ   # 153.8 ns of whole LO periods
 BASEBAND_HZ = 5e6
 DEVICE = "@m.xrx.{}.msky130_fd_pr__nfet_01v8[id]"
 BIAS_INPUTS = {"lna": "xlna.xmb", "mixer": "xmix.xna", "lo": "xlo.xdio", "bbamp": "xbb.xbias_diode",
@@ -13,7 +12,7 @@ BIAS_INPUTS = {"lna": "xlna.xmb", "mixer": "xmix.xna", "lo": "xlo.xdio", "bbamp"
 
 def main():
     waves, time, vdd = measure.run_record("channel.dat")
-    output = measure.vector(waves, "v(bbout_p)") - measure.vector(waves, "v(bbout_n)")
+    output = measure.baseband(waves)
     rf_pin = measure.vector(waves, "v(rfpin)")
     supply = -measure.vector(waves, "i(vdd)")
     gm_gate = measure.vector(waves, "v(xrx.xmix.rf)")
@@ -22,8 +21,7 @@ def main():
 
     # CALIBRATION
     # E0 captures CAL_EN, E2 is the first strobe, E7 the last and E8 gives done.
-    enabled = measure.crossing(time, measure.vector(waves, "v(cal_en)"), vdd / 2)
-    edges = measure.rising_edges(time, measure.vector(waves, "v(clk)"), vdd / 2, enabled, 9)
+    enabled, edges = measure.calibration_edges(waves, time, vdd, 9)
     finished = measure.crossing(time, measure.vector(waves, "v(done)"), vdd / 2, after=enabled)
     if not 0 < finished - edges[8] < 5e-9:
         raise measure.MeasureError(f"done at {finished:g} s, not at the eighth edge {edges[8]:g} s")
@@ -36,7 +34,7 @@ def main():
     if residual_stop > tone_start:
         raise measure.MeasureError("the residual window runs into the tone")
     residual = measure.mean(time, output, residual_start, residual_stop)
-    lo_at_pin = measure.tone(time, rf_pin, LO_HZ, residual_start, residual_stop)
+    lo_at_pin = measure.tone(time, rf_pin, measure.LO_HZ, residual_start, residual_stop)
 
     # LNA TOGGLES
     # The Gm gate at the first strobe against its value at the last, both with the LNA off, and at

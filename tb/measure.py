@@ -6,6 +6,10 @@ import sys
 import numpy as np
 
 
+LO_HZ = 910e6
+CLOCK_PERIOD = 40e-9
+
+
 class MeasureError(Exception):
     pass
 
@@ -67,6 +71,17 @@ def extracted_cells(folder):
         if match:
             names.append(match.group(1))
     return names
+
+
+def baseband(waves):
+    """The differential output at BBOUT."""
+    return vector(waves, "v(bbout_p)") - vector(waves, "v(bbout_n)")
+
+
+def calibration_edges(waves, time, vdd, count):
+    """The CAL_EN crossing and the first count rising clock edges after it; E0 captures CAL_EN."""
+    enabled = crossing(time, vector(waves, "v(cal_en)"), vdd / 2)
+    return enabled, rising_edges(time, vector(waves, "v(clk)"), vdd / 2, enabled, count)
 
 
 def vector(waves, name):

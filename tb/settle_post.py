@@ -1,32 +1,29 @@
 import measure
 
 
-LO_HZ = 910e6
-LO_WINDOW = 70 / LO_HZ   # 76.9 ns of whole LO periods
-CLOCK_PERIOD = 40e-9
+LO_WINDOW = 70 / measure.LO_HZ   # 76.9 ns of whole LO periods
 
 
 def main():
     waves, time, vdd = measure.run_record("settle.dat")
-    output = measure.vector(waves, "v(bbout_p)") - measure.vector(waves, "v(bbout_n)")
+    output = measure.baseband(waves)
     clock = measure.vector(waves, "v(clk)")
 
     # EDGES
     # E0 captures CAL_EN and E1 applies the start code. The clock must stay low from there on.
-    enabled = measure.crossing(time, measure.vector(waves, "v(cal_en)"), vdd / 2)
-    edges = measure.rising_edges(time, clock, vdd / 2, enabled, 2)
+    enabled, edges = measure.calibration_edges(waves, time, vdd, 2)
     try:
         late = measure.crossing(time, clock, vdd / 2, after=edges[1] + 1e-12)
     except measure.MeasureError:
         late = None
     if late is not None:
         raise measure.MeasureError(f"clock edge at {late:g} s during the pause")
-    strobe = edges[1] + CLOCK_PERIOD
+    strobe = edges[1] + measure.CLOCK_PERIOD
 
     # SETTLED VALUE
     settled_stop = time[-1]
     settled_start = settled_stop - LO_WINDOW
-    if settled_start < strobe + 2 * CLOCK_PERIOD:
+    if settled_start < strobe + 2 * measure.CLOCK_PERIOD:
         raise measure.MeasureError("the pause is too short for a settled window")
     settled = measure.mean(time, output, settled_start, settled_stop)
     at_strobe = measure.value_at(time, output, strobe)
@@ -35,7 +32,7 @@ def main():
         "settle_error_mv": abs(at_strobe - settled) * 1e3,
         "settle_error_signed_mv": (at_strobe - settled) * 1e3,
         "settled_mv": settled * 1e3,
-        "lo_ripple_mv": measure.tone(time, output, LO_HZ, settled_start, settled_stop) * 1e3,
+        "lo_ripple_mv": measure.tone(time, output, measure.LO_HZ, settled_start, settled_stop) * 1e3,
     })
 
 

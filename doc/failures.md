@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Each entry is a failure met while building the channel, with its cause and the fix that went in.
 Figures are from `signoff sim` runs of the named bench at the named corner.
 
 ## Bias cell
@@ -39,6 +39,31 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
   the first strobe, and the search ends at code 31 with 1.8 mV. Steering each device's current as
   a differential pair, with the copy running all the time, did as well but doubled the LNA's current
   (about 5 mW), so it was not kept.
+
+- **LNA current 2.9 mA at tt, 4.6 mA at ff, 1.9 V, -40 C, and 2.0 to 3.6 mA over mismatch.** The
+  1 um mirror device tracked the 100 um input device poorly, at another drain voltage and with
+  0.15 um2 of gate. Fix: a loop around a reference of two of the input device's fingers on a
+  replica of its cascode (2.95 to 3.15 mA at the corners and crossings).
+- **Replica cascode at the edge of saturation at ss_cold** (0.14 V across it) with an L = 1 um
+  PMOS diode above it. Fix: a wide, short diode (240/0.5), which leaves 0.29 V.
+- **Typical current 2.85 mA, drifting about 3% over corners.** The sense mirror's drains sat away
+  from their references. Fix: the gate driver at the diode's current density, and the pin-current
+  copy 3.5% narrower to take back the DIBL of its higher drain.
+- **Four reference fingers barely narrowed the mismatch spread.** The bias cell's 20 uA copy
+  dominates it. Fix: two fingers kept.
+- **A 0.45 pF capacitor on the gate-bias node made the loop ring** and slowed its recovery. Fix: no
+  capacitor there.
+- **Calibration-path noise estimate up from 3.9 to 7.6 mV (3 sigma, ss_cold)** with the new bias.
+  The gate-bias node has no capacitor, so the noise of its driver and diode at the LO frequency
+  reaches the stand-in sink's gate, the LNA output and, through Cc, the Gm gate, where the
+  switches fold it to baseband. The loop probe resistor, first placed at the driver's gate, added
+  its own share. Fix: the probe moved to the driver's drain (7.1 mV). Not fixed: an RC filter on
+  the stand-in sink's gate (1 to 10 kohm with 0.2 to 1 pF) brought the estimate back to 3.9 to
+  4.0 mV but the first-strobe error at ss_cold to 0.43 to 0.44 mV; an RC snubber on the node gave
+  4.7 to 5.1 mV with 0.33 to 0.47 mV; a larger diode gave 7.3 mV with 0.49 to 0.56 mV. The
+  disable edge's glitch at the LNA output, which the Gm gate's coupling network turns into the
+  slowest part of the first-strobe tail, is smaller with the node left fast. The estimate stays a
+  listed miss.
 
 ## Mixer and LO limiter
 
@@ -109,6 +134,10 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
   no edge. Fix: every bench starts RST_N high and drops it at 1 ns.
 
 ## Benches
+
+- **Residual measured on a stretched search.** The cal bench held the clock for three periods after
+  the start to read the pretrim offset, so the MSB had four periods to settle. Fix: the search runs
+  on the product's clock to the last strobe, and the pretrim offset is read before CAL_EN.
 
 - **bb_settle read the kickback of later strobes.** Fix: the comparator strobes up to the step and
   then stops, and the band is half of the step actually measured (32 codes over 64).
