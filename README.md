@@ -143,8 +143,9 @@ The mixer core and the DAC array are drawn by `layout/draw.py`, a klayout.db scr
 runs into `build/gds/`. Each cell has its own configuration of kind analog: zero DRC errors in the
 kit's KLayout deck and in Magic, an LVS match by Magic and netgen, and the extracted netlist (wiring
 capacitance) simulated at the three corners in a short bench of the block alone. The sign-off
-configuration gives both cells their layout key, so the channel, cal, lna, bbamp and settle
-benches simulate the netlists extracted in the same run, and a missing layout fails the run. The
+configuration gives both cells their layout key, so every bench that holds one of them (channel,
+cal, settle and bbamp hold both, lna holds the mixer core as its load) simulates the netlists
+extracted in the same run, and a missing layout fails the run. The
 estimated wire loads in `rx_i` stay: they stand for the routes between blocks, which are not drawn.
 
 | Cell | Size | Configuration | Row on the block |
@@ -160,7 +161,8 @@ centroid and mirror-symmetric about the vertical axis, with a dummy above and be
 halves keep the schematic's finger widths (at least 7 um), because the kit's models are binned by
 width and narrower fingers stop tracking the Gm bias replica. OUTP and OUTN run as a mirror pair on
 met2 either side of the axis and swap at each quad, so both have the same length and the same
-coupling to LOP and LON (0.28 and 0.25 fF to their own LO net in the extraction).
+coupling to LOP and LON (0.28 and 0.25 fF to their own LO net, read from the extracted netlist
+of a `signoff run signoff/mixer_core.toml` made while the cell was drawn).
 
 ![dac_array](doc/figures/dac_array.png)
 
