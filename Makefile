@@ -3,7 +3,7 @@ CONFIG := signoff/nitpick_zero.toml
 BUILD := build
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all gds pictures crossings sim test test-sar signoff clean
+.PHONY: all gds pictures crossings sim test test-sar flow signoff clean
 
 all: $(BUILD)/sar.vvp gds
 
@@ -32,6 +32,15 @@ crossings: all
 sim: all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
+# DATASHEET
+# The datasheet's plots in doc/figures, from a sign-off run and a schematic run of the channel and
+# cal benches (signoff sim $(CONFIG) channel cal --schematic --out build/schematic).
+.PHONY: plots
+PLOTS_RUN ?= $(BUILD)/signoff/nitpick_zero
+PLOTS_SCHEMATIC ?= $(BUILD)/schematic
+plots:
+	python3 doc/plots.py --run $(PLOTS_RUN) --schematic $(PLOTS_SCHEMATIC) --out doc/figures
+
 # SEARCH LOGIC TESTS
 $(BUILD)/tests/%.vvp: tests/%.sv rtl/sar_cal.sv
 	@mkdir -p $(BUILD)/tests
@@ -40,6 +49,11 @@ $(BUILD)/tests/%.vvp: tests/%.sv rtl/sar_cal.sv
 test-sar: $(BUILD)/tests/sar_residual_test.vvp $(BUILD)/tests/sar_timing_test.vvp
 	@for t in $^; do vvp -n $$t > $$t.log || exit 1; tail -n 3 $$t.log; \
 	  grep -q '^failures = 0$$' $$t.log || { echo "FAIL $$t"; exit 1; }; done
+
+# FLOW
+# The search logic through the stock OpenROAD flow into build/flow, timed at slow and fast.
+flow:
+	bash flow/run.sh
 
 # SIGN-OFF
 signoff: all
@@ -63,3 +77,32 @@ test: all
 
 clean:
 	rm -rf $(BUILD)
+
+# MODEL RECORDS
+# Records too long for CI, on the real-number model. The parameters come from a model bench run at
+# tt, ss_cold and ff_hot (model-parameters, about 2 minutes a corner on one core); the records read
+# them from there and write under build/model_records, with a log of each record's figures.
+.PHONY: model-parameters model-records model-linearity model-spectrum model-calibrations
+MODEL_RUN := $(BUILD)/model_parameters
+MODEL_RECORDS := $(BUILD)/model_records
+MODEL_FILES := $(foreach corner,tt ss_cold ff_hot,$(corner)=$(MODEL_RUN)/spec/model/$(corner)/model_parameters.txt)
+MODEL_RECORD = @mkdir -p $(MODEL_RECORDS); python3 model/records.py $(1) --parameters $(MODEL_FILES) \
+	  --folder $(MODEL_RECORDS) $(2) > $(MODEL_RECORDS)/$(1).log 2>&1; status=$$?; \
+	  cat $(MODEL_RECORDS)/$(1).log; exit $$status
+
+model-parameters: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2 --out $(MODEL_RUN)
+
+model-records: model-linearity model-spectrum model-calibrations
+
+# Gain compression and IIP3 over input level, noise off
+model-linearity:
+	$(call MODEL_RECORD,linearity)
+
+# 131072 points at 1 ns of two -45 dBm tones with the input noise on
+model-spectrum:
+	$(call MODEL_RECORD,spectrum)
+
+# 10 mismatch draws of 1000 calibrations at each corner, with the search logic, noise on and off
+model-calibrations:
+	$(call MODEL_RECORD,calibrations,--draws 10 --per-draw 1000)

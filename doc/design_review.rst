@@ -174,8 +174,14 @@ read its netlists and waveforms and worked each case with a simulation or an ngs
      - No row catches a circuit slip through the model, since model_gain compares the model with
        the same slipped transistors.
      - serious
-     - A row of our own on a block figure that the model uses, with the model's circuit fault.
-     - Not built yet: it comes with the model (pending: fault-circuit-model).
+     - Row lna_gain holds the LNA bench's gain, which the model takes as its LNA gain, to 10.5
+       to 15 dB at each corner. Fault ``lna_load_width``: the LNA's load strips at twice their
+       width.
+     - The fault, applied to a copy of commit 32cbc21 and run with ``signoff sim`` at the three
+       corners, gives an LNA gain of 6.83 (tt), 7.74 (ss_cold) and 5.48 dB (ff_hot), 5.9 dB
+       below the clean cell, while the channel bench still meets conv_gain with 28.2 dB at
+       ff_hot. lna_nf also misses there (4.56 dB). ``signoff run`` applies the fault and
+       requires lna_gain to fail.
    * - P3
      - The sign-off table says "on the schematic" while any cell of a bench is undrawn, so it
        does not tell which rows ran on the drawn core, and a dropped layout key would pass.

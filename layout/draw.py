@@ -32,6 +32,8 @@ MET1_MIN_LENGTH = 0.37
 VIA = 0.15
 VIA_SPACE = 0.17
 VIA_LANDING = (0.26, 0.32)
+MET1_SPACE = 0.14
+MET2_SPACE = 0.14
 IMPLANT_ENCLOSE = 0.125
 NWELL_ENCLOSE = 0.18
 TAP_WIDTH = 0.41
@@ -39,6 +41,7 @@ GATE_PAD = (0.33, 0.27)
 GATE_PAD_GAP = 0.2
 NPC_ENCLOSE = 0.1
 DIFF_SPACE = 0.27
+COLUMN_GAP = 0.2         # licon columns more than 0.17 apart stay separate contacts in Magic
 VIA2 = 0.2
 VIA2_LANDING = 0.37      # met2 around via2, 0.085 on every side
 TRACK = 0.3              # met2 line width
@@ -205,6 +208,38 @@ def fingers(canvas, x, y, width, length, count, pmos=False):
     return columns, gates
 
 
+def source_drain_row(canvas, y, width, length, contacts):
+    """Gates over one diffusion centred on the axis, with an end column at each side. contacts
+    gives the number of contact columns in each space between two gates. Returns the centre of
+    each space (end columns included), its met1 plate and the gates."""
+    pitch = CUT + COLUMN_GAP
+    spans = [2 * LICON_TO_GATE + n * pitch - COLUMN_GAP for n in contacts]
+    total = 2 * SD_END + (len(contacts) + 1) * length + sum(spans)
+    x = -total / 2
+    canvas.box("diff", x, y, x + total, y + width)
+    implant(canvas, x, y, x + total, y + width, False)
+
+    left, right = x + DIFF_ENCLOSE_END + CUT / 2, x + total - DIFF_ENCLOSE_END - CUT / 2
+    centres = [left]
+    plates = [canvas.stack(left, y, y + width)]
+    gates = [(x + SD_END, x + SD_END + length)]
+    edge = gates[0][1]
+    for count, span in zip(contacts, spans):
+        first = edge + LICON_TO_GATE + CUT / 2
+        strips = [canvas.stack(first + k * pitch, y, y + width) for k in range(count)]
+        plates.append(canvas.box("met1", strips[0][0], strips[0][1], strips[-1][2], strips[0][3]))
+        centres.append(edge + span / 2)
+        edge += span
+        gates.append((edge, edge + length))
+        edge += length
+    centres.append(right)
+    plates.append(canvas.stack(right, y, y + width))
+
+    for g1, g2 in gates:
+        canvas.box("poly", g1, y - POLY_ENDCAP, g2, y + width + POLY_ENDCAP)
+    return centres, plates, gates
+
+
 def gate_contact(canvas, xc, yc):
     """Poly contact with a narrow met1 landing that fits between two source straps."""
     canvas.box("poly", xc - PAD_WIDE / 2, yc - PAD_HIGH / 2, xc + PAD_WIDE / 2, yc + PAD_HIGH / 2)
@@ -285,6 +320,7 @@ INNER = 1.0              # quads start this far from the axis
 OUT_X = 0.3              # OUTP and OUTN lines either side of the axis
 SIDE_X = 14.0            # p-tap strips and VSS straps at both sides
 DUMMY_PAD = 0.35         # dummy gate contacts beyond the diffusion end
+GM_CONTACTS = 3          # contact columns on each Gm unit's source
 SW_RISERS = (2.5, 5.0, 7.5)
 VDD_RISERS = (3.0, 6.0, 9.0, 12.0)
 
@@ -346,15 +382,18 @@ def draw_mixer_core(canvas):
     canvas.label("met1", "VDD", 0, y_ntap + TAP_WIDTH / 2)
 
     # GM UNITS
-    # Six 7/0.18 units as single fingers, drains (SW) shared in pairs, one dummy at each end
+    # Six 7/0.18 units as single fingers, drains (SW) shared in pairs, one dummy at each end.
+    # Every unit has GM_CONTACTS contact columns on its own side of the source. Magic charges
+    # 185 ohm a licon and takes the diffusion from the gate edge to the middle of a merged
+    # contact, so separate columns give less source resistance than one wide contact.
     count = 8
-    columns, gates = fingers(canvas, -mos_length(GM_LENGTH, count) / 2, y_gm, GM_WIDTH, GM_LENGTH, count)
+    contacts = [1 if k % 2 == 0 else GM_CONTACTS if k in (1, count - 1) else 2 * GM_CONTACTS
+                for k in range(1, count)]
+    columns, plates, gates = source_drain_row(canvas, y_gm, GM_WIDTH, GM_LENGTH, contacts)
     drains = columns[2:7:2]
-    for xc in columns:
-        if xc in drains:
-            strap(canvas, xc, y_gm + GM_WIDTH / 2, sw_high)
-        else:
-            strap(canvas, xc, 0, y_gm + GM_WIDTH / 2)
+    for xc in drains:
+        strap(canvas, xc, y_gm + GM_WIDTH / 2, sw_high)
+
     for k, xc in enumerate(drains):
         yc = gate_bar(canvas, gates[1 + 2 * k:3 + 2 * k], y_gm, True, [xc])
         strap(canvas, xc, y_rf, yc)
@@ -365,6 +404,15 @@ def draw_mixer_core(canvas):
         yc = gate_bar(canvas, [gate], y_gm + GM_WIDTH, False, [(gate[0] + gate[1]) / 2])
         canvas.box("met1", pair[0] - STRAP / 2, y_gm + GM_WIDTH / 2, pair[1] + STRAP / 2,
                    yc + MET1_MIN_LENGTH / 2)
+
+    # SOURCE STRAPS
+    # Each source goes down to the tap rail at its full width, the outer two together with the end
+    # columns beyond the dummies. The rail is widened under the units up to the RF vias.
+    sources = [(plates[0], plates[1])] + [(p, p) for p in plates[3:-2:2]] + [(plates[-2], plates[-1])]
+    for left, right in sources:
+        canvas.box("met1", left[0], 0, right[2], y_gm + GM_WIDTH / 2)
+    rail_top = y_rf - VIA_LANDING[1] / 2 - MET1_SPACE
+    canvas.box("met1", plates[0][0], 0, plates[-1][2], rail_top)
 
     # SWITCH QUAD
     # Left half: xswn over xswp; right half: xswp over xswn. Gates contacted at the outer ends,
@@ -552,6 +600,15 @@ def switch_pair(canvas, x, bit, source, width, centre, feed_row, bus_x, outp_x, 
     canvas.box("met2", bus_x, feed_y - VIA_LANDING[0] / 2, middle, feed_y + VIA_LANDING[0] / 2)
 
 
+def switch_tracks():
+    """Heights of the met2 gate ports and source feeds that cross the switch column."""
+    heights = []
+    for bit, source, width, centre, feed_row in SWITCHES:
+        reach = width / 2 + GATE_PAD_GAP + GATE_PAD[1] / 2
+        heights += [centre - reach, centre + reach, feed_row * PITCH_Y + BAND_Y]
+    return heights
+
+
 def draw_dac_array(canvas):
     grid = places()
     columns = max(c for c, r, s in grid) + 1
@@ -606,6 +663,24 @@ def draw_dac_array(canvas):
     canvas.box("met1", outn_x - 0.15, low, outn_x + 0.15, high)
     canvas.label("met1", "OUTP", outp_x, high - 0.5)
     canvas.label("met1", "OUTN", outn_x, high - 0.5)
+
+    # SWITCH TAP
+    # A p-tap column beyond OUTN, tied to the tap rails by met2 links at every rail height that no
+    # gate port or source feed comes near
+    tap_x = outn_x + 0.55
+    tap_top = high - 1.3                  # 0.3 below the VDD pad
+    canvas.box("tap", tap_x - TAP_WIDTH / 2, 0, tap_x + TAP_WIDTH / 2, tap_top)
+    implant(canvas, tap_x - TAP_WIDTH / 2, 0, tap_x + TAP_WIDTH / 2, tap_top, True)
+    canvas.stack(tap_x, 0, tap_top)
+    busy = switch_tracks()
+    for row in range(rows):
+        y = row * PITCH_Y + TAP_WIDTH / 2
+        crossed = any(abs(y - other) < VIA_LANDING[0] + MET2_SPACE for other in busy)
+        if crossed or y > tap_top - VIA_LANDING[1]:
+            continue
+        canvas.via(right - 0.3, y)
+        canvas.via(tap_x, y)
+        canvas.box("met2", right - 0.3, y - VIA_LANDING[0] / 2, tap_x, y + VIA_LANDING[0] / 2)
 
     # UNUSED SUPPLY
     # Nothing in the array draws from VDD, so its port is a labelled pad of its own.

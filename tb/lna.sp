@@ -82,6 +82,14 @@ let noise_lg_pct = 100*onoise_r.xboard.rlg^2/total
 let noise_input_device_pct = 100*onoise.m.xlna.xm1.msky130_fd_pr__nfet_01v8^2/total
 print nf_db noise_input_device_pct noise_lg_pct noise_load_pct noise_gate_bias_pct noise_mixer_bias_pct
 
+* NOISE FIGURE OVER THE BAND
+* A sweep of more than one point adds an integrated-noise plot after the spectra, so the
+* spectra are one plot back.
+noise v(xmix.rf) vrf lin 7 902e6 928e6 1
+setplot previous
+let nf_band_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+set noise_band_plot = $curplot
+
 * MATCH AND GAIN
 save v(pin) v(src) v(xmix.rf)
 ac lin 27 902e6 928e6
@@ -89,6 +97,16 @@ let s11_db = db(2*v(pin)/v(src) - 1)
 meas ac s11_max_db max s11_db
 let gain = db(2*v(xmix.rf)/v(src))
 meas ac gain_db find gain at=915e6
+
+* BAND CURVES FOR THE DATASHEET
+* S11 again on the noise sweep's seven points, so that both curves share one grid. Each noise
+* point costs about 0.6 s, so the band sweep is kept short.
+ac lin 7 902e6 928e6
+let s11_db = db(2*v(pin)/v(src) - 1)
+let nf_band_db = {$noise_band_plot}.nf_band_db
+set wr_singlescale
+set wr_vecnames
+wrdata lna_band.dat s11_db nf_band_db
 
 * BIAS LOOP GAIN
 * Middlebrook's method: the voltage and current loop gains combined into the loop gain.

@@ -148,7 +148,7 @@ def value_at(time, value, at):
 def tone(time, value, frequency, start, stop):
     """Peak amplitude of one frequency, over a window that holds whole periods of it."""
     periods = (stop - start) * frequency
-    if periods < 1 or abs(periods - round(periods)) > 1e-3:
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-3:
         raise MeasureError(f"window of {periods:.4f} periods of {frequency:g} Hz is not whole")
     grid, samples = window(time, value, start, stop)
     phase = 2 * math.pi * frequency * grid

@@ -1,0 +1,24 @@
+set corner  $::env(FLOW_CORNER)
+set results $::env(FLOW_RESULTS)
+
+# ROUTED BLOCK, ONE LIBERTY
+read_liberty $::env(FLOW_LIBERTY)
+read_db      $results/6_final.odb
+read_sdc     $results/6_final.sdc
+read_spef    $results/6_final.spef
+
+# SLACK
+set setup [sta::worst_slack_cmd max]
+set hold  [sta::worst_slack_cmd min]
+
+# OpenSTA reports an unconstrained design with a huge slack, never a miss.
+foreach {name value} [list setup $setup hold $hold] {
+  if {abs($value) > 1e-6} {
+    puts stderr "no $name path timed at $corner"
+    exit 1
+  }
+}
+
+# worst_slack_cmd returns seconds
+puts [format "%s_setup_slack_ns = %.4f" $corner [expr {$setup * 1e9}]]
+puts [format "%s_hold_slack_ns = %.4f" $corner [expr {$hold * 1e9}]]

@@ -1,0 +1,326 @@
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+sys.path.insert(0, os.path.join(HERE, "..", "tb"))
+import characterise  # noqa: E402
+import measures  # noqa: E402
+import records  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def uneven_time(stop, points, seed=3):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.5, 1.5, points)
+    return np.concatenate(([0.0], np.cumsum(steps) / np.sum(steps) * stop))
+
+
+def cubic(x, a1, a3):
+    return a1 * x + a3 * x ** 3
+
+
+# TONES
+
+class ToneTest(unittest.TestCase):
+    def test_known_amplitude(self):
+        time = uneven_time(400e-9, 40000)
+        value = -0.004 + 0.0273 * np.cos(2 * math.pi * 5e6 * time + 1.1) + 0.011 * np.sin(2 * math.pi * 10e6 * time)
+        self.assertAlmostEqual(measures.tone(time, value, 5e6, 0, 400e-9), 0.0273, delta=0.0273 * 1e-3)
+        self.assertAlmostEqual(measures.tone(time, value, 10e6, 0, 400e-9), 0.011, delta=0.011 * 1e-3)
+        self.assertAlmostEqual(measures.mean(time, value, 0, 400e-9), -0.004, delta=1e-6)
+
+    def test_one_period_window_rounded_below_one(self):
+        time = uneven_time(800e-9, 20000)
+        value = 0.5 * np.sin(2 * math.pi * 5e6 * time)
+        start = 330e-9 + 30e-9
+        self.assertAlmostEqual(measures.tone(time, value, 5e6, start, start + 200e-9), 0.5, delta=1e-3)
+
+    def test_part_periods_fail(self):
+        time = uneven_time(400e-9, 4000)
+        with self.assertRaises(measures.MeasureError):
+            measures.tone(time, np.sin(2 * math.pi * 5e6 * time), 5e6, 0, 300e-9)
+
+    def test_window_outside_run_fails(self):
+        time = uneven_time(400e-9, 4000)
+        with self.assertRaises(measures.MeasureError):
+            measures.tone(time, time, 5e6, 200e-9, 600e-9)
+
+    def test_available_power(self):
+        self.assertAlmostEqual(measures.available_dbm(632.5e-6), -60.0, delta=0.01)
+        self.assertAlmostEqual(measures.available_dbm(measures.emf_from_dbm(-17.3)), -17.3, delta=1e-9)
+        with self.assertRaises(measures.MeasureError):
+            measures.available_dbm(0.0)
+
+
+# THIRD-ORDER TERM
+
+class CubicTest(unittest.TestCase):
+    # a1 = 4, a3 = -3: IIP3 amplitude sqrt(4/3 x 4/3) = 4/3
+    A1, A3 = 4.0, -3.0
+    IP3 = math.sqrt(4 / 3 * abs(4.0 / -3.0))
+
+    def compression_points(self, levels):
+        """Fundamental gain of the cubic at each amplitude, read from a sampled waveform."""
+        time = np.linspace(0, 1e-6, 20001)
+        gains = []
+        for level in levels:
+            output = cubic(level * np.cos(2 * math.pi * 5e6 * time), self.A1, self.A3)
+            gains.append(measures.tone(time, output, 5e6, 0, 1e-6) / level)
+        return gains
+
+    def test_intercept_from_compression(self):
+        levels = [0.01, 0.1, 0.2, 0.3]
+        small_signal, coefficient = measures.cubic_coefficient(levels, self.compression_points(levels))
+        self.assertAlmostEqual(small_signal, self.A1, delta=1e-3)
+        self.assertAlmostEqual(measures.ip3_amplitude(coefficient), self.IP3, delta=self.IP3 * 1e-3)
+
+    def test_order_of_levels_does_not_matter(self):
+        levels = [0.3, 0.01, 0.2]
+        _, forward = measures.cubic_coefficient(levels, self.compression_points(levels))
+        _, backward = measures.cubic_coefficient(levels[::-1], self.compression_points(levels[::-1]))
+        self.assertAlmostEqual(forward, backward, delta=abs(forward) * 1e-9)
+
+    def test_expansion_has_no_intercept(self):
+        levels = [0.01, 0.2]
+        gains = [cubic(level, 4.0, 3.0) / level for level in levels]
+        _, coefficient = measures.cubic_coefficient(levels, gains)
+        self.assertGreater(coefficient, 0)
+        with self.assertRaises(measures.MeasureError):
+            measures.ip3_amplitude(coefficient)
+
+    def test_one_level_fails(self):
+        with self.assertRaises(measures.MeasureError):
+            measures.cubic_coefficient([0.1], [4.0])
+        with self.assertRaises(measures.MeasureError):
+            measures.cubic_coefficient([0.1, 0.1], [4.0, 3.9])
+
+    def test_two_tone_intercept(self):
+        # IM3 of two equal tones of amplitude A through the cubic is 3/4 |a3| A^3
+        amplitude = 0.01
+        fundamental = measures.available_dbm(self.A1 * amplitude)
+        intermodulation = measures.available_dbm(0.75 * abs(self.A3) * amplitude ** 3)
+        intercept = measures.intercept_dbm(measures.available_dbm(amplitude), fundamental, intermodulation)
+        self.assertAlmostEqual(intercept, measures.available_dbm(self.IP3), delta=1e-6)
+
+    def test_cascade_refers_later_stages_by_gain(self):
+        # the second stage, behind a gain of 10, has 100 times the weight of the first
+        total = measures.cascade_coefficient([-0.5, -0.02], [10.0])
+        self.assertAlmostEqual(total, -0.5 - 2.0, delta=1e-12)
+        total = measures.cascade_coefficient([-0.02, -0.5], [10.0])
+        self.assertAlmostEqual(total, -0.02 - 50.0, delta=1e-12)
+        with self.assertRaises(measures.MeasureError):
+            measures.cascade_coefficient([-0.5, -0.02], [10.0, 3.0])
+
+
+# BASEBAND POLES
+
+class PoleTest(unittest.TestCase):
+    def response(self, frequency, poles, gain):
+        value = gain * np.ones(len(frequency), dtype=complex)
+        for pole in poles:
+            value /= 1 + 1j * frequency / pole
+        return value
+
+    def test_two_unequal_poles_recovered(self):
+        frequency = np.logspace(5, 9, 81)
+        for poles in ((30e6, 120e6), (120e6, 30e6)):
+            found = measures.fit_poles(frequency, self.response(frequency, poles, 808.0), 2, 300e6)
+            self.assertAlmostEqual(found[0], 30e6, delta=30e6 * 1e-4)
+            self.assertAlmostEqual(found[1], 120e6, delta=120e6 * 1e-4)
+
+    def test_pole_response(self):
+        self.assertAlmostEqual(measures.pole_response(50e6, [50e6]), 1 / math.sqrt(2), delta=1e-12)
+        self.assertAlmostEqual(measures.pole_response(0.0, [1e6, 2e6]), 1.0, delta=1e-12)
+
+    def test_resonant_response_fails(self):
+        frequency = np.logspace(5, 9, 81)
+        s = 2j * math.pi * frequency
+        omega = 2 * math.pi * 50e6
+        resonant = omega ** 2 / (s ** 2 + 0.2 * omega * s + omega ** 2)
+        with self.assertRaises(measures.MeasureError):
+            measures.fit_poles(frequency, resonant, 2, 300e6)
+
+
+# DAC
+
+class DacTest(unittest.TestCase):
+    STEP, HALF = 4.5e-3, 2.1e-3
+    ERRORS = [0.02, -0.01, 0.005, 0.0, -0.003, 0.001]
+
+    def outputs(self, offset=7e-3, sign=1):
+        total = sum(2 ** k * e for k, e in enumerate(self.ERRORS))
+        errors = [e - total / 63 for e in self.ERRORS]  # the average step is the step
+        table = {code: offset - sign * measures.dac_term(code, 0, self.STEP, self.HALF, errors)
+                 for code in (0, 1, 2, 4, 8, 16, 32, 63)}
+        half = offset - sign * measures.dac_term(32, 1, self.STEP, self.HALF, errors)
+        return table, half, errors
+
+    def test_known_step_half_step_and_errors(self):
+        table, half, errors = self.outputs()
+        step, half_step, found = measures.dac_parameters(table, half)
+        self.assertAlmostEqual(step, self.STEP, delta=1e-12)
+        self.assertAlmostEqual(half_step, self.HALF, delta=1e-12)
+        for expected, value in zip(errors, found):
+            self.assertAlmostEqual(value, expected, delta=1e-9)
+
+    def test_dac_term_at_the_ends(self):
+        self.assertAlmostEqual(measures.dac_term(63, 0, 4.8, 2.4, [0.0] * 6), 63 * 2.4 + 1.2, delta=1e-9)
+        self.assertAlmostEqual(measures.dac_term(0, 1, 4.8, 2.4, [0.0] * 6), -63 * 2.4 - 1.2, delta=1e-9)
+
+    def test_rising_output_fails(self):
+        table, half, _ = self.outputs(sign=-1)
+        with self.assertRaises(measures.MeasureError):
+            measures.dac_parameters(table, half)
+
+    def test_missing_code_fails(self):
+        table, half, _ = self.outputs()
+        del table[16]
+        with self.assertRaises(measures.MeasureError):
+            measures.dac_parameters(table, half)
+
+
+# COMPARATOR
+
+class ThresholdTest(unittest.TestCase):
+    def test_rising_staircase(self):
+        inputs = [-1e-3 + 0.1e-3 * k for k in range(21)]
+        decisions = [level > 0.23e-3 for level in inputs]
+        self.assertAlmostEqual(characterise.decision_threshold(inputs, decisions), 0.25e-3, delta=1e-9)
+
+    def test_decisions_that_turn_twice_fail(self):
+        inputs = [0.1e-3 * k for k in range(6)]
+        with self.assertRaises(measures.MeasureError):
+            characterise.decision_threshold(inputs, [False, True, False, True, True, True])
+
+    def test_decisions_that_never_turn_fail(self):
+        inputs = [0.1e-3 * k for k in range(6)]
+        with self.assertRaises(measures.MeasureError):
+            characterise.decision_threshold(inputs, [False] * 6)
+        with self.assertRaises(measures.MeasureError):
+            characterise.decision_threshold(inputs, [True] * 6)
+
+
+# NGSPICE OUTPUT
+
+class OutputTest(unittest.TestCase):
+    def test_figures_read_last_value(self):
+        figures = measures.read_figures(os.path.join(CASES, "model_ngspice.log"),
+                                        ["lna_input_noise_nv", "lna_gain_ac_db", "offset_output"])
+        self.assertEqual(figures["lna_gain_ac_db"], 12.5)
+        self.assertAlmostEqual(figures["offset_output"], 7.773984e-3, delta=1e-12)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(measures.MeasureError):
+            measures.read_figures(os.path.join(CASES, "model_ngspice.log"), ["cal_noise_mv"])
+
+    def test_garbled_figures_fail(self):
+        for names in (["lna_input_noise_nv"], ["lna_gain_ac_db"]):
+            with self.assertRaises(measures.MeasureError):
+                measures.read_figures(os.path.join(CASES, "model_ngspice_garbled.log"), names)
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(measures.MeasureError):
+            measures.read_figures(os.path.join(CASES, "model_no_such.log"), ["gain"])
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(measures.MeasureError):
+            measures.load_table(os.path.join(CASES, "model_table_garbled.dat"), "time")
+
+    def test_table_with_other_first_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "table.dat")
+            with open(path, "w") as handle:
+                handle.write("frequency a\n1 2\n3 4\n")
+            self.assertEqual(list(measures.load_table(path, "frequency")["a"]), [2.0, 4.0])
+            with self.assertRaises(measures.MeasureError):
+                measures.load_table(path, "time")
+
+    def test_spice_error_line_fails_the_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = os.path.join(folder, "broken.sp")
+            with open(deck, "w") as handle:
+                handle.write("broken deck\nR1 a 0 1k\n.control\nlet x = v(nowhere)\necho \"x = $&x\"\n.endc\n.end\n")
+            with self.assertRaises(characterise.SpiceError):
+                characterise.run_spice(deck, folder)
+
+
+# MODEL
+
+class ModelRunTest(unittest.TestCase):
+    """The model in Icarus against its own equations: gain with its poles, and the DAC's sign."""
+
+    QUIET = {"noise_nv": 0.0, "cal_noise_mv": 0.0, "cmp_noise_mv": 0.0, "lna_gain_db": 12.0,
+             "mixer_gain_db": 7.0, "bb_gain_db": 20.0, "filter_pole1_mhz": 30.0, "filter_pole2_mhz": 120.0,
+             "bb_pole_mhz": 60.0, "bb_pole2_mhz": 500.0, "iip3_dbm": -10.0, "offset_mv": 3.0,
+             "lna_shift_mv": -1.0, "dac_step_mv": 5.0, "half_step_mv": 2.0}
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.vvp = characterise.build_model(cls.folder.name)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def run_model(self, tones, code, half):
+        parameters = dict(self.QUIET)
+        arguments = ["vvp", "-n", self.vvp] + characterise.plusargs(parameters) + [f"+code={code}", f"+half={half}"]
+        for index, (frequency, emf) in enumerate(tones):
+            arguments += [f"+tone_{index}_hz={frequency}", f"+tone_{index}_emf={emf}"]
+        path = os.path.join(self.folder.name, "run.txt")
+        arguments += ["+stop_ns=600", "+record_ns=0.25", f"+output={path}"]
+        subprocess.run(arguments, check=True, capture_output=True, timeout=60)
+        table = measures.load_table(path, "time")
+        return table["time"], table["bb_v"]
+
+    def test_gain_with_poles(self):
+        emf = 632.5e-6
+        time, value = self.run_model([(5e6, emf)], 32, 0)
+        gain = 20 * math.log10(measures.tone(time, value, 5e6, 200e-9, 600e-9) / (emf / 2))
+        expected = 39.0 + 20 * math.log10(measures.pole_response(5e6, [30e6, 120e6, 60e6, 500e6]))
+        self.assertAlmostEqual(gain, expected, delta=0.02)
+
+    def test_dac_sign_and_half_step(self):
+        for code, half in ((0, 1), (63, 0), (40, 1)):
+            time, value = self.run_model([], code, half)
+            level = measures.mean(time, value, 400e-9, 600e-9) * 1e3
+            expected = 3.0 - 1.0 - measures.dac_term(code, half, 5.0, 2.0, [0.0] * 6)
+            self.assertAlmostEqual(level, expected, delta=1e-3, msg=f"code {code} half {half}")
+        self.assertGreater(self.run_model([], 0, 1)[1][-1], self.run_model([], 63, 0)[1][-1])
+
+
+# RECORDS
+
+class RecordTest(unittest.TestCase):
+    def test_parameter_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "model_parameters.txt")
+            with open(path, "w") as handle:
+                handle.write("name value\nlna_gain_db 12.7\nmixer_gain_db 6.4\nbb_gain_db 19.8\n"
+                             "iip3_dbm -26.6\ndac_step_mv 4.98\ncal_noise_mv 1.6\n")
+            self.assertEqual(records.read_parameters(path)["iip3_dbm"], -26.6)
+            with open(path, "a") as handle:
+                handle.write("offset_mv -0.3x\n")
+            with self.assertRaises(measures.MeasureError):
+                records.read_parameters(path)
+            with self.assertRaises(measures.MeasureError):
+                records.read_parameters(os.path.join(folder, "missing.txt"))
+
+    def test_dac_draw_keeps_the_average_step(self):
+        generator = np.random.default_rng(5)
+        for _ in range(20):
+            errors, _ = records.dac_draw(generator)
+            self.assertAlmostEqual(float(np.sum(errors * 2 ** np.arange(6))), 0.0, delta=1e-12)
+
+
+if __name__ == "__main__":
+    unittest.main()

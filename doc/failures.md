@@ -122,6 +122,54 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
 - **met1.2 in both decks** between the DAC's VDD pad and the OUTN line. Fix: a narrower pad.
 - **DAC step row judged at tt only.** A row with samples and no corners runs at the typical
   corner. Fix: the three corners named in the row.
+- **DAC switch column without a tap of its own.** The switch bodies reached VSS only through the
+  array's tap rails, which end 7.5 um to the left of the switch diffusion. Fix: a p-tap column
+  beside the switches, beyond the OUTN line, tied to six of the rails by met2 links. Every point of
+  a switch diffusion now lies within 1.95 um of that tap (0.8 um at the near edge). Neither deck
+  runs a latch-up rule, so this distance is not checked. The cell is still 113.7 x 66.1 um.
+- **Mixer switch gates contacted at the outer end only, gate resistance not simulated.** Contacts at
+  the inner ends do not fit. The 2 um between the quad halves carries OUTP and OUTN on met2 with
+  their met3 crossover, the met1 drain stubs leave no room for a contact's met1 at either gate end,
+  and both LO nets stay below the quad under the SW bar and the VSS plate. Making room would move
+  the halves apart and run LO between the outputs, so the drawing was left as it is. With the kit's
+  poly sheet resistance of 48.2 ohm/sq (rp1 in
+  `$PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical.spice`, 53.52 at high R) a 9 um
+  gate is 2.9 kohm end to end. The kit's model gives each half 2.3 to 6.7 fF of gate capacitance
+  over the LO swing (ngspice operating points of one 9/0.15 device at the core's tt bias, SW 0.78 V
+  and outputs 1.77 V, the same day), and the extraction adds 5.7 fF of wiring to each LO net. Driven
+  from one end, the gate's time constant is RC/3 = 6.5 ps, and the poly up to the contact (140 or
+  365 ohm) and the contact (152 ohm) bring it to 8 to 10 ps (9 to 11 ps at high R), under 1% of the
+  1.1 ns LO period. Contacts at both ends would cut the distributed part to 1.6 ps. On 2026-12-23,
+  `signoff run signoff/mixer_core.toml` in a scratch copy of the working tree (commit 32cbc21 with
+  its uncommitted changes), with parasitics = "rc" in place of "c" and nothing else changed, passed
+  with core_gain 5.76, 6.50 and 4.77 dB at tt, ss_cold and ff_hot, against 6.50, 7.56 and 5.38 dB
+  C-only on the same day. Magic's netlist puts 1.8 to 2.0 kohm between the LO port and each gate
+  terminal, about half the gate plus the poly and contact, yet the run's decks, rerun in ngspice
+  with every resistor off the LO nets set to 1 milliohm, raised the gain by at most 0.02 dB. The
+  loss comes from the 12 to 15 ohm that the extraction puts between VSS and each Gm source (contacts
+  and straps). With only the VSS resistors left in, the gain fell by 0.7 to 1.1 dB over the corners.
+- **Gm source resistance in the RC extraction.** Magic charges 185 ohm for each licon on n
+  diffusion, and it takes a device's source current from the gate edge through the diffusion to the
+  middle of each contact. Each Gm source had one column of 20 cuts, the inner two shared by two
+  units, so the extraction put 3.8 ohm between VSS and the six sources together. The bench biases
+  the Gm gate from a diode without source resistance, so the 3.3 mV drop mostly took current from
+  the switches (134 to 101 uA at tt) and gain with it. Fix: every unit has three contact columns of
+  its own, 0.2 um apart so that Magic keeps them as separate contacts (one merged wide contact moves
+  its middle away from the gate and gains nothing). Each source goes down to the tap rail on met1 of
+  its full width, and the rail is widened under the units. The Gm diffusion grew from 4.0 to 9.2 um,
+  the cell is still 28.7 x 21.9 um and symmetric, and RF has 1 fF more to VSS. The extraction now
+  gives 1.44 ohm for the six sources together. On 2026-12-23, `signoff run signoff/mixer_core.toml`
+  in a scratch copy of the working tree (commit 32cbc21 with its uncommitted changes), with
+  parasitics = "rc", passed with core_gain 6.26, 7.18 and 5.21 dB at tt, ss_cold and ff_hot, against
+  6.50, 7.55 and 5.38 dB C-only from the same drawing. Before the change the same runs gave 5.76,
+  6.50 and 4.77 dB against 6.50, 7.56 and 5.38 dB. The loss to resistance fell from 0.74, 1.06 and
+  0.61 dB to 0.24, 0.37 and 0.16 dB, which is still above 0.3 dB at ss_cold. The extraction gives
+  2.4 ohm of diffusion from the gate to the first column, 9.7 ohm for each column and 6.3 ohm of
+  diffusion between columns, so a 7 um finger's source can't go much below 7.7 ohm however many
+  columns it gets, which is 1.3 ohm for six. Most of the rest is the bias. Rerunning that ss_cold
+  deck in ngspice with 8.6 ohm (six times 1.44 ohm) under the bench's bias diode left a loss of
+  0.10 dB. The mixer's bias diode and replica are not drawn yet, and their sources will need
+  contacts like the units' to keep the current ratio.
 
 ## Search logic and co-simulation
 
