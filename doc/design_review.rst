@@ -96,7 +96,7 @@ read its netlists and waveforms and worked each case with a simulation or an ngs
        calibration record (``make model-records``, 10 mismatch draws of 1000 calibrations a
        corner, noise from the .noise estimates) puts the term at the residual at 5.4 to 10.6 mV
        (3 sigma): the noise moves the final code by one step in 23 to 27 % of the calibrations,
-       and 15 of the 10000 at ss_cold end above 10 mV (largest 12.7 mV). See the model records.
+       and 11 of the 10000 at ss_cold end above 10 mV (largest 12.5 mV). See the model records.
    * - F9
      - With the LNA on, LO at the RF pin of -60 dBm makes up to 20 mV of DC that the search, run
        with the LNA off, never sees.
