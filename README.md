@@ -38,38 +38,38 @@ ended SIGNOFF PASS too.
 
 ## Results
 
-All figures are from the release run above, at tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, R and C
-high) and ff_hot (1.9 V, 85 C, R and C low). Mismatch rows use ten fixed-seed samples at each
-corner. The worst value is over the corners and samples. The sign-off table says "on the
+The run named "release" is the release run above. The figures are at tt (1.8 V, 27 C), ss_cold
+(1.7 V, -40 C, R and C high) and ff_hot (1.9 V, 85 C, R and C low). Mismatch rows use ten
+fixed-seed samples at each corner. The worst value is over the corners and samples. The sign-off table says "on the
 schematic" for every analog row, because the benches hold undrawn blocks on their schematics. The
 column "View" says what the figure was simulated on: "extracted core" means that the bench
 simulated both drawn cells from their extraction in the same run (the channel and cal benches
 print `extracted_cells`, which rows of our own hold at 2). The schematic figures beside them are in
 the datasheet's electrical characteristics.
 
-| Figure | Limit | Worst | Where | View | Status |
-|---|---|---|---|---|---|
-| Residual offset after one calibration, whole channel (function_tt) | at most 10 mV | 1.14 mV | tt | extracted core | met |
-| Residual offset after one calibration, whole channel (function) | at most 10 mV | 1.48 mV | ss_cold | extracted core | met |
-| Conversion gain, 915 MHz to 5 MHz (conv_gain) | at least 28 dB | 34.1 dB (34.1 to 43.4) | ff_hot | extracted core | met |
-| S11, 902 to 928 MHz (s11) | at most -8 dB | -12.7 dB | ff_hot | LNA schematic, extracted core as its load | met |
-| LNA noise figure at 915 MHz (lna_nf) | at most 4.5 dB | 2.75 dB | ff_hot | as s11, .noise estimate | met |
-| Residual offset, LNA re-enabled, 30 mismatch samples (residual) | at most 10 mV | 4.12 mV | ss_cold sample 2 | extracted core | met |
-| Final code's distance from either end (trim_range) | at least 1 code | 25 codes | tt sample 3 | extracted core | met |
-| Offset before calibration, LNA on at the reset code (pretrim, printed) | none | 42.7 mV (0.34 to 42.7) | ss_cold sample 3 | extracted core | printed |
-| Calibration time (cal_time) | at most 400 ns | 360.3 ns | ss_cold | extracted core, logic in Icarus | met |
-| Supply power while receiving (power) | at most 18 mW | 13.0 mW | tt | extracted core | met |
-| BB settling to half a step (bb_settle) | at most 40 ns | 34.6 ns | ss_cold | extracted core and DAC | met |
-| CMFB phase margin (cmfb_pm) | at least 45 deg | 68.1 deg | tt | BB amp schematic, extracted core and DAC | met |
-| Model gain against transistors (model_gain) | at most 1 dB | 0.16 dB | ff_hot | model, parameters from the extracted core | met |
-| Search logic bench, Icarus (sar_bench) | 0 failures | 0 of 28151 checks | | logic and model | met |
-| Search logic bench, Verilator (sar_verilator) | 0 failures | 0 of 28151 checks | | logic and model | met |
-| Unknown outputs after reset (sar_reset) | 0 | 0 in 3000 samples | | logic | met |
-| Setup slack (flow_setup) | at least 0 ns | 16.99 ns | flow's slow corner | routed logic | met |
-| Hold slack (flow_hold) | at least 0 ns | 0.126 ns | flow's fast corner | routed logic | met |
-| Violations after detailed routing (flow_route) | 0 | 0 | | routed logic | met |
-| Input third-order intercept (iip3, stretch) | at least -12 dBm | -30.7 dBm (-30.7 to -23.4) | ss_cold | model | missed |
-| LO leakage at the RF pin (lo_leak, stretch) | at most -60 dBm | -166.8 dBm | ff_hot | extracted core, no mismatch | met |
+| Figure | Limit | Worst | Where | View | Run | Status |
+|---|---|---|---|---|---|---|
+| Residual offset after one calibration, whole channel (function_tt) | at most 10 mV | 1.14 mV | tt | extracted core | release | met |
+| Residual offset after one calibration, whole channel (function) | at most 10 mV | 1.48 mV | ss_cold | extracted core | release | met |
+| Conversion gain, 915 MHz to 5 MHz (conv_gain) | at least 28 dB | 34.1 dB (34.1 to 43.4) | ff_hot | extracted core | release | met |
+| S11, 902 to 928 MHz (s11) | at most -8 dB | -12.7 dB | ff_hot | LNA schematic, extracted core as its load | release | met |
+| LNA noise figure at 915 MHz (lna_nf) | at most 4.5 dB | 2.75 dB | ff_hot | as s11, .noise estimate | release | met |
+| Residual offset, LNA re-enabled, 30 mismatch samples (residual) | at most 10 mV | 4.12 mV | ss_cold sample 2 | extracted core | release | met |
+| Final code's distance from either end (trim_range) | at least 1 code | 25 codes | tt sample 3 | extracted core | release | met |
+| Offset before calibration, LNA on at the reset code (pretrim, printed) | none | 42.7 mV (0.34 to 42.7) | ss_cold sample 3 | extracted core | release | printed |
+| Calibration time (cal_time) | at most 400 ns | 360.3 ns | ss_cold | extracted core, logic in Icarus | release | met |
+| Supply power while receiving (power) | at most 18 mW | 13.0 mW | tt | extracted core | release | met |
+| BB settling to half a step (bb_settle) | at most 40 ns | 34.6 ns | ss_cold | extracted core and DAC | release | met |
+| CMFB phase margin (cmfb_pm) | at least 45 deg | 68.1 deg | tt | BB amp schematic, extracted core and DAC | release | met |
+| Model gain against transistors (model_gain) | at most 1 dB | 0.16 dB | ff_hot | model, parameters from the extracted core | release | met |
+| Search logic bench, Icarus (sar_bench) | 0 failures | 0 of 28151 checks | | logic and model | release | met |
+| Search logic bench, Verilator (sar_verilator) | 0 failures | 0 of 28151 checks | | logic and model | release | met |
+| Unknown outputs after reset (sar_reset) | 0 | 0 in 3000 samples | | logic | release | met |
+| Setup slack (flow_setup) | at least 0 ns | 16.99 ns | flow's slow corner | routed logic | release | met |
+| Hold slack (flow_hold) | at least 0 ns | 0.126 ns | flow's fast corner | routed logic | release | met |
+| Violations after detailed routing (flow_route) | 0 | 0 | | routed logic | release | met |
+| Input third-order intercept (iip3, stretch) | at least -12 dBm | -30.7 dBm (-30.7 to -23.4) | ss_cold | model | release | missed |
+| LO leakage at the RF pin (lo_leak, stretch) | at most -60 dBm | -166.8 dBm | ff_hot | extracted core, no mismatch | release | met |
 
 The run table's "Where" column gives tt for the sar and flow rows, because these commands run once
 and have no process corner. The pretrim row's "Where" in the run table names tt sample 1, whose
@@ -77,17 +77,17 @@ value is 11.2 mV; the largest value is the one above.
 
 Rows of our own, from the same run:
 
-| Figure | Limit | Worst | Where | View | Status |
-|---|---|---|---|---|---|
-| LNA current (lna_current) | 2.55 to 3.45 mA | 2.95 to 3.13 mA | ss_cold, ff_hot | schematic LNA | met |
-| LNA current at 1.7 and 1.9 V, -40 and 85 C (lna_current_crossings) | 2.55 to 3.45 mA | 2.95 to 3.15 mA | ff_hot at 1.9 V, -40 C | schematic LNA | met |
-| LNA current over mismatch (lna_current_spread, printed) | 2.55 to 3.45 mA | 2.59 to 3.37 mA | ss_cold sample 2 | schematic LNA | printed |
-| LNA gain at 915 MHz (lna_gain) | 10.5 to 15 dB | 11.36 to 13.64 dB | ff_hot | schematic LNA, extracted core as its load | met |
-| First strobe's settling error (first_strobe_settle) | at most 0.3 mV | 0.27 mV | ss_cold | extracted core and DAC | met |
-| LNA gate-bias loop phase margin (lna_bias_pm) | at least 45 deg | 82.6 deg | ss_cold | schematic LNA | met |
-| Drawn cells simulated from extraction, channel and cal (channel_extracted, cal_extracted) | exactly 2 | 2 | every run | | met |
-| Mixer core conversion gain, gate to outputs (mixer_core configuration, core_gain) | at least 4.4 dB | 5.38 dB (5.38 to 7.55) | ff_hot | extracted | met |
-| DAC step error against the average step, 30 mismatch samples (dac_array configuration, step_error) | at most 0.5 steps | 0.23 steps | ss_cold sample 4 | extracted | met |
+| Figure | Limit | Worst | Where | View | Run | Status |
+|---|---|---|---|---|---|---|
+| LNA current (lna_current) | 2.55 to 3.45 mA | 2.95 to 3.13 mA | ss_cold, ff_hot | schematic LNA | release | met |
+| LNA current at 1.7 and 1.9 V, -40 and 85 C (lna_current_crossings) | 2.55 to 3.45 mA | 2.95 to 3.15 mA | ff_hot at 1.9 V, -40 C | schematic LNA | release | met |
+| LNA current over mismatch (lna_current_spread, printed) | 2.55 to 3.45 mA | 2.59 to 3.37 mA | ss_cold sample 2 | schematic LNA | release | printed |
+| LNA gain at 915 MHz (lna_gain) | 10.5 to 15 dB | 11.36 to 13.64 dB | ff_hot | schematic LNA, extracted core as its load | release | met |
+| First strobe's settling error (first_strobe_settle) | at most 0.3 mV | 0.27 mV | ss_cold | extracted core and DAC | release | met |
+| LNA gate-bias loop phase margin (lna_bias_pm) | at least 45 deg | 82.6 deg | ss_cold | schematic LNA | release | met |
+| Drawn cells simulated from extraction, channel and cal (channel_extracted, cal_extracted) | exactly 2 | 2 | every run | extracted core | release | met |
+| Mixer core conversion gain, gate to outputs (mixer_core configuration, core_gain) | at least 4.4 dB | 5.38 dB (5.38 to 7.55) | ff_hot | extracted | `signoff run signoff/mixer_core.toml` | met |
+| DAC step error against the average step, 30 mismatch samples (dac_array configuration, step_error) | at most 0.5 steps | 0.23 steps | ss_cold sample 4 | extracted | `signoff run signoff/dac_array.toml` | met |
 
 The last two rows are from `signoff run signoff/mixer_core.toml` and `signoff run
 signoff/dac_array.toml` in the release run's clone.
