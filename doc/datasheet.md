@@ -378,7 +378,7 @@ These stand on the pending list, with figures from the release run and the model
 - With +-150 mV across the mixer outputs the BB amp's input pair leaves saturation, because a gain
   of 10 limits there. The DAC's full range puts only +-15 mV across them.
 
-The stretch row iip3 is missed: the model gives -23.4 to -30.8 dBm against -12 dBm. The BB amp
+The stretch row iip3 is missed: the model gives -23.4 to -30.7 dBm against -12 dBm. The BB amp
 sets the intercept. Its own IIP3 is near 0.15 V peak at its input at tt, and the 19 dB of LNA and
 mixer gain ahead of it bring that to -21 to -30 dBm at the pin. The LNA alone is at +1.8 to
 +3.3 dBm and the mixer alone at -18.9 to -21.2 dBm.

@@ -137,7 +137,7 @@ residual budget.
 - The residual exceeds the specification's 10 mV in 11 of 10000 calibrations at ss_cold (largest
   12.54 mV, six of the ten draws), with decision noise from the .noise estimate. With the noise
   off the largest is 6.16 mV. The transistor runs cannot show this, since their devices are silent.
-- The model's IIP3 is -23.4 to -30.8 dBm against the -12 dBm stretch row.
+- The model's IIP3 is -23.4 to -30.7 dBm against the -12 dBm stretch row.
 - The noise parameters are .noise estimates with the LO stopped (the switched current's white noise
   folded from the LO frequency is in cal_noise_mv, not in noise_nv). The mixer's noise with the LO
   running is not in noise_nv.
