@@ -27,34 +27,18 @@ class PlotError(Exception):
 
 
 # TABLES
-# Whitespace-separated text with one header line of names, as wrdata writes it with wr_singlescale
-# and wr_vecnames set, and as the model bench writes its records.
+# Read as tb/measure.py reads the benches' tables; a plot takes the columns that it names.
 
 def read_table(path, columns):
     """The named columns of a table as arrays; names match without regard to case."""
-    if not os.path.isfile(path):
-        raise PlotError(f"no file {path}")
-    with open(path) as handle:
-        header = [name.lower() for name in handle.readline().split()]
-        missing = [name for name in columns if name.lower() not in header]
-        if missing:
-            raise PlotError(f"{path}: no column {', '.join(missing)} in its header ({' '.join(header[:8])})")
-        indices = [header.index(name.lower()) for name in columns]
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise PlotError(f"{path}:{number}: {len(fields)} fields, its header has {len(header)}")
-            try:
-                rows.append([float(fields[index]) for index in indices])
-            except ValueError:
-                raise PlotError(f"{path}:{number}: not a number in {line.strip()[:60]}")
-    if len(rows) < 2:
-        raise PlotError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    return {name: data[:, column] for column, name in enumerate(columns)}
+    try:
+        table = measure.load_table(path)
+    except measure.MeasureError as error:
+        raise PlotError(str(error))
+    missing = [name for name in columns if name.lower() not in table]
+    if missing:
+        raise PlotError(f"{path}: no column {', '.join(missing)} in its header ({' '.join(list(table)[:8])})")
+    return {name: table[name.lower()] for name in columns}
 
 
 def require_finite(path, table, names):

@@ -531,6 +531,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, measure.MeasureError, SpiceError, OSError, subprocess.SubprocessError) as error:
+    except (MeasureError, SpiceError, OSError, subprocess.SubprocessError) as error:
         print(f"model bench error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,47 +1,25 @@
 import math
 import os
 import re
+import sys
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tb"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 
 SOURCE_OHMS = 50.0
 
 
-# TEXT TABLES
-# ngspice's wrdata with wr_singlescale and wr_vecnames, and the model benches, write one header line
-# of names and then one row of numbers a point.
-
 def load_table(path, first=None):
-    if not os.path.isfile(path):
-        raise MeasureError(f"no table {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if len(header) < 2:
-            raise MeasureError(f"{path}: header has fewer than two names")
-        if first is not None and header[0] != first:
-            raise MeasureError(f"{path}: header starts with {header[0]}, not {first}")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number in {line.strip()[:60]}")
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
-    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+    """A table, as tb/measure.py reads it, whose every value is a finite number."""
+    table = measure.load_table(path, first)
+    for name, values in table.items():
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{path}: {name} holds a value that is not finite")
+    return table
 
 
 def column(table, name):

@@ -14,17 +14,20 @@ class MeasureError(Exception):
     pass
 
 
-# WAVEFORM FILES
-# ngspice writes them with wrdata, wr_singlescale and wr_vecnames set: one header line of
-# names, then one row a time point with time in the first column.
+# TABLES
+# ngspice writes them with wrdata, wr_singlescale and wr_vecnames set, and the model benches write
+# their records the same way: one header line of names, then one row of numbers a point.
 
-def load(path):
+def load_table(path, first=None):
+    """Every column of a table by its name in lower case; `first`, if given, must head the first."""
     if not os.path.isfile(path):
-        raise MeasureError(f"no waveform file {path}")
+        raise MeasureError(f"no file {path}")
     with open(path) as handle:
         header = handle.readline().split()
-        if len(header) < 2 or header[0] != "time":
-            raise MeasureError(f"{path}: header does not start with time: {header[:3]}")
+        if len(header) < 2:
+            raise MeasureError(f"{path}: header has fewer than two names")
+        if first is not None and header[0].lower() != first:
+            raise MeasureError(f"{path}: header starts with {header[0]}, not {first}")
         rows = []
         for number, line in enumerate(handle, start=2):
             fields = line.split()
@@ -37,11 +40,17 @@ def load(path):
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number in {line.strip()[:60]}")
     if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
+        raise MeasureError(f"{path}: fewer than two rows")
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time goes backwards")
     return {name.lower(): data[:, column] for column, name in enumerate(header)}
+
+
+def load(path):
+    """A waveform file: a table whose first column is time, in order."""
+    waves = load_table(path, "time")
+    if np.any(np.diff(waves["time"]) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    return waves
 
 
 def environment(name):

@@ -27,8 +27,8 @@ class IncludeTest(unittest.TestCase):
         cells = sorted(glob.glob(os.path.join(ROOT, "cells", "*.sp")))
         self.assertTrue(cells)
         for path in cells:
-            with self.subTest(cell=os.path.basename(path)):
-                self.assertEqual(includes_inside_bodies(open(path).read()), [])
+            with self.subTest(cell=os.path.basename(path)), open(path) as handle:
+                self.assertEqual(includes_inside_bodies(handle.read()), [])
 
     def test_nested_include_is_found(self):
         text = ".include a.sp\n.subckt top A B\n.include leaf.sp\nX1 A B leaf\n.ends\n"
