@@ -165,31 +165,19 @@ class GainOverBasebandTest(unittest.TestCase):
         self.assertAlmostEqual(table["model_db"][4], 29.4)
 
     def test_missing_column_fails(self):
-        run = RunFolder()
-        path = edited_copy("plots_gain_over_baseband.txt", "model_db", "model")
-        for corner in plots.CORNERS:
-            folder = run.add("model", corner, {})
-            shutil.copy(path, os.path.join(folder, "gain_over_baseband.txt"))
+        run = self.run_with(edited_copy("plots_gain_over_baseband.txt", "model_db", "model"))
         with self.assertRaisesRegex(plots.PlotError, "no column model_db"):
-            plots.gain_over_baseband(run.root)
+            plots.gain_over_baseband(run)
 
     def test_model_without_a_value_fails(self):
-        run = RunFolder()
-        path = edited_copy("plots_gain_over_baseband.txt", "37.9", "nan")
-        for corner in plots.CORNERS:
-            folder = run.add("model", corner, {})
-            shutil.copy(path, os.path.join(folder, "gain_over_baseband.txt"))
+        run = self.run_with(edited_copy("plots_gain_over_baseband.txt", "37.9", "nan"))
         with self.assertRaisesRegex(plots.PlotError, "model_db"):
-            plots.gain_over_baseband(run.root)
+            plots.gain_over_baseband(run)
 
     def test_no_transistor_point_fails(self):
-        run = RunFolder()
-        path = edited_copy("plots_gain_over_baseband.txt", "38.9", "nan")
-        for corner in plots.CORNERS:
-            folder = run.add("model", corner, {})
-            shutil.copy(path, os.path.join(folder, "gain_over_baseband.txt"))
+        run = self.run_with(edited_copy("plots_gain_over_baseband.txt", "38.9", "nan"))
         with self.assertRaisesRegex(plots.PlotError, "transistor_db"):
-            plots.gain_over_baseband(run.root)
+            plots.gain_over_baseband(run)
 
 
 class TwoToneTest(unittest.TestCase):
