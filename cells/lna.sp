@@ -55,7 +55,12 @@ XRB VG G VSS sky130_fd_pr__res_high_po w=0.35 l=20
 * OUT and the mixer's Gm gate stay put when EN toggles. The two cascode gates are complements that
 * cross where each cascode passes half its current, so RL's current stays nearly constant.
 XM3 OUT VCASB NR VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=200.58 ps=200.58  $ as XM2, for the same turn-on
-XM4 NR VG VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=200.58 ps=200.58  $ copy of XM1
+XM4 NR VGF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=200.58 ps=200.58  $ copy of XM1
+* The sink's gate is filtered from VG. VG carries the loop's noise at the LO frequency, which
+* reached the Gm gate through XM4 while calibrating. The logic turns the LNA off a period before
+* the start code, so the 10 ns time constant settles before the first strobe.
+XRF VG VGF VSS sky130_fd_pr__res_high_po w=0.69 l=20  $ 10 kohm
+XCF VGF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
 
 * ENABLE
 * VCAS and VCASB are complements with matched drivers and capacitors, so they cross once, briefly.

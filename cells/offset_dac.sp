@@ -1,10 +1,12 @@
+.include dac_ref.sp
 .include dac_array.sp
 
 .subckt offset_dac OUTP OUTN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF IBIAS VDD VSS
 
 * UNIT MIRROR
-XREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=32 ad=2.32 as=2.32 pd=20.6 ps=20.6  $ 32 unit fingers, so 20 uA gives 0.625 uA a unit
-XCB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF keeps switching kickback and bias noise off the gates
+XTRACK IBIAS VB VDD VSS dac_ref
+XREF VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=32 ad=2.32 as=2.32 pd=20.6 ps=20.6  $ 32 unit fingers, so 48 uA gives 1.5 uA a unit
+XCB VB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF keeps switching kickback and bias noise off the gates
 
 * SWITCH DRIVERS
 * Each bit drives its N-side switch through one inverter and its P-side switch through two.
@@ -40,5 +42,5 @@ XDHP H HALF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XDHBN HB H VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDHBP HB H VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-XARRAY OUTP OUTN B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 H HB IBIAS VDD VSS dac_array
+XARRAY OUTP OUTN B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 H HB VB VDD VSS dac_array
 .ends

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -52,10 +53,26 @@ class SpiceError(Exception):
 # (mixer, offset DAC, the channel's top) and the board are copied in without their .include lines,
 # so no listed cell is defined twice.
 
+# ngspice lowercases a deck's text, d_cosim's path included, so the logic is copied into the run
+# folder and named there without a directory.
+LOGIC_IN_PARENTS = "$ROOT/build/sar.vvp"
+LOGIC_IN_RUN = "sar.vvp"
+
+
+def stage_logic(folder):
+    built = os.path.join(ROOT, "build", "sar.vvp")
+    if not os.path.isfile(built):
+        raise MeasureError(f"no search logic build {built}; make builds it")
+    shutil.copyfile(built, os.path.join(folder, LOGIC_IN_RUN))
+
+
 def parent_text(relative):
     with open(os.path.join(ROOT, relative)) as handle:
         lines = [line for line in handle.read().splitlines() if not line.lower().startswith(".include")]
-    return "\n".join(lines).replace("$ROOT", ROOT)
+    text = "\n".join(lines).replace(LOGIC_IN_PARENTS, LOGIC_IN_RUN)
+    if "$ROOT" in text:
+        raise MeasureError(f"{relative} names $ROOT other than as {LOGIC_IN_PARENTS}")
+    return text
 
 
 def includes(parents):
@@ -318,9 +335,7 @@ def calnoise_bench(folder):
 # CHANNEL ON TRANSISTORS
 
 def channel_bench(folder, vdd):
-    vvp = os.path.join(ROOT, "build", "sar.vvp")
-    if not os.path.isfile(vvp):
-        raise MeasureError(f"no search logic build {vvp}; make builds it")
+    stage_logic(folder)
     deck = write_deck("channel.sp", template("channel.sp", ["cells/mixer.sp", "cells/offset_dac.sp",
                                                              "cells/rx_i.sp", "tb/board.sp"],
                                              tone_start=f"{TONE_START:.9g}", stop=f"{CHANNEL_STOP:.9g}"), folder)
@@ -344,6 +359,19 @@ def channel_bench(folder, vdd):
     if code != 32:
         raise MeasureError(f"the code is {code}, not the reset code 32")
     return {"gains": gains, "output_dc": measures.mean(time, output, start, stop)}
+
+
+# NOISE FIGURE
+# Double sideband: the I output takes the noise of both sidebands, and so does the source's share.
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+SOURCE_OHM = 50.0
+
+
+def channel_noise_figure(input_noise):
+    """From the input-referred density at the source EMF, in V/rtHz, against the source's own."""
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM
+    return 10 * math.log10(1 + input_noise ** 2 / (2 * source))
 
 
 # MODEL RUNS
@@ -514,6 +542,7 @@ def main():
         "cal_noise_3sigma_estimate_mv": calnoise["cal_noise_3sigma_mv"],
         "channel_output_dc_mv": channel["output_dc"] * 1e3,
         "extracted_cells": len(extracted),
+        "channel_nf_db": channel_noise_figure(input_noise),
     })
     # Each block's intercept referred to the pin, where its cubic term compresses
     for block, coefficient, ahead in (("lna", lna["lna_cubic"], 1.0),

@@ -52,6 +52,12 @@ XBBN outn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * stand-in of the baseband amplifier's bias diode, fed by I_BB
 XDBB ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* WIRE LOADS
+* The channel top's estimates for the nets between blocks
+CW_LNA out 0 30f
+CW_LOP lo_p 0 25f
+CW_LON lo_n 0 25f
+
 * BIAS LOOP PROBE
 * A series source and a shunt current source across the probe resistor at XA's drain. The
 * source shorts the resistor, so the operating point and every other run are unchanged.

@@ -252,6 +252,59 @@ class OutputTest(unittest.TestCase):
                 characterise.run_spice(deck, folder)
 
 
+# LOGIC IN A RUN FOLDER
+
+class LogicCosimulationTest(unittest.TestCase):
+    """The search logic's co-simulation, set up as the model bench sets it up, in a folder whose path
+    holds capital letters. ngspice lowercases the deck, so a path written into it would name a
+    file that is not there, and the logic would start with no ports."""
+
+    DECK = """logic co-simulation in a run folder
+VCLK clk 0 pulse(0 1.8 20n 200p 200p 19.8n 40n)
+VRST rst_n 0 pwl(0 1.8 1n 1.8 1.2n 0 10n 0 10.2n 1.8)
+VCAL cal_en 0 0
+VCMP cmp 0 0
+ABIN [clk rst_n cal_en cmp] [d_clk d_rst_n d_cal_en d_cmp] logic_in
+.model logic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
+ASAR [d_clk d_rst_n d_cal_en d_cmp] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_half d_lna_en d_cmp_clk_en d_cmp_clk d_done] sar
+{model}
+ABOUT [d_c5 d_c4 d_lna_en d_done] [c5 c4 lna_en done] logic_out
+.model logic_out dac_bridge out_low=0 out_high=1.8 t_rise=100p t_fall=100p
+.control
+tran 0.1n 200n
+meas tran code5 find v(c5) at=190n
+meas tran code4 find v(c4) at=190n
+meas tran lna find v(lna_en) at=190n
+echo "code5_v = $&code5"
+echo "code4_v = $&code4"
+echo "lna_en_v = $&lna"
+.endc
+.end
+"""
+
+    def test_reset_code_from_a_mixed_case_folder(self):
+        model = [line for line in characterise.parent_text("cells/rx_i.sp").splitlines()
+                 if line.lower().startswith(".model sar ")]
+        self.assertEqual(len(model), 1)
+        with tempfile.TemporaryDirectory() as parent:
+            folder = os.path.join(parent, "Release_Checkout", "Spec")
+            os.makedirs(folder)
+            characterise.stage_logic(folder)
+            deck = characterise.write_deck("logic.sp", self.DECK.format(model=model[0]), folder)
+            log = characterise.run_spice(deck, folder)
+            figures = measures.read_figures(log, ["code5_v", "code4_v", "lna_en_v"])
+        self.assertGreater(figures["code5_v"], 1.7)
+        self.assertLess(figures["code4_v"], 0.1)
+        self.assertGreater(figures["lna_en_v"], 1.7)
+
+    def test_other_root_paths_fail(self):
+        with tempfile.NamedTemporaryFile("w", dir=os.path.join(HERE, "cases"), suffix=".sp") as handle:
+            handle.write('.model other d_cosim simulation="ivlng" sim_args=["$ROOT/build/other.vvp"]\n')
+            handle.flush()
+            with self.assertRaises(measures.MeasureError):
+                characterise.parent_text(os.path.relpath(handle.name, os.path.join(HERE, "..")))
+
+
 # MODEL
 
 class ModelRunTest(unittest.TestCase):
@@ -296,6 +349,66 @@ class ModelRunTest(unittest.TestCase):
             expected = 3.0 - 1.0 - measures.dac_term(code, half, 5.0, 2.0, [0.0] * 6)
             self.assertAlmostEqual(level, expected, delta=1e-3, msg=f"code {code} half {half}")
         self.assertGreater(self.run_model([], 0, 1)[1][-1], self.run_model([], 63, 0)[1][-1])
+
+
+class ModelKnownAnswerTest(unittest.TestCase):
+    """Intercept and noise of the model in Icarus against the values it was given. Each must catch a
+    factor of 2: a halved intercept amplitude is 6 dB, a doubled noise sigma 6 dB or a decision
+    probability far off its normal value."""
+
+    PARAMETERS = dict(ModelRunTest.QUIET, iip3_dbm=-14.0)
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.vvp = characterise.build_model(cls.folder.name)
+        cls.decision_vvp = os.path.join(cls.folder.name, "decision.vvp")
+        subprocess.run(["iverilog", "-g2012", "-Wall", "-o", cls.decision_vvp,
+                        os.path.join(HERE, "..", "model", "rx_i_model.sv"),
+                        os.path.join(HERE, "model_decision_test.sv")], check=True, capture_output=True, timeout=60)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_two_tone_intercept(self):
+        rows = characterise.two_tone(self.vvp, self.folder.name, self.PARAMETERS, [-44.0, -40.0])
+        for row in rows:
+            self.assertAlmostEqual(measures.intercept_dbm(*row), -14.0, delta=0.3, msg=f"tones at {row[0]} dBm")
+
+    def test_noise_floor(self):
+        noisy = dict(self.PARAMETERS, noise_nv=3.0, seed=7)
+        time, value = characterise.run_model(self.vvp, self.folder.name, "noise.txt", noisy, [], 16700)
+        samples = value[time > 0.2e-6][-65536:]
+        self.assertEqual(len(samples), 65536)
+        samples = samples - np.mean(samples)
+        transform = np.fft.rfft(samples * np.hanning(len(samples)))
+        frequency = np.fft.rfftfreq(len(samples), 0.25e-9)
+        density = 2 * np.abs(transform) ** 2 / (4e9 * np.sum(np.hanning(len(samples)) ** 2))
+        band = (frequency > 8e6) & (frequency < 20e6)
+        poles = [30e6, 120e6, 60e6, 500e6]
+        expected = [records.small_signal_gain(noisy) * 3e-9 * measures.pole_response(f, poles) for f in frequency[band]]
+        ratio_db = 10 * math.log10(np.mean(density[band]) / np.mean(np.square(expected)))
+        self.assertAlmostEqual(ratio_db, 0.0, delta=1.0)
+
+    def decisions(self, **parameters):
+        arguments = ["vvp", "-n", self.decision_vvp] + characterise.plusargs(
+            dict(self.PARAMETERS, dac_step_mv=0.0, half_step_mv=0.0, offset_mv=0.0, lna_shift_mv=0.0,
+                 cmp_offset_mv=0.0, seed=11, **parameters)) + ["+strobes=4000", "+level_mv=1.0"]
+        result = subprocess.run(arguments, check=True, capture_output=True, text=True, timeout=120)
+        figures = {}
+        for line in result.stdout.splitlines():
+            name, _, value = line.partition(" = ")
+            if value:
+                figures[name] = float(value)
+        self.assertAlmostEqual(figures["level_mv"], 1.0, delta=1e-3)
+        return figures["highs"] / figures["strobes"]
+
+    def test_decision_noise_sigma(self):
+        # P(high) at 1 mV over the threshold: 0.841 for a sigma of 1 mV, 0.691 for 2 mV
+        self.assertAlmostEqual(self.decisions(cal_noise_mv=1.0, cmp_noise_mv=0.0), 0.8413, delta=0.03)
+        self.assertAlmostEqual(self.decisions(cal_noise_mv=0.0, cmp_noise_mv=1.0), 0.8413, delta=0.03)
+        self.assertAlmostEqual(self.decisions(cal_noise_mv=0.0, cmp_noise_mv=0.0), 1.0, delta=1e-9)
 
 
 # RECORDS
