@@ -103,6 +103,8 @@ model-linearity:
 model-spectrum:
 	$(call MODEL_RECORD,spectrum)
 
-# 10 mismatch draws of 1000 calibrations at each corner, with the search logic, noise on and off
+# 10 mismatch draws of 1000 calibrations at each corner, with the search logic, noise on and off.
+# The comparator's offset sigma and the LNA shift's sigma come from a sign-off run's mismatch samples.
+MISMATCH_RUN ?= $(BUILD)/signoff/nitpick_zero
 model-calibrations:
-	$(call MODEL_RECORD,calibrations,--draws 10 --per-draw 1000)
+	$(call MODEL_RECORD,calibrations,--draws 10 --per-draw 1000 --mismatch $(MISMATCH_RUN))

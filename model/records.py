@@ -20,10 +20,47 @@ RUN_SECONDS = 1800
 # MISMATCH DRAWS
 # Unit current sigma of the DAC, from the release 2 DAC array mismatch row (worst step error
 # 0.23 steps over 30 samples, taken as 2.1 sigma of the mid-scale step, sqrt(63) units each side).
+# The comparator's offset sigma and the LNA re-enable shift's sigma come from the mismatch samples
+# of a sign-off run: the comparator bench's staircase and the cal bench.
 UNIT_SIGMA = 0.23 / 2.1 / math.sqrt(63)
-COMPARATOR_SIGMA_MV = 0.7     # input pair's VT sigma, as sized in the comparator
-SHIFT_SIGMA_MV = 0.5          # spread of the LNA re-enable shift over the cal bench's samples
 OFFSET_SPAN_MV = 120.0
+MISMATCH_FIGURES = {"comparator": "cmp_offset_mv", "cal": "lna_shift_mv"}
+LEAST_SAMPLES = 5
+
+
+def sample_figures(run_folder, bench, figure):
+    """The figure from every mismatch sample of a bench in a sign-off run, by corner."""
+    base = os.path.join(run_folder, "spec", bench)
+    if not os.path.isdir(base):
+        raise MeasureError(f"no runs of {bench} in {base}")
+    found = {}
+    for name in sorted(os.listdir(base)):
+        corner, marker, _ = name.partition("_sample_")
+        if not marker:
+            continue
+        log = os.path.join(base, name, "post.log")
+        try:
+            value = measures.read_figures(log, [figure])[figure]
+        except MeasureError as error:
+            # the cal bench leaves the shift out where the final code is next to the reset code
+            if bench == "cal" and os.path.isfile(log) and "not measured" in open(log).read():
+                continue
+            raise error
+        found.setdefault(corner, []).append(value)
+    return found
+
+
+def mismatch_sigmas(run_folder, corners):
+    """Sample standard deviation of each mismatch figure at each corner."""
+    sigmas = {}
+    for bench, figure in MISMATCH_FIGURES.items():
+        values = sample_figures(run_folder, bench, figure)
+        for corner in corners:
+            chosen = values.get(corner, [])
+            if len(chosen) < LEAST_SAMPLES:
+                raise MeasureError(f"{len(chosen)} samples of {bench}.{figure} at {corner}, fewer than {LEAST_SAMPLES}")
+            sigmas.setdefault(corner, {})[figure] = float(np.std(chosen, ddof=1))
+    return sigmas
 
 
 def read_parameters(path):
@@ -195,7 +232,7 @@ def dac_draw(generator):
     return errors, half
 
 
-def calibrations(corners, binary, folder, output, draws, per_draw):
+def calibrations(corners, sigmas, binary, folder, output, draws, per_draw):
     rows = []
     summary = {}
     for corner, parameters in corners.items():
@@ -206,8 +243,8 @@ def calibrations(corners, binary, folder, output, draws, per_draw):
             for k in range(6):
                 drawn[f"dac_error_{k}"] = parameters.get(f"dac_error_{k}", 0.0) + errors[k]
             drawn["half_step_mv"] = parameters["half_step_mv"] * (1 + half)
-            drawn["cmp_offset_mv"] = parameters.get("cmp_offset_mv", 0.0) + generator.normal(0, COMPARATOR_SIGMA_MV)
-            drawn["lna_shift_mv"] = parameters.get("lna_shift_mv", 0.0) + generator.normal(0, SHIFT_SIGMA_MV)
+            drawn["cmp_offset_mv"] = parameters.get("cmp_offset_mv", 0.0) + generator.normal(0, sigmas[corner]["cmp_offset_mv"])
+            drawn["lna_shift_mv"] = parameters.get("lna_shift_mv", 0.0) + generator.normal(0, sigmas[corner]["lna_shift_mv"])
             drawn["seed"] = draw
             results = {}
             for noise in ("on", "off"):
@@ -266,6 +303,7 @@ def main():
     parser.add_argument("--folder", required=True)
     parser.add_argument("--draws", type=int, default=10)
     parser.add_argument("--per-draw", type=int, default=1000)
+    parser.add_argument("--mismatch", help="a sign-off run's folder, for the comparator and LNA-shift sigmas")
     arguments = parser.parse_args()
 
     arguments.folder = os.path.abspath(arguments.folder)
@@ -276,9 +314,14 @@ def main():
         corners[corner] = read_parameters(path)
 
     if arguments.record == "calibrations":
+        if not arguments.mismatch:
+            raise MeasureError("the calibration record needs --mismatch, a sign-off run's folder")
+        sigmas = mismatch_sigmas(arguments.mismatch, corners)
+        for corner, figures in sigmas.items():
+            report(f"mismatch sigmas at {corner}", figures)
         binary = build_verilator("cal_bench", [SEARCH_LOGIC, MODEL, os.path.join(HERE, "cal_bench.sv")],
                                  arguments.folder)
-        summary = calibrations(corners, binary, arguments.folder,
+        summary = calibrations(corners, sigmas, binary, arguments.folder,
                                os.path.join(arguments.folder, "calibrations.txt"), arguments.draws,
                                arguments.per_draw)
         for corner, figures in summary.items():

@@ -428,6 +428,42 @@ class RecordTest(unittest.TestCase):
             with self.assertRaises(measures.MeasureError):
                 records.read_parameters(os.path.join(folder, "missing.txt"))
 
+    def write_samples(self, folder, bench, figure, values, corner="tt"):
+        for index, value in enumerate(values, start=1):
+            path = os.path.join(folder, "spec", bench, f"{corner}_sample_{index}")
+            os.makedirs(path, exist_ok=True)
+            with open(os.path.join(path, "post.log"), "w") as handle:
+                handle.write(value if isinstance(value, str) else f"other = 1\n{figure} = {value}\n")
+
+    def test_mismatch_sigmas(self):
+        offsets = [0.3, -0.9, 1.2, 0.1, -0.4, 0.7]
+        shifts = [0.2, 0.5, -0.1, 0.9, 0.0, 0.4, "lna_shift_mv not measured: final code 31 is too close\n"]
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_samples(folder, "comparator", "cmp_offset_mv", offsets)
+            self.write_samples(folder, "cal", "lna_shift_mv", shifts)
+            os.makedirs(os.path.join(folder, "spec", "cal", "tt"))
+            sigmas = records.mismatch_sigmas(folder, ["tt"])["tt"]
+        self.assertAlmostEqual(sigmas["cmp_offset_mv"], float(np.std(offsets, ddof=1)), delta=1e-12)
+        self.assertAlmostEqual(sigmas["lna_shift_mv"], float(np.std(shifts[:6], ddof=1)), delta=1e-12)
+
+    def test_mismatch_sigmas_fail_without_samples(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_samples(folder, "comparator", "cmp_offset_mv", [0.1, 0.2, 0.3, 0.4, 0.5])
+            with self.assertRaises(measures.MeasureError):
+                records.mismatch_sigmas(folder, ["tt"])
+            self.write_samples(folder, "cal", "lna_shift_mv", [0.1, 0.2, 0.3, 0.4])
+            with self.assertRaises(measures.MeasureError):
+                records.mismatch_sigmas(folder, ["tt"])
+            with self.assertRaises(measures.MeasureError):
+                records.mismatch_sigmas(folder, ["ss_cold"])
+
+    def test_mismatch_sigmas_fail_on_a_garbled_log(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_samples(folder, "comparator", "cmp_offset_mv", [0.1, 0.2, 0.3, 0.4, "cmp_offset_mv = 0.3x\n"])
+            self.write_samples(folder, "cal", "lna_shift_mv", [0.1, 0.2, 0.3, 0.4, 0.5])
+            with self.assertRaises(measures.MeasureError):
+                records.mismatch_sigmas(folder, ["tt"])
+
     def test_dac_draw_keeps_the_average_step(self):
         generator = np.random.default_rng(5)
         for _ in range(20):
