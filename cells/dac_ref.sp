@@ -8,7 +8,7 @@ xtail tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * Half the supply from two equal poly units, 9 uA
 xdiv_top VDD vref VSS sky130_fd_pr__res_high_po w=0.35 l=95  $ 100 kohm
 xdiv_bot vref VSS VSS sky130_fd_pr__res_high_po w=0.35 l=95  $ 100 kohm
-xdiv_cap vref VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, 8 us against 50 kohm
+xdiv_cap vref VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, 10 ns against 50 kohm
 
 * AMPLIFIER
 * lvt inputs leave the tail 0.4 V or more at half the supply at ss_cold

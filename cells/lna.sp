@@ -47,8 +47,9 @@ XPROBE VG_A VG VSS sky130_fd_pr__res_high_po w=0.69 l=1
 XD VG VG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.3 pF sets the dominant pole, so VG recovers with 1.5 to 2 ns
 XCY SENSE VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* about 21 kohm, so its noise current costs about 0.1 dB of NF
-XRB VG G VSS sky130_fd_pr__res_high_po w=0.35 l=20
+* About 5.3 kohm. The board's 100 pF DC block charges through it at power-up (0.53 us), and its
+* noise current costs about 0.3 dB of NF.
+XRB VG G VSS sky130_fd_pr__res_high_po w=0.35 l=5
 
 * STAND-IN SINK
 * While the LNA is off, a copy of XM1 at the same gate voltage carries its current through RL, so

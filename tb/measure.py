@@ -143,6 +143,22 @@ def check_periods(edges, period, tolerance=0.01):
             raise MeasureError(f"edges at {before:g} and {after:g} s are not one {period:g} s period apart")
 
 
+def settling_time(time, value, final, band, start, skip=()):
+    """The last time after start that a value lies more than band from final, outside the skipped
+    (start, stop) windows; start itself if it never does. A value still outside at the end of the
+    run never settled, which is an error."""
+    outside = np.abs(value - final) > band
+    counted = time >= start
+    for begin, end in skip:
+        counted &= (time < begin) | (time > end)
+    late = np.nonzero(outside & counted)[0]
+    if len(late) == 0:
+        return start
+    if late[-1] == len(time) - 1:
+        raise MeasureError(f"still {abs(value[-1] - final):.4g} from {final:.4g} at the end of the run")
+    return float(time[late[-1] + 1])
+
+
 def mean(time, value, start, stop):
     grid, samples = window(time, value, start, stop)
     return np.trapezoid(samples, grid) / (stop - start)

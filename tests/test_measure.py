@@ -40,6 +40,27 @@ class ToneTest(unittest.TestCase):
 
 
 class TimeDomainTest(unittest.TestCase):
+    def test_settling_of_a_known_exponential(self):
+        time = uneven_time(10e-6, 50000)
+        value = 3e-3 * (1 - np.exp(-np.maximum(time - 1e-6, 0) / 0.5e-6))
+        settled = measure.settling_time(time, value, 3e-3, 0.01 * 3e-3, 0.0)
+        self.assertAlmostEqual(settled, 1e-6 + 0.5e-6 * math.log(100), delta=5e-9)
+        self.assertEqual(measure.settling_time(time, value, 3e-3, 0.01 * 3e-3, 9e-6), 9e-6)
+
+    def test_settling_skips_windows_in_either_order(self):
+        time = np.linspace(0, 10e-6, 10001)
+        value = np.where((time > 2e-6) & (time < 3e-6), 0.0, 1.0)
+        value = np.where((time > 5e-6) & (time < 6e-6), 0.5, value)
+        self.assertAlmostEqual(measure.settling_time(time, value, 1.0, 0.01, 0.0), 6e-6, delta=2e-8)
+        for skip in (((2e-6, 3e-6), (5e-6, 6e-6)), ((5e-6, 6e-6), (2e-6, 3e-6))):
+            self.assertEqual(measure.settling_time(time, value, 1.0, 0.01, 0.0, skip), 0.0)
+        self.assertAlmostEqual(measure.settling_time(time, value, 1.0, 0.01, 0.0, ((5e-6, 6e-6),)), 3e-6, delta=2e-8)
+
+    def test_settling_that_never_ends_fails(self):
+        time = np.linspace(0, 1e-6, 1001)
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_time(time, time * 1e6, 0.5, 0.01, 0.0)
+
     def test_mean_of_known_offset(self):
         time = uneven_time(1e-6, 20000)
         value = -4.3e-3 + 1e-3 * np.sin(2 * math.pi * 910e6 * time)
