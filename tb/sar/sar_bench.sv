@@ -5,12 +5,14 @@ module sar_bench;
   localparam real PERIOD_NS = 40.0;
   localparam real TIME_TOLERANCE_NS = 0.0005;
   localparam real LEVEL_TOLERANCE_MV = 0.01;
+  localparam real NEVER_NS = -1.0e9;
   localparam int  PRINT_LIMIT = 40;
 
   // DUT AND CHANNEL
   logic       clk;
+  logic       clock_running = 1'b1;
   logic       rst_n = 1'b1;
-  logic       cal_en = 1'b0;
+  logic       cal_en = 1'b1;
   logic       cmp;
   logic [5:0] code;
   logic       half, lna_en, cmp_clk_en, cmp_clk, done;
@@ -23,8 +25,13 @@ module sar_bench;
   sar_cal dut (.*);
   rx_i_model channel (.*);
 
+  // The clock can stop at either level and restarts on the same grid of half periods.
   initial clk = 1'b0;
-  always #(PERIOD_NS / 2.0) clk = !clk;
+
+  always begin
+    #(PERIOD_NS / 2.0);
+    if (clock_running) clk = !clk;
+  end
 
   // COUNTS
   int calibrations = 0;
@@ -43,25 +50,213 @@ module sar_bench;
     near = (a - b <= tolerance) && (b - a <= tolerance);
   endfunction
 
-  // EVENT LOG
-  // Times of the last change of each output and of every strobe since the calibration began.
-  // Only the last change is kept, so a zero-width update at an edge does not count as a glitch.
-  real strobe_ns [1024];
-  int  strobe_total;
-  real lna_en_change_ns;
-  real half_change_ns;
-  real done_change_ns;
-  real code_change_ns;
+  // REFERENCE
+  // What the outputs must be after every edge, from clk, rst_n, cal_en and cmp alone. An edge that
+  // sees cal_en low outside a search counts from the first edge after a reset and from E9 of the
+  // last search. The first edge at least three edges later that sees cal_en high is E0 of a new
+  // search, and DONE falls two edges after the low. The LNA is off from E0 to E8, the start code
+  // and the half step come at E1, the comparator strobes at E2 to E7 and E8 ends the search.
+  event       reference_edge;
+  bit         reference_valid = 1'b0;   // from the first release on
+  bit         in_reset = 1'b0;
+  int         edge_count = 0;
+  real        edge_ns = NEVER_NS;
+  int         lows_from = 0;            // first edge whose low counts
+  int         low_edge = -1;            // first counted low, -1 none
+  int         capture_edge = -1;        // E0 of the search in progress, -1 none
+  int         searches = 0;
+  int         ref_period = -1;          // k after edge Ek of a search, -1 outside
+  int         ref_bit = -1;             // bit under decision in this period, -1 none
+  bit         ref_strobe = 1'b0;        // a strobe at this edge
+  logic       ref_lna_en = 1'b1;
+  logic       ref_half = 1'b0;
+  logic       ref_done = 1'b0;
+  logic       ref_cmp_clk_en = 1'b0;
+  logic [5:0] ref_decided = 6'b100000;
 
-  always @(posedge cmp_clk) begin
-    strobe_ns[strobe_total % 1024] <= $realtime;
-    strobe_total <= strobe_total + 1;
+  task automatic reference_reset();
+    in_reset = 1'b1;
+    low_edge = -1;
+    capture_edge = -1;
+    ref_period = -1;
+    ref_bit = -1;
+    ref_lna_en = 1'b1;
+    ref_half = 1'b0;
+    ref_done = 1'b0;
+    ref_cmp_clk_en = 1'b0;
+    ref_decided = 6'b100000;
+  endtask
+
+  task automatic reference_step();
+    edge_count++;
+    edge_ns = $realtime;
+    ref_strobe = 1'b0;
+    if (!rst_n) begin
+      reference_reset();
+    end else begin
+      if (in_reset) begin
+        in_reset = 1'b0;
+        lows_from = edge_count;
+      end
+      if (capture_edge >= 0) begin
+        ref_period = edge_count - capture_edge;
+        if (ref_period >= 3) ref_decided[8 - ref_period] = cmp;
+        ref_strobe = ref_period >= 2 && ref_period <= 7;
+        ref_bit = ref_strobe ? 7 - ref_period : -1;
+        ref_half = ref_period >= 1 && ref_period <= 7;
+        ref_cmp_clk_en = ref_period >= 1 && ref_period <= 6;
+        if (ref_period == 8) begin
+          ref_lna_en = 1'b1;
+          ref_done = 1'b1;
+          ref_period = -1;
+          capture_edge = -1;
+          lows_from = edge_count + 1;
+        end
+      end else begin
+        if (!cal_en && low_edge < 0 && edge_count >= lows_from) low_edge = edge_count;
+        if (low_edge >= 0 && edge_count == low_edge + 2) ref_done = 1'b0;
+        if (cal_en && low_edge >= 0 && edge_count >= low_edge + 3) begin
+          capture_edge = edge_count;
+          ref_period = 0;
+          ref_lna_en = 1'b0;
+          low_edge = -1;
+          searches++;
+        end
+      end
+    end
+  endtask
+
+  initial forever begin
+    @(negedge rst_n);
+    reference_reset();
   end
 
-  always @(posedge lna_en or negedge lna_en) lna_en_change_ns <= $realtime;
-  always @(posedge half or negedge half) half_change_ns <= $realtime;
-  always @(posedge done or negedge done) done_change_ns <= $realtime;
-  always @(code) code_change_ns <= $realtime;
+  initial begin
+    @(posedge rst_n);
+    reference_valid = 1'b1;
+  end
+
+  initial forever begin
+    @(posedge clk);
+    reference_step();
+    -> reference_edge;
+  end
+
+  function automatic logic [5:0] reference_code();
+    logic [5:0] value;
+    value = ref_decided;
+    if (ref_period == 1) begin
+      value = 6'b100000;
+    end else if (ref_bit >= 0) begin
+      for (int i = 0; i < 6; i++) begin
+        if (i == ref_bit)          value[i] = cmp;
+        else if (i == ref_bit - 1) value[i] = 1'b1;
+        else if (i < ref_bit)      value[i] = 1'b0;
+      end
+    end
+    return value;
+  endfunction
+
+  // STROBES
+  int  strobe_count;
+  int  checked_strobes = 0;
+  real strobe_ns;
+
+  initial begin
+    strobe_count = 0;
+    strobe_ns = NEVER_NS;
+  end
+
+  always @(posedge cmp_clk) begin
+    strobe_count <= strobe_count + 1;
+    strobe_ns <= $realtime;
+  end
+
+  // LEVELS A QUARTER PERIOD AFTER EACH EDGE
+  initial forever begin
+    @(reference_edge);
+    #(PERIOD_NS / 4.0);
+    if (reference_valid) begin
+      check(lna_en === ref_lna_en, $sformatf("lna_en %b, reference %b", lna_en, ref_lna_en));
+      check(half === ref_half, $sformatf("half %b, reference %b", half, ref_half));
+      check(done === ref_done, $sformatf("done %b, reference %b", done, ref_done));
+      check(cmp_clk_en === ref_cmp_clk_en,
+            $sformatf("cmp_clk_en %b, reference %b", cmp_clk_en, ref_cmp_clk_en));
+      check(code === reference_code(), $sformatf("code %b, reference %b", code, reference_code()));
+      check(strobe_count - checked_strobes == (ref_strobe ? 1 : 0) &&
+            (!ref_strobe || near(strobe_ns, edge_ns, TIME_TOLERANCE_NS)),
+            $sformatf("%0d strobes at the edge at %0.3f ns, reference %0d", strobe_count - checked_strobes,
+                      edge_ns, ref_strobe ? 1 : 0));
+      checked_strobes = strobe_count;
+    end
+  end
+
+  // PULSE MONITOR
+  // Outside a reset every output moves at a clock edge and at least a period after its last move.
+  // The bit under decision is the exception: it follows the comparator within its period.
+  real lna_en_change_ns = NEVER_NS;
+  real half_change_ns = NEVER_NS;
+  real done_change_ns = NEVER_NS;
+  real enable_change_ns = NEVER_NS;
+  real code_change_ns [6] = '{NEVER_NS, NEVER_NS, NEVER_NS, NEVER_NS, NEVER_NS, NEVER_NS};
+  int  short_pulses = 0;
+
+  function automatic void judge_change(input string name, input real previous_ns);
+    if (reference_valid && rst_n) begin
+      check(near($realtime, edge_ns, TIME_TOLERANCE_NS), $sformatf("%s moved off a clock edge", name));
+      check($realtime - previous_ns >= PERIOD_NS - TIME_TOLERANCE_NS,
+            $sformatf("%s moved %0.3f ns after its last move", name, $realtime - previous_ns));
+      if ($realtime - previous_ns < PERIOD_NS - TIME_TOLERANCE_NS) short_pulses++;
+    end
+  endfunction
+
+  initial forever begin
+    @(lna_en);
+    judge_change("lna_en", lna_en_change_ns);
+    lna_en_change_ns = $realtime;
+  end
+
+  initial forever begin
+    @(half);
+    judge_change("half", half_change_ns);
+    half_change_ns = $realtime;
+  end
+
+  initial forever begin
+    @(done);
+    judge_change("done", done_change_ns);
+    done_change_ns = $realtime;
+  end
+
+  initial forever begin
+    @(cmp_clk_en);
+    judge_change("cmp_clk_en", enable_change_ns);
+    enable_change_ns = $realtime;
+  end
+
+  logic [5:0] previous_code = 6'bxxxxxx;
+
+  initial forever begin
+    @(code);
+    for (int i = 0; i < 6; i++) begin
+      if (code[i] !== previous_code[i]) begin
+        if (i != ref_bit || near($realtime, edge_ns, TIME_TOLERANCE_NS))
+          judge_change($sformatf("code bit %0d", i), code_change_ns[i]);
+        code_change_ns[i] = $realtime;
+      end
+    end
+    previous_code = code;
+  end
+
+  function automatic real latest_code_change_ns();
+    latest_code_change_ns = NEVER_NS;
+    foreach (code_change_ns[i])
+      if (code_change_ns[i] > latest_code_change_ns) latest_code_change_ns = code_change_ns[i];
+  endfunction
+
+  task automatic wait_edges(input int count);
+    repeat (count) @(reference_edge);
+  endtask
 
   // IDEAL SEARCH
   // Code c passes its decision while the output with c applied and the half step on the search
@@ -93,14 +288,30 @@ module sar_bench;
              channel.half_step_mv, channel.offset_mv);
   endtask
 
+  // FINAL CODE AND RESIDUAL
+  // Called more than 120 ns after done, when the output has settled at the final code.
+  task automatic check_final(input string tag, input real total_mv);
+    int  low_code, high_code;
+    real residual_mv, limit_mv;
+    low_code = passing_codes(total_mv - LEVEL_TOLERANCE_MV);
+    high_code = passing_codes(total_mv + LEVEL_TOLERANCE_MV);
+    residual_mv = bb_v * 1.0e3;
+    limit_mv = channel.dac_step_mv / 2.0 + LEVEL_TOLERANCE_MV;
+    check(!$isunknown(code) && int'(code) >= low_code && int'(code) <= high_code,
+          $sformatf("%s: code %0d, ideal %0d", tag, code, high_code));
+    if (ideal_residual_mv(total_mv, low_code) <= limit_mv &&
+        ideal_residual_mv(total_mv, high_code) >= -limit_mv)
+      check(residual_mv <= limit_mv && residual_mv >= -limit_mv,
+            $sformatf("%s: residual %0.4f mV, code %0d", tag, residual_mv, code));
+  endtask
+
   // ONE CALIBRATION
-  // cal_en rises phase_ns after a rising edge of clk and stays high until the next calibration.
+  // cal_en falls, is seen low for three edges and rises phase_ns after the third.
   task automatic calibrate(input real offset_mv, input real phase_ns);
-    real    rise_ns, capture_ns, edge_ns, total_mv, residual_mv, limit_mv;
-    int     first_strobe, strobes, low_code, high_code;
-    logic   expected_lna_en, expected_cmp_clk_en;
+    real        total_mv, capture_ns;
+    int         first_edge;
     logic [5:0] done_code;
-    string  tag;
+    string      tag;
 
     offset_v = offset_mv * 1.0e-3;
     total_mv = offset_mv + channel.offset_mv;
@@ -109,69 +320,43 @@ module sar_bench;
                     total_mv, phase_ns);
 
     cal_en = 1'b0;
-    repeat (3) @(posedge clk);
+    wait_edges(3);
     #(phase_ns);
-    first_strobe = strobe_total;
     cal_en = 1'b1;
-    rise_ns = $realtime;
-    @(posedge clk);
-    capture_ns = $realtime;
+    wait_edges(1);
+    check(capture_edge == edge_count, {tag, ": not taken at the first edge after the rise"});
+    first_edge = edge_count;
+    capture_ns = edge_ns;
 
-    // LEVELS A QUARTER PERIOD AFTER EACH EDGE
-    for (int k = 0; k <= 11; k++) begin
-      edge_ns = capture_ns + k * PERIOD_NS;
-      #(PERIOD_NS / 4.0);
-      expected_lna_en = (k == 0 || k >= 8);
-      expected_cmp_clk_en = (k >= 1 && k <= 6);
-      check(lna_en === expected_lna_en && half === !expected_lna_en,
-            $sformatf("%s: lna_en %b half %b after edge %0d", tag, lna_en, half, k));
-      check(cmp_clk_en === expected_cmp_clk_en,
-            $sformatf("%s: cmp_clk_en %b after edge %0d", tag, cmp_clk_en, k));
-      if (k == 0)
-        check(lna_en_change_ns < rise_ns && half_change_ns < rise_ns,
-              $sformatf("%s: lna_en or half moved before the second flop", tag));
-      if (k == 1) begin
-        check(code === 6'b100000, $sformatf("%s: start code %b", tag, code));
-        check(near(lna_en_change_ns, edge_ns, TIME_TOLERANCE_NS),
-              $sformatf("%s: lna_en fell at %0.3f ns, not at edge 1", tag, lna_en_change_ns));
-      end
-      if (k >= 1 && k <= 7) check(done === 1'b0, $sformatf("%s: done high after edge %0d", tag, k));
-      if (k == 8) begin
-        check(done === 1'b1, {tag, ": done low after edge 8"});
-        check(near(done_change_ns, edge_ns, TIME_TOLERANCE_NS),
-              $sformatf("%s: done rose at %0.3f ns, not at edge 8", tag, done_change_ns));
-        check(near(lna_en_change_ns, edge_ns, TIME_TOLERANCE_NS),
-              $sformatf("%s: lna_en rose at %0.3f ns, not at edge 8", tag, lna_en_change_ns));
-        check(near(half_change_ns, edge_ns, TIME_TOLERANCE_NS),
-              $sformatf("%s: half fell at %0.3f ns, not at edge 8", tag, half_change_ns));
-        done_code = code;
-      end
-      if (k < 11) @(posedge clk);
-    end
+    // E0, LNA OFF, DONE ALREADY LOW
+    #(PERIOD_NS / 4.0);
+    check(lna_en === 1'b0 && near(lna_en_change_ns, capture_ns, TIME_TOLERANCE_NS),
+          $sformatf("%s: lna_en %b, last moved at %0.3f ns, not at E0", tag, lna_en, lna_en_change_ns));
+    check(done === 1'b0 && done_change_ns <= capture_ns + TIME_TOLERANCE_NS,
+          $sformatf("%s: done %b, last moved at %0.3f ns, after E0", tag, done, done_change_ns));
 
-    // STROBES
-    strobes = strobe_total - first_strobe;
-    check(strobes == 6, $sformatf("%s: %0d strobes", tag, strobes));
-    for (int j = 0; j < strobes && j < 16; j++)
-      check(near(strobe_ns[(first_strobe + j) % 1024], capture_ns + (j + 2) * PERIOD_NS,
-                 TIME_TOLERANCE_NS),
-            $sformatf("%s: strobe %0d at %0.3f ns, not at edge %0d", tag, j + 1,
-                      strobe_ns[(first_strobe + j) % 1024], j + 2));
+    // E1, START CODE AND HALF STEP
+    wait_edges(1);
+    #(PERIOD_NS / 4.0);
+    check(code === 6'b100000 && half === 1'b1 && near(half_change_ns, edge_ns, TIME_TOLERANCE_NS),
+          $sformatf("%s: code %b half %b after E1", tag, code, half));
 
-    // FINAL CODE AND RESIDUAL
-    // The output has settled for more than 120 ns since the last code change at done.
-    low_code = passing_codes(total_mv - LEVEL_TOLERANCE_MV);
-    high_code = passing_codes(total_mv + LEVEL_TOLERANCE_MV);
-    residual_mv = bb_v * 1.0e3;
-    limit_mv = channel.dac_step_mv / 2.0 + LEVEL_TOLERANCE_MV;
-    check(code === done_code && code_change_ns <= capture_ns + 8 * PERIOD_NS + TIME_TOLERANCE_NS,
-          $sformatf("%s: code moved after done", tag));
-    check(!$isunknown(code) && int'(code) >= low_code && int'(code) <= high_code,
-          $sformatf("%s: code %0d, ideal %0d", tag, code, high_code));
-    if (ideal_residual_mv(total_mv, low_code) <= limit_mv &&
-        ideal_residual_mv(total_mv, high_code) >= -limit_mv)
-      check(residual_mv <= limit_mv && residual_mv >= -limit_mv,
-            $sformatf("%s: residual %0.4f mV, code %0d", tag, residual_mv, code));
+    // E8, END
+    wait_edges(first_edge + 8 - edge_count);
+    #(PERIOD_NS / 4.0);
+    check(done === 1'b1 && near(done_change_ns, edge_ns, TIME_TOLERANCE_NS),
+          $sformatf("%s: done %b, last moved at %0.3f ns, not at E8", tag, done, done_change_ns));
+    check(lna_en === 1'b1 && near(lna_en_change_ns, edge_ns, TIME_TOLERANCE_NS),
+          $sformatf("%s: lna_en %b, last moved at %0.3f ns, not at E8", tag, lna_en, lna_en_change_ns));
+    check(half === 1'b0 && near(half_change_ns, edge_ns, TIME_TOLERANCE_NS),
+          $sformatf("%s: half %b, last moved at %0.3f ns, not at E8", tag, half, half_change_ns));
+    done_code = code;
+
+    wait_edges(3);
+    #(PERIOD_NS / 4.0);
+    check(code === done_code && latest_code_change_ns() <= capture_ns + 8 * PERIOD_NS + TIME_TOLERANCE_NS,
+          {tag, ": code moved after done"});
+    check_final(tag, total_mv);
   endtask
 
   // RESET DURING A SEARCH
@@ -182,27 +367,162 @@ module sar_bench;
     tag = $sformatf("reset %0.3f ns after edge %0d", delay_ns, edge_index);
     offset_v = offset_mv * 1.0e-3;
     cal_en = 1'b0;
-    repeat (3) @(posedge clk);
+    wait_edges(3);
     #(PERIOD_NS / 3.0);
     cal_en = 1'b1;
-    repeat (edge_index + 1) @(posedge clk);
+    wait_edges(edge_index + 1);
     #(delay_ns);
     rst_n = 1'b0;
     #0.001;
-    first_strobe = strobe_total;
+    first_strobe = strobe_count;
     check(code === 6'b100000 && half === 1'b0 && lna_en === 1'b1 && done === 1'b0 &&
-          cmp_clk_en === 1'b0, $sformatf("%s: outputs %b %b %b %b %b, not the reset state", tag,
-          code, half, lna_en, done, cmp_clk_en));
-    repeat (2) @(posedge clk);
+          cmp_clk_en === 1'b0 && cmp_clk === 1'b0, $sformatf("%s: outputs %b %b %b %b %b %b, not the reset state",
+          tag, code, half, lna_en, done, cmp_clk_en, cmp_clk));
+    wait_edges(2);
     cal_en = 1'b0;
     #(PERIOD_NS / 2.0);
     rst_n = 1'b1;
-    repeat (4) @(posedge clk);
+    wait_edges(4);
     #(PERIOD_NS / 4.0);
-    check(strobe_total == first_strobe, $sformatf("%s: %0d strobes in and after reset", tag,
-          strobe_total - first_strobe));
+    check(strobe_count == first_strobe, $sformatf("%s: %0d strobes in and after reset", tag,
+          strobe_count - first_strobe));
     check(code === 6'b100000 && half === 1'b0 && lna_en === 1'b1 && done === 1'b0,
           $sformatf("%s: not idle after release", tag));
+  endtask
+
+  // NO START AFTER RESET
+  // cal_en is high through a reset and after its release, so no rise is seen.
+  task automatic release_with_cal_en_high(input real delay_ns);
+    int  first_search, first_strobe;
+    real release_ns;
+    string tag;
+    tag = $sformatf("release %0.3f ns after an edge with cal_en high", delay_ns);
+    cal_en = 1'b1;
+    wait_edges(2);
+    #(delay_ns);
+    rst_n = 1'b0;
+    wait_edges(2);
+    #(delay_ns);
+    rst_n = 1'b1;
+    release_ns = $realtime;
+    first_search = searches;
+    first_strobe = strobe_count;
+    wait_edges(20);
+    #(PERIOD_NS / 4.0);
+    check(searches == first_search && strobe_count == first_strobe && lna_en === 1'b1 && half === 1'b0 &&
+          done === 1'b0 && lna_en_change_ns < release_ns, $sformatf("%s: a search started", tag));
+  endtask
+
+  // CAL_EN DROP AND RISE DURING A SEARCH
+  // The edges from E(first_low) on see cal_en low for low_edges edges, then high. Lows from E1 to
+  // E8 are ignored, so the search runs on alone. A low seen at E9 or later starts a second search
+  // at the first edge at least three edges after it.
+  task automatic drop_and_rise(input real offset_mv, input int first_low, input int low_edges,
+                               input real phase_ns);
+    real   total_mv, capture_ns;
+    int    first_edge, first_search, expected_searches;
+    int    first_counted_low, second_capture;
+    string tag;
+
+    offset_v = offset_mv * 1.0e-3;
+    total_mv = offset_mv + channel.offset_mv;
+    calibrations++;
+    tag = $sformatf("calibration %0d, cal_en low at E%0d to E%0d, moved %0.3f ns after edges",
+                    calibrations, first_low, first_low + low_edges - 1, phase_ns);
+
+    cal_en = 1'b0;
+    wait_edges(3);
+    #(phase_ns);
+    first_search = searches;
+    cal_en = 1'b1;
+    wait_edges(1);
+    first_edge = edge_count;
+    capture_ns = edge_ns;
+
+    // a second search if a low lands at E9 or later
+    first_counted_low = first_low >= 9 ? first_low : 9;
+    expected_searches = first_low + low_edges - 1 >= 9 ? 2 : 1;
+    second_capture = first_counted_low + 3;
+    if (second_capture < first_low + low_edges) second_capture = first_low + low_edges;
+
+    fork
+      begin
+        wait_edges(first_low - 1);
+        #(phase_ns);
+        cal_en = 1'b0;
+        wait_edges(low_edges);
+        #(phase_ns);
+        cal_en = 1'b1;
+      end
+      begin
+        wait_edges(8);
+        #(PERIOD_NS / 4.0);
+        check(done === 1'b1, {tag, ": done low after E8"});
+        wait_edges(3);
+        #(PERIOD_NS / 4.0);
+        check_final({tag, ", first search"}, total_mv);
+      end
+    join
+
+    if (expected_searches == 2) begin
+      wait_edges(first_edge + second_capture + 11 - edge_count);
+      #(PERIOD_NS / 4.0);
+      check(near(lna_en_change_ns, capture_ns + (second_capture + 8) * PERIOD_NS, TIME_TOLERANCE_NS) &&
+            done === 1'b1, {tag, ": second search did not end at its E8"});
+      check_final({tag, ", second search"}, total_mv);
+    end
+    wait_edges(10);
+    check(searches - first_search == expected_searches,
+          $sformatf("%s: %0d searches, expected %0d", tag, searches - first_search, expected_searches));
+  endtask
+
+  // STOPPED CLOCK
+  // The clock stops at the given level after edge k of a search. Nothing may move while it is
+  // stopped, and rst_n alone must then give the reset state.
+  task automatic stop_in_search(input real offset_mv, input int edge_index, input logic level);
+    real   stop_ns;
+    int    first_strobe;
+    logic [10:0] held;
+    string tag;
+    tag = $sformatf("clock stopped %s after edge %0d", level ? "high" : "low", edge_index);
+    offset_v = offset_mv * 1.0e-3;
+    cal_en = 1'b0;
+    wait_edges(3);
+    #(PERIOD_NS / 3.0);
+    cal_en = 1'b1;
+    wait_edges(edge_index + 1);
+    #(level ? 2.0 : PERIOD_NS / 2.0 + 2.0);
+    clock_running = 1'b0;
+    stop_ns = $realtime;
+    held = {code, half, lna_en, cmp_clk_en, cmp_clk, done};
+    first_strobe = strobe_count;
+
+    #(PERIOD_NS / 2.0);
+    cal_en = 1'b0;
+    #2000;
+    check(clk === level, {tag, ": clock not stopped"});
+    check(lna_en === 1'b0 && done === 1'b0 && half === (edge_index >= 1 && edge_index <= 7),
+          $sformatf("%s: lna_en %b done %b half %b", tag, lna_en, done, half));
+    check({code, half, lna_en, cmp_clk_en, cmp_clk, done} === held && strobe_count == first_strobe &&
+          lna_en_change_ns < stop_ns && done_change_ns < stop_ns && half_change_ns < stop_ns &&
+          latest_code_change_ns() < stop_ns, {tag, ": an output moved while the clock was stopped"});
+
+    rst_n = 1'b0;
+    #1;
+    check(lna_en === 1'b1 && done === 1'b0 && code === 6'b100000 && half === 1'b0 && cmp_clk === 1'b0 &&
+          cmp_clk_en === 1'b0, $sformatf("%s: outputs %b %b %b %b %b %b in reset", tag, code, half,
+          lna_en, done, cmp_clk_en, cmp_clk));
+    #100;
+    rst_n = 1'b1;
+    #100;
+    check(lna_en === 1'b1 && done === 1'b0 && code === 6'b100000 && half === 1'b0 && cmp_clk === 1'b0 &&
+          cmp_clk_en === 1'b0, $sformatf("%s: outputs %b %b %b %b %b %b after release", tag, code, half,
+          lna_en, done, cmp_clk_en, cmp_clk));
+    clock_running = 1'b1;
+    wait_edges(4);
+    #(PERIOD_NS / 4.0);
+    check(strobe_count == first_strobe && lna_en === 1'b1 && half === 1'b0 && done === 1'b0,
+          {tag, ": not idle after the clock restarted"});
   endtask
 
   // SEQUENCE
@@ -210,6 +530,7 @@ module sar_bench;
   // to 36 above the centre (the trim range is 31.75 steps either side). cal_en rises 1 ps after
   // every half nanosecond of the period, and 1 ps before both edges.
   real phases [82];
+  real drop_phases [3] = '{0.001, PERIOD_NS / 2.0, PERIOD_NS - 0.001};
   real step_mv;
   int  first_code;
 
@@ -218,11 +539,17 @@ module sar_bench;
     phases[80] = PERIOD_NS / 2.0 - 0.001;
     phases[81] = PERIOD_NS - 0.001;
 
+    // cal_en is high from the start, so the release must not start a search. The first reset
+    // spans a falling clock edge, because Verilator starts every flop at 0, so that reset_n never
+    // falls and the decision register, clocked on the falling edge, resets only at such an edge.
     #1 rst_n = 1'b0;
-    #12 rst_n = 1'b1;
+    #92 rst_n = 1'b1;
     #1;
     check_model_ideal();
     step_mv = channel.dac_step_mv;
+    wait_edges(20);
+    check(searches == 0 && strobe_count == 0 && lna_en === 1'b1 && done === 1'b0,
+          "a search started after reset with cal_en held high");
 
     // offset and phase sweep, each calibration after the last without a reset
     for (int i = -36 * 8; i < 36 * 8; i++)
@@ -242,6 +569,29 @@ module sar_bench;
     reset_in_search(-40.0, 4, PERIOD_NS / 2.0 + 0.001);
     calibrate(-40.0, 39.999);
 
+    // release with cal_en high, in either half of the period
+    release_with_cal_en_high(7.0);
+    calibrate(33.5 * step_mv / 8.0, 3.0);
+    release_with_cal_en_high(PERIOD_NS / 2.0 + 7.0);
+    calibrate(-33.5 * step_mv / 8.0, 33.0);
+
+    // cal_en drops for one to three edges anywhere from E1 to E10
+    for (int first_low = 1; first_low <= 10; first_low++)
+      for (int low_edges = 1; low_edges <= 3; low_edges++)
+        drop_and_rise((first_low * 29 - low_edges * 53 + 0.5) * step_mv / 8.0, first_low, low_edges,
+                      drop_phases[(first_low + low_edges) % 3]);
+    calibrate(12.5 * step_mv / 8.0, 17.0);
+
+    // clock stopped at either level after every edge of a search, then reset alone
+    for (int k = 0; k <= 7; k++) begin
+      stop_in_search((k * 37 - 120 + 0.5) * step_mv / 8.0, k, 1'b1);
+      calibrate((k * 37 - 120 + 0.5) * step_mv / 8.0, 11.0);
+      stop_in_search((130 - k * 41 + 0.5) * step_mv / 8.0, k, 1'b0);
+      calibrate((130 - k * 41 + 0.5) * step_mv / 8.0, 29.0);
+    end
+
+    $display("searches = %0d", searches);
+    $display("short_pulses = %0d", short_pulses);
     $display("calibrations = %0d", calibrations);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
