@@ -13,6 +13,11 @@ export SYNTH_HDL_FRONTEND = slang
 export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 10 10 90 90
 
+# PORT BUFFERS
+# The flow's own pick is a delay buffer, 0.55 to 0.69 ns at slow on each side of the path from cmp
+# to the code, which has 3 ns.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 # CORNERS
 LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 

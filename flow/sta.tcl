@@ -22,3 +22,12 @@ foreach {name value} [list setup $setup hold $hold] {
 # worst_slack_cmd returns seconds
 puts [format "%s_setup_slack_ns = %.4f" $corner [expr {$setup * 1e9}]]
 puts [format "%s_hold_slack_ns = %.4f" $corner [expr {$hold * 1e9}]]
+
+# COMPARATOR TO CODE
+# A path end's slack property is in the Liberty's unit, ns.
+set ends [find_timing_paths -from [get_ports cmp] -to [get_ports {code[*]}] -path_delay max]
+if {[llength $ends] != 1} {
+  puts stderr "no path from cmp to the code timed at $corner"
+  exit 1
+}
+puts [format "%s_cmp_code_slack_ns = %.4f" $corner [get_property [lindex $ends 0] slack]]
