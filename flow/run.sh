@@ -35,4 +35,4 @@ for corner in slow fast; do
 done
 
 # FIGURES
-python3 flow/report.py "$work/sta_slow.log" "$work/sta_fast.log" "$logs/5_2_route.json"
+python3 flow/report.py "$work/sta_slow.log" "$work/sta_fast.log" "$logs/5_2_route.json" "$logs/6_report.json"
