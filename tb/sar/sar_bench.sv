@@ -51,11 +51,11 @@ module sar_bench;
   endfunction
 
   // REFERENCE
-  // What the outputs must be after every edge, from clk, rst_n, cal_en and cmp alone. An edge that
-  // sees cal_en low outside a search counts from the first edge after a reset and from E9 of the
-  // last search. The first edge at least three edges later that sees cal_en high is E0 of a new
-  // search, and DONE falls two edges after the low. The LNA is off from E0 to E8, the start code
-  // and the half step come at E1, the comparator strobes at E2 to E7 and E8 ends the search.
+  // What the outputs must be after every edge, from clk, rst_n, cal_en and cmp alone. Edges that
+  // see cal_en low count from the first edge after a release and from E9 of the last search. The
+  // first edge that sees cal_en high at least three edges after the first counted low is E0 of a
+  // new search, and DONE falls two edges after that low. The LNA is off from E0 to E8, the start
+  // code and the half step come at E1, the comparator strobes at E2 to E7 and E8 ends the search.
   event       reference_edge;
   bit         reference_valid = 1'b0;   // from the first release on
   bit         in_reset = 1'b0;
