@@ -5,11 +5,16 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 .PHONY: all gds pictures crossings sim test test-sar flow signoff clean
 
-all: $(BUILD)/sar.vvp gds
+all: $(BUILD)/sar.vvp $(BUILD)/sar_late.vvp gds
 
 $(BUILD)/sar.vvp: rtl/sar_cal.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ $<
+
+# The settling bench's logic whose first synchroniser flop resolves a period late
+$(BUILD)/sar_late.vvp: rtl/sar_cal.sv tb/settle_late.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ $^
 
 # LAYOUT
 # The drawn cells, mixer_core and dac_array, written into build/gds.

@@ -7,6 +7,13 @@
 .include comparator.sp
 .include logic_buf.sp
 
+* LOGIC MODELS
+* At file level, so that a testbench can give the search logic another build: of two global
+* definitions of a model, ngspice takes the first.
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar.vvp"] delay=100p irreversible=1
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
 .subckt rx_i RFG RFS LO_P LO_N BBOUT_P BBOUT_N CLK CAL_EN RST_N DONE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 IBIAS VDD VSS
 
 * ANALOG PATH
@@ -23,17 +30,14 @@ XBCLK CLK CLK_B VDD VSS logic_buf
 XBCAL CAL_EN CAL_EN_B VDD VSS logic_buf
 XBRST RST_N RST_N_B VDD VSS logic_buf
 ABIN [CLK_B RST_N_B CAL_EN_B CMP_P] [D_CLK D_RST_N D_CAL_EN D_CMP] logic_in
-.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * SEARCH LOGIC
 ASAR [D_CLK D_RST_N D_CAL_EN D_CMP] [D_C5 D_C4 D_C3 D_C2 D_C1 D_C0 D_HALF D_LNA_EN D_CMP_CLK_EN D_CMP_CLK D_DONE] sar
-.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar.vvp"] delay=100p irreversible=1
 
 * LOGIC OUTPUTS
 * The bridges drive transistor inputs only: the DAC switch drivers, the LNA enable inverter,
 * the comparator clock buffer and the pin buffers.
 ABOUT [D_C5 D_C4 D_C3 D_C2 D_C1 D_C0 D_HALF D_LNA_EN D_CMP_CLK D_DONE] [C5 C4 C3 C2 C1 C0 HALF LNA_EN CMP_CLK DONE_I] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 XBDONE DONE_I DONE VDD VSS logic_buf
 XBC5 C5 CODE5 VDD VSS logic_buf
 XBC4 C4 CODE4 VDD VSS logic_buf
