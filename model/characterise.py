@@ -288,28 +288,12 @@ def comparator_bench(folder):
     figures = measures.read_figures(log, ["preamp_noise_v", "preamp_gain"])
 
     table = measures.load_table(os.path.join(folder, "comparator_staircase.dat"), "time")
-    time = measures.column(table, "time")
     vdd = float(measure.environment("SIGNOFF_VDD"))
-    edges = measure.rising_edges(time, measures.column(table, "v(clk)"), vdd / 2, 0.0, COMPARATOR_STEPS)
-    inputs, decisions = [], []
-    for edge in edges:
-        inputs.append(measure.value_at(time, measures.column(table, "input"), edge))
-        decided = measure.value_at(time, measures.column(table, "decision"), edge + 15e-9)
-        if abs(decided) < 0.5 * vdd:
-            raise MeasureError(f"comparator output {decided:.3f} V at {edge + 15e-9:g} s is not a decision")
-        decisions.append(decided > 0)
-    threshold = decision_threshold(inputs, decisions)
+    threshold = measure.staircase_threshold(measures.column(table, "time"), measures.column(table, "v(clk)"),
+                                            measures.column(table, "input"), measures.column(table, "decision"),
+                                            vdd, COMPARATOR_STEPS)
     return {"cmp_offset_mv": -threshold * 1e3,
             "cmp_noise_mv": figures["preamp_noise_v"] / figures["preamp_gain"] * 1e3}
-
-
-def decision_threshold(inputs, decisions):
-    """The input where a rising staircase turns the decisions from low to high, once."""
-    flips = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
-    if len(flips) != 1 or decisions[0] or not decisions[-1]:
-        raise MeasureError(f"decisions over the staircase do not turn high once: {decisions}")
-    index = flips[0]
-    return (inputs[index - 1] + inputs[index]) / 2
 
 
 def calnoise_bench(folder):

@@ -211,6 +211,30 @@ def final_code(waves, time, at, vdd):
                           vdd / 2)
 
 
+# COMPARATOR STAIRCASE
+
+def decision_threshold(inputs, decisions):
+    """The input where a rising staircase turns the decisions from low to high, once."""
+    flips = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
+    if len(flips) != 1 or decisions[0] or not decisions[-1]:
+        raise MeasureError(f"decisions over the staircase do not turn high once: {decisions}")
+    index = flips[0]
+    return (inputs[index - 1] + inputs[index]) / 2
+
+
+def staircase_threshold(time, clock, level, decision, vdd, count, settle=15e-9):
+    """The comparator's threshold from a rising input staircase, one level a strobe: the input at
+    each rising clock edge and the decision settle seconds later, which must be a full swing."""
+    inputs, decisions = [], []
+    for edge in rising_edges(time, clock, vdd / 2, 0.0, count):
+        inputs.append(value_at(time, level, edge))
+        decided = value_at(time, decision, edge + settle)
+        if abs(decided) < 0.5 * vdd:
+            raise MeasureError(f"comparator output {decided:.3f} V at {edge + settle:g} s is not a decision")
+        decisions.append(decided > 0)
+    return decision_threshold(inputs, decisions)
+
+
 def report(figures):
     for name, number in figures.items():
         if number is None or not math.isfinite(number):

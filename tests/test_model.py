@@ -11,6 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 sys.path.insert(0, os.path.join(HERE, "..", "tb"))
 import characterise  # noqa: E402
+import measure  # noqa: E402
 import measures  # noqa: E402
 import records  # noqa: E402
 
@@ -193,19 +194,19 @@ class ThresholdTest(unittest.TestCase):
     def test_rising_staircase(self):
         inputs = [-1e-3 + 0.1e-3 * k for k in range(21)]
         decisions = [level > 0.23e-3 for level in inputs]
-        self.assertAlmostEqual(characterise.decision_threshold(inputs, decisions), 0.25e-3, delta=1e-9)
+        self.assertAlmostEqual(measure.decision_threshold(inputs, decisions), 0.25e-3, delta=1e-9)
 
     def test_decisions_that_turn_twice_fail(self):
         inputs = [0.1e-3 * k for k in range(6)]
         with self.assertRaises(measures.MeasureError):
-            characterise.decision_threshold(inputs, [False, True, False, True, True, True])
+            measure.decision_threshold(inputs, [False, True, False, True, True, True])
 
     def test_decisions_that_never_turn_fail(self):
         inputs = [0.1e-3 * k for k in range(6)]
         with self.assertRaises(measures.MeasureError):
-            characterise.decision_threshold(inputs, [False] * 6)
+            measure.decision_threshold(inputs, [False] * 6)
         with self.assertRaises(measures.MeasureError):
-            characterise.decision_threshold(inputs, [True] * 6)
+            measure.decision_threshold(inputs, [True] * 6)
 
 
 # NGSPICE OUTPUT
