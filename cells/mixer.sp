@@ -3,69 +3,84 @@
 .subckt mixer IN LOP LON DACP DACN OUTP OUTN IBIAS VDD VSS
 
 * INPUT COUPLING
-* 0.46 pF; with the 5.9 kohm resistor and the Gm bias diode behind it the time constant is 3.7 ns
-* at tt and 4.5 ns at ss_cold
 xcc IN RF sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xrb GBIAS RF VSS sky130_fd_pr__res_high_po w=0.69 l=11.4
+xrb GB RF VSS sky130_fd_pr__res_high_po w=0.69 l=11.4
 
-* GM BIAS
-* IBIAS is turned around into a PMOS reference and scaled up to 0.17 mA. A diode made from one Gm
-* unit then sets the Gm gate. A narrow diode at 20 uA tracks the 7/0.18 units poorly across corners.
-xna IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb PREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* L = 2 um holds the ratio while the drain moves with GREF
-xpref PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xpgm GREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* GM BIAS REFERENCE
+* Constant-gm reference against the load's poly. Its diode and K unit are drawn in the core's Gm
+* row, and the diode's gate biases the Gm units through xrb. Each of the two sits under its own
+* small switch pair at the core switches' density, so its drain follows SW as the Gm units' do.
+xpm DT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xpd PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xrk KS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=9
+xdsp DT LOP DS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdsn DT LON DS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xksp PG LOP KD VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xksn PG LON KD VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* The diode is folded through its own switch pair so that its drain sits at the SW voltage like the
-* core. 15 kohm at 20 uA lifts the switch drains 0.3 V above the gate, which keeps the pair out of
-* triode at ff_hot.
-xrls GREF GBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=14.1
-xnls GBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdsp GREF LOP SWBIAS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xdsn GREF LON SWBIAS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xdio SWBIAS GBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* The diode's gate sits 0.4 V under DT, which keeps its switch pair out of triode at the LO peaks.
+* The shift current is a fixed share of the K current, so the mirror ratio holds at every corner.
+xps SH PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xnsd SH SH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnls GB SH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrls DT GB VSS sky130_fd_pr__res_high_po w=0.35 l=14.5
 
-* REPLICA AND BLEED
-* One Gm unit behind one switch pair, both as in the core, so its drain follows SW and it carries
-* a sixth of the Gm current
-xrgm SWREP GBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xrsp PREP LOP SWREP VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xrsn PREP LON SWREP VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* START-UP
+xsu1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu2 SU GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu3 PG SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* LVT so the diode sits above SW and leaves drain voltage for the replica switches. 2 % wider than
-* a bleed unit, which trims the switched current to 0.15 mA at tt.
-xprep PREP PREP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.3 l=0.5 ad=4.727 as=4.727 pd=33.18 ps=33.18
+* SWITCHED-CURRENT LOOP
+xna IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnr REP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcr REP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* 20 kohm and 0.53 pF keep the replica's LO ripple off the bleed gate
-xrf PREP PBLEED VSS sky130_fd_pr__res_high_po w=0.35 l=19
+* common-mode sense
+xrsp DACP CMS VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xrsn DACN CMS VSS sky130_fd_pr__res_high_po w=0.35 l=19
+xcs CMS VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* level shift
+xfc VDD CMS FC VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfr VDD REP FR VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnfc FC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnfr FR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* error amplifier
+xap OD FC TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xan ERRA FR TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xnt TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlp OD OD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlm ERRA OD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* The testbench breaks the loop across this resistor for its loop-gain probe
+xprobe ERRA ERR VSS sky130_fd_pr__res_high_po w=0.69 l=1
+xcd ERR VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* bleed gate filter and bleed
+xrf ERR PBLEED VSS sky130_fd_pr__res_high_po w=0.35 l=19
 xcf PBLEED VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-
-* Five units against the replica's one leave a switched current of one unit, 0.15 mA
-xbl1 SW PBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbl2 SW PBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbl3 SW PBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbl4 SW PBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbl5 SW PBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbl1 SW PBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbl2 SW PBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbl3 SW PBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbl4 SW PBLEED VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * CORE
-xcore RF SW LOP LON DACP DACN VDD VSS mixer_core
+xcore RF SW LOP LON XP XN DACP DACN REP GB DS KD KS VDD VSS mixer_core
+
+* SWITCH DRAIN FILTER
+xc0 XP XN sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xrxp XP DACP VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrxn XN DACN VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * OUTPUT FILTER
-* C1 is 2.8 pF across the outputs plus 0.4 pF to ground, 6 pF a side against RL for about 65 MHz.
-* A quarter under the first cut, so bb_settle holds at ss_cold; the LO ripple at the comparator
-* stays under 0.3 mV peak.
-xc1a DACP DACN sky130_fd_pr__cap_mim_m3_1 w=26 l=27
-xc1b DACP DACN sky130_fd_pr__cap_mim_m3_1 w=26 l=27
+xc1 DACP DACN sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xc1p DACP VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc1n DACN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-
-* R2 is 1 kohm to keep its kT/C low. C2 is 1.06 pF across plus 0.18 pF to ground, about 2.9 pF a
-* side with the BB amp input, for about 55 MHz.
 xr2p DACP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 xr2n DACN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-xc2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xc2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=9
-xc2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=9
+xc2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xc2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends

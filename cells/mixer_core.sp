@@ -1,23 +1,38 @@
-.subckt mixer_core RF SW LOP LON OUTP OUTN VDD VSS
+.subckt mixer_core RF SW LOP LON XP XN OUTP OUTN REP GB DS KD KS VDD VSS
 
 * TRANSCONDUCTOR
-* Six 7/0.18 units give gm near 9 mS at 0.9 mA. L = 0.18 um has about half the output conductance
-* of 0.15 um. Each unit matches the bias diode and the replica in the mixer.
+* Five 7/0.18 units at the constant-gm density, about 175 uA and 1.7 mS each at tt. They are drawn
+* in one row with the reference's diode and K unit, at the same diffusion lengths.
 xgm1 SW RF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xgm2 SW RF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xgm3 SW RF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xgm4 SW RF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xgm5 SW RF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xgm6 SW RF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* GM BIAS UNITS
+xbd DS GB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ reference diode, folded through its own switch pair
+xbk1 KD GB KS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ K units, the pair at 2/7 of the diode current
+xbk2 KD GB KS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * SWITCH PAIR
-* 18/0.15 near weak inversion at 0.15 mA, for a low impedance at SW and a high SW voltage
-xswp OUTP LOP SW VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xswn OUTN LON SW VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xswp XP LOP SW VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ low SW impedance at 0.44 mA
+xswn XN LON SW VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * LOADS
-* Triode PMOS, 407 ohm at tt with the gate at VSS. 12 um2 each keeps the load mismatch near 0.3 %.
-xldp OUTP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xldn OUTN VSS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Four 1.41/5 strips a side, 357 ohm at tt
+xlp1 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+xlp2 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+xlp3 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+xlp4 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+xln1 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+xln2 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+xln3 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+xln4 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+
+* LOAD REPLICA
+* Three of the load strips in series, 12 RL, for the switched-current loop
+xrr1 VDD REP1 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+xrr2 REP1 REP2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+xrr3 REP2 REP VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
 
 .ends
