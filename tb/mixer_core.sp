@@ -6,14 +6,16 @@ mixer core testbench, 915 MHz tone at the Gm gate against a 910 MHz LO, 5 MHz co
 * SUPPLIES
 vdd vdd 0 {vdd}
 vcore vdd vdd_core 0
-* bleed source of the mixer, leaving one Gm unit's current to the switches
-ibleed vdd sw dc 0.75m
+
+* GM BIAS
+* The reference diode at a Gm unit's tt current, a fixed bleed that leaves 0.45 mA to the
+* switches, and the replica at the loop's reference current. The K units are grounded.
+ibias vdd gb dc 165u
+ibleed vdd sw dc 375u
+irep rep 0 dc 20u
 
 * STIMULI
-* Gm gate bias from one 7/0.18 unit at a Gm unit's current
-ibias vdd gbias dc 150u
-xdio gbias gbias 0 0 sky130_fd_pr__nfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xrbias gbias rf 0 sky130_fd_pr__res_high_po w=0.69 l=20  $ 10 kohm
+xrbias gb rf 0 sky130_fd_pr__res_high_po w=0.69 l=20  $ 10 kohm
 vrf rf_src 0 dc 0 sin(0 1m 915e6)
 xcc rf_src rf sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2 pF
 
@@ -24,10 +26,16 @@ xrlop lop_src lop 0 sky130_fd_pr__res_high_po w=5.73 l=5.63
 xrlon lon_src lon 0 sky130_fd_pr__res_high_po w=5.73 l=5.63
 
 * DUT
-xcore rf sw lop lon outp outn vdd_core 0 mixer_core
-* C1 of the mixer, 6 pF a side
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xcore rf sw lop lon xp xn outp outn rep gb gb 0 0 vdd_core 0 mixer_core
+
+* LOADS
+* The mixer's switch drain filter and C1
+xc0 xp xn sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xrxp xp outp 0 sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrxn xn outn 0 sky130_fd_pr__res_high_po w=1.41 l=3.2
+xc1 outp outn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc1p outp 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc1n outn 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 .save v(outp) v(outn) v(rf) v(sw) i(vcore)
 
@@ -49,8 +57,9 @@ let gate915 = 2 * sqrt(mean(vgate * cos(ph))^2 + mean(vgate * sin(ph))^2)
 let core_gain_db = 20 * log10(out5 / gate915)
 
 * DC LEVELS
+* The core's supply carries the load current and the replica's 20 uA
 let out_cm_v = mean(v(outp)[0,last] + v(outn)[0,last]) / 2
-let isw_ua = 1e6 * mean(i(vcore)[0,last])
+let isw_ua = 1e6 * mean(i(vcore)[0,last]) - 20
 let sw_v = mean(v(sw)[0,last])
 print core_gain_db out_cm_v isw_ua sw_v
 .endc
