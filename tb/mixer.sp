@@ -100,7 +100,8 @@ print sw_v gm_gate_v bleed_gate_v lo_cm_v lo_high_v ibias_mix_v
 
 * GM AND SWITCH CUTOFF
 * With the LO at rest both switches carry the Gm's signal current, so at 100 MHz, above the
-* coupling corner and far below the SW pole, the drain filter currents give the Gm's gm. The
+* coupling corner and far below the SW pole, the drain filter currents give the Gm's gm as the
+* switches receive it, about 6 % under the units' sum because of the bleed and SW admittance. The
 * resistors' currents are not kept in .ac, so each is its body voltage times the body's
 * conductance at the operating point. The switches cut off when the RF current's amplitude passes
 * Isw. At the pin, 12.7 dB of LNA gain refers the gate swing to the available source voltage.
