@@ -2,76 +2,113 @@
 
 * BIAS
 xbias_diode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ takes the 20 uA pin current, 5 uA/um
-xbias_top vbp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA for the top source reference
-xbias_casc vcp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA for the cascode gate
-xbias_cmfb cmfb_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 40 uA CMFB tail
+xbias_casc vcp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA for the cascode gate
+xbias_cmfb cmfb_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA CMFB tail
+xbias_pref vbp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA into the PMOS reference
 
-* TOP SOURCE REFERENCE
-* Cascoded, so its drain sits at the fold voltage like the main sources
-xtop_ref top_ref_drain vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ one eighteenth of a top source
-xtop_ref_casc vbp vcp top_ref_drain VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ one quarter of a cascode
+* DRIVE SINK REFERENCE
+* The drive sinks' noise reaches the input like a signal current at the fold, so they run at
+* 10 uA behind 30 kohm of poly each, and their gate comes from a replica with the same degeneration.
+xpref_diode vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
+xdrive_ref_source vdn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copies 10 uA into the replica
+xdrive_ref vdn vdn dref_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same device as a drive sink
+xdrive_ref_deg1 dref_1 dref_2 VSS sky130_fd_pr__res_high_po w=0.69 l=30.9  $ 15 kohm
+xdrive_ref_deg2 dref_2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30.9  $ 15 kohm
 
 * CASCODE GATE
-* One resistor drop below the cascode's own VSG, which puts the fold nodes 20 uA x 15 kohm below VDD.
-* The cascodes are low-VT so that this gate stays well above the NMOS sink's VDSAT at -40 C and 1.7 V.
-xfold_drop VDD fold_ref VSS sky130_fd_pr__res_high_po w=0.69 l=30.7  $ 15 kohm
-xcasc_diode fold_ref vcp vcp VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ cascode current density at 20 uA
+* Eight fold-top units carry 10 uA, so the fold tops sit at the same 0.41 V drop with eight times
+* the current, whatever the poly's corner.
+xfold_drop1 VDD fold_ref_1 VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
+xfold_drop2 fold_ref_1 fold_ref_2 VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
+xfold_drop3 fold_ref_2 fold_ref_3 VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
+xfold_drop4 fold_ref_3 fold_ref_4 VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
+xfold_drop5 fold_ref_4 fold_ref_5 VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
+xfold_drop6 fold_ref_5 fold_ref_6 VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
+xfold_drop7 fold_ref_6 fold_ref_7 VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
+xfold_drop8 fold_ref_7 fold_ref VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
+xcasc_diode vcp vcp fold_ref VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ cascode density, 1 uA/um
 
 * INPUT PAIR
-* INP drives the fold node of OUTN, so the gain from INP to OUTP is positive
-xin_p fold_n INP tail VSS sky130_fd_pr__nfet_01v8 w=180 l=0.3 nf=18 ad=52.2 as=52.2 pd=360.58 ps=360.58  $ gm 5.5 mS at 280 uA, near weak inversion
-xin_n fold_p INN tail VSS sky130_fd_pr__nfet_01v8 w=180 l=0.3 nf=18 ad=52.2 as=52.2 pd=360.58 ps=360.58  $ gm 5.5 mS at 280 uA, near weak inversion
-xtail tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=1 nf=28 ad=32.48 as=32.48 pd=224.58 ps=224.58  $ 28 x 20 uA
+* Each input device is held at a constant current by a loop through its fold, cascode and feedback
+* device, so its source follows the gate and the degeneration resistor carries vin/(n Rs). The
+* feedback current is copied 13:6 to the output, and the gain is 13/6 x RL/Rs x 1/n with n = 1.15
+* from the body effect, which moves by 0.2 % over the corners. The sense resistors, the
+* output devices, the loop's finite gain and the specified 100 kohm load take the remaining 11 %.
+xin_p fold_p INP src_p VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=400.58 ps=400.58  $ 67 uA in weak inversion, gm 1.5 mS for its noise
+xin_n fold_n INN src_n VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=400.58 ps=400.58  $ 67 uA in weak inversion, gm 1.5 mS for its noise
+xdegen_p src_p tail VSS sky130_fd_pr__res_high_po w=2.85 l=4.88  $ 700 ohm, one load unit
+xdegen_n src_n tail VSS sky130_fd_pr__res_high_po w=2.85 l=4.88  $ 700 ohm, one load unit
+xtail tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 323 uA, input device plus feedback current of both sides
 
-* FOLD AND CASCODES
-xtop_p fold_p vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=52.2 as=52.2 pd=360.58 ps=360.58  $ 360 uA at 0.3 V VSD, VDSAT near 0.17 V
-xtop_n fold_n vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=52.2 as=52.2 pd=360.58 ps=360.58  $ 360 uA at 0.3 V VSD, VDSAT near 0.17 V
-xcasc_p OUTP vcp fold_p VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 80 uA at 1 uA/um, fold pole above 300 MHz
-xcasc_n OUTN vcp fold_n VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 80 uA at 1 uA/um, fold pole above 300 MHz
+* The common-mode part of each loop sees the tail's high impedance in place of Rs, which left it
+* 39 deg of margin at ss_cold. 16 pF makes the tail look like the differential loop's ground near
+* crossover.
+xtail_cap tail VSS sky130_fd_pr__cap_mim_m3_1 w=89 l=89  $ 16 pF
+
+* FOLD
+* A poly top is quieter than a PMOS source at the 0.41 V available above the fold node.
+xtop_p VDD fold_p VSS sky130_fd_pr__res_high_po w=1.41 l=21.9  $ 5.3 kohm, 77 uA
+xtop_n VDD fold_n VSS sky130_fd_pr__res_high_po w=1.41 l=21.9  $ 5.3 kohm, 77 uA
+xcasc_p drive_p vcp fold_p VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 10 uA; low VT keeps its gate at 0.49 V at ss_cold
+xcasc_n drive_n vcp fold_n VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 10 uA; low VT keeps its gate at 0.49 V at ss_cold
+xdrive_sink_p drive_p vdn drive_deg_p VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA
+xdrive_sink_n drive_n vdn drive_deg_n VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA
+xdrive_deg_p1 drive_deg_p drive_deg_p1 VSS sky130_fd_pr__res_high_po w=0.69 l=30.9
+xdrive_deg_p2 drive_deg_p1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30.9
+xdrive_deg_n1 drive_deg_n drive_deg_n1 VSS sky130_fd_pr__res_high_po w=0.69 l=30.9
+xdrive_deg_n2 drive_deg_n1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30.9
+
+* FEEDBACK AND OUTPUT DEVICES
+* Six and thirteen fingers of one 2.625/0.75 device. Low VT and VSG near 0.86 V at tt keep the
+* drive sink 0.2 V out of triode at ss_cold and the cascode 0.16 V at ff_hot.
+xfeed_p feed_p drive_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.025 l=0.75 nf=9 ad=3.2 as=3.2 pd=22.63 ps=22.63  $ 99 uA, gm 0.52 mS
+xfeed_n feed_n drive_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.025 l=0.75 nf=9 ad=3.2 as=3.2 pd=22.63 ps=22.63  $ 99 uA, gm 0.52 mS
+* The testbench opens the degeneration loops across these resistors for their loop-gain probe
+xloop_probe_p feed_p src_p sky130_fd_pr__res_generic_po w=2 l=0.5  $ 12 ohm, 1 mV at the feedback current
+xloop_probe_n feed_n src_n sky130_fd_pr__res_generic_po w=2 l=0.5  $ 12 ohm, 1 mV at the feedback current
+xout_p OUTP drive_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.5 l=0.75 nf=20 ad=7.11 as=7.11 pd=49.58 ps=49.58  $ 221 uA, leaves 35 uA at 0.35 V peak a side
+xout_n OUTN drive_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.5 l=0.75 nf=20 ad=7.11 as=7.11 pd=49.58 ps=49.58  $ 221 uA, leaves 35 uA at 0.35 V peak a side
 
 * LOAD
-* Two 2.4 kohm halves give gain 10 and put the output pole near 58 MHz with the comparator and 1 pF
-xload_p OUTP mid VSS sky130_fd_pr__res_high_po w=2.85 l=17
-xload_n OUTN mid VSS sky130_fd_pr__res_high_po w=2.85 l=17
+* Three degeneration units a side, 2.1 kohm, which puts the -3 dB point near 48 MHz with 1 pF and
+* the comparator. The load carries the output current to a common return whose sinks, being
+* common mode, add no differential noise.
+xload_p1 OUTP load_p1 VSS sky130_fd_pr__res_high_po w=2.85 l=4.88
+xload_p2 load_p1 load_p2 VSS sky130_fd_pr__res_high_po w=2.85 l=4.88
+xload_p3 load_p2 return VSS sky130_fd_pr__res_high_po w=2.85 l=4.88
+xload_n1 OUTN load_n1 VSS sky130_fd_pr__res_high_po w=2.85 l=4.88
+xload_n2 load_n1 load_n2 VSS sky130_fd_pr__res_high_po w=2.85 l=4.88
+xload_n3 load_n2 return VSS sky130_fd_pr__res_high_po w=2.85 l=4.88
 
-* OUTPUT SINKS
-* Each is a fixed 32 uA from the bias and about 40 uA steered by the CMFB. Only the second part
-* is in the CM loop, which halves its gain-bandwidth and leaves the loop near 68 degrees of margin.
-xsink_fixed_p OUTP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.5 x 20 uA
-xsink_fixed_n OUTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.5 x 20 uA
-xsink_p OUTP cm_gate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 uA, short L keeps the CM pole at its gate high
-xsink_n OUTN cm_gate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 40 uA, short L keeps the CM pole at its gate high
+* RETURN SINKS
+* Only the steered part is in the CM loop, as in release 3, which keeps its margin above 70 deg.
+xreturn_fixed return IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=103 l=2 nf=8 ad=29.87 as=29.87 pd=206.58 ps=206.58  $ 345 uA, L = 2 for output resistance
+xreturn_steered return cm_gate VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 78 uA, six CMFB diodes
 
 * CMFB
-* The reference is 11/18 of VDD from 18 matched 10 kohm poly units (1.1 V at 1.8 V, 10 uA). It follows
-* the supply, so the PMOS stack above the outputs keeps its share of the headroom at 1.7 V.
-xref_top1 VDD ref_1 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_top2 ref_1 ref_2 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_top3 ref_2 ref_3 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_top4 ref_3 ref_4 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_top5 ref_4 ref_5 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_top6 ref_5 ref_6 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_top7 ref_6 vref VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_bot1 vref ref_8 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_bot2 ref_8 ref_9 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_bot3 ref_9 ref_10 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_bot4 ref_10 ref_11 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_bot5 ref_11 ref_12 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_bot6 ref_12 ref_13 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_bot7 ref_13 ref_14 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_bot8 ref_14 ref_15 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_bot9 ref_15 ref_16 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_bot10 ref_16 ref_17 VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xref_bot11 ref_17 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=20
+* The reference is VDD/2 from ten matched 20 kohm units, so the output swings symmetrically
+* at any supply.
+xsense_p OUTP mid VSS sky130_fd_pr__res_high_po w=0.69 l=210.9  $ 100 kohm, 2 % of the load
+xsense_n OUTN mid VSS sky130_fd_pr__res_high_po w=0.69 l=210.9  $ 100 kohm, 2 % of the load
+xref_top1 VDD ref_1 VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xref_top2 ref_1 ref_2 VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xref_top3 ref_2 ref_3 VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xref_top4 ref_3 ref_4 VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xref_top5 ref_4 vref VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xref_bot1 vref ref_6 VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xref_bot2 ref_6 ref_7 VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xref_bot3 ref_7 ref_8 VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xref_bot4 ref_8 ref_9 VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
+xref_bot5 ref_9 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=41.3
 
 * The testbench opens the CM loop across this resistor for its loop-gain probe
 xprobe mid cm_sense VSS sky130_fd_pr__res_high_po w=0.69 l=1  $ 1 kohm, nothing next to the gate it feeds
 
-xcm_sense cm_drain cm_sense cmfb_tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 20 uA in weak inversion
-xcm_ref ref_drain vref cmfb_tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches the sense device
-xcm_load cm_drain cm_drain VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ low VSG leaves the sense device in saturation at 1.7 V
-xcm_ref_load ref_drain ref_drain VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ equal drain voltage on both sides
-xcm_mirror cm_gate cm_drain VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1:1
-xcm_diode cm_gate cm_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of a steered sink
+xcm_sense cm_drain cm_sense cmfb_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low VT keeps the tail 90 mV out of triode at ss_cold
+xcm_ref ref_drain vref cmfb_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches the sense device
+xcm_load cm_drain cm_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 9 uA
+xcm_ref_load ref_drain ref_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ equal drain voltage on both sides
+xcm_mirror cm_gate cm_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1:1
+xcm_diode cm_gate cm_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one sixth of the steered sink
 
 .ends

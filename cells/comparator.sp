@@ -12,10 +12,10 @@ xclk_buf_p strobe clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 xpre_bias_res VDD pre_bias VSS sky130_fd_pr__res_high_po w=0.69 l=88  $ 42 kohm, about 25 uA
 xpre_bias pre_bias pre_bias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VGS near 0.8 V at 25 uA
 xpre_tail pre_common pre_bias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice the reference
-xpre_in_p pre_n INP pre_common VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 48 um2 for 0.7 mV VT sigma of the pair
-xpre_in_n pre_p INN pre_common VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 48 um2 for 0.7 mV VT sigma of the pair
-xpre_load_p VDD pre_p VSS sky130_fd_pr__res_high_po w=1.41 l=63.8  $ 15 kohm, gain near 8 with 0.37 V drop
-xpre_load_n VDD pre_n VSS sky130_fd_pr__res_high_po w=1.41 l=63.8  $ 15 kohm, gain near 8 with 0.37 V drop
+xpre_in_p pre_n INP pre_common VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 96 um2 for 0.79 mV VT sigma of the pair; low VT leaves the tail room at VDD/2
+xpre_in_n pre_p INN pre_common VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 96 um2 for 0.79 mV VT sigma of the pair; low VT leaves the tail room at VDD/2
+xpre_load_p VDD pre_p VSS sky130_fd_pr__res_high_po w=1.41 l=63.8  $ 15 kohm, gain near 7 with 0.35 V drop
+xpre_load_n VDD pre_n VSS sky130_fd_pr__res_high_po w=1.41 l=63.8  $ 15 kohm, gain near 7 with 0.35 V drop
 
 * STRONGARM
 * pre_p follows INP

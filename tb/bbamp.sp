@@ -1,4 +1,4 @@
-bbamp: baseband amplifier settling after a half-range DAC step, CM loop gain, saturation margins
+bbamp: baseband amplifier settling after a half-range DAC step, gain, loop gains, noise, compression, saturation margins
 .include ../cells/bias.sp
 .include ../cells/lo_limiter.sp
 .include ../cells/mixer.sp
@@ -86,11 +86,23 @@ cwire_clk clk 0 10f
 vprobe xbb.cm_sense xbb.mid dc 0 ac 0
 iprobe 0 xbb.cm_sense dc 0 ac 0
 
+* DEGENERATION LOOP PROBES
+* The same injection at each side's feedback device, across the cell's probe resistors. Driven
+* in antiphase they probe the differential loop, in phase the common-mode one.
+vloop_p xbb.src_p xbb.feed_p dc 0 ac 0
+vloop_n xbb.src_n xbb.feed_n dc 0 ac 0
+iloop_p 0 xbb.src_p dc 0 ac 0
+iloop_n 0 xbb.src_n dc 0 ac 0
+
 * AC STIMULUS
 iac mix_n mix_p dc 0 ac 0
 
+* TONE
+* A 5 MHz differential current where the mixer core's output flows, zero until the compression runs
+itone mix_n mix_p dc 0 sin(0 0 5e6)
+
 .control
-save outp outn inp inn xbb.mid xbb.cm_sense vbb_meter#branch vprobe#branch
+save outp outn inp inn xbb.mid xbb.cm_sense xbb.feed_p xbb.src_p vbb_meter#branch vprobe#branch vloop_p#branch
 
 * SETTLING
 tran 20p 249n 0 20p
@@ -129,6 +141,11 @@ meas ac gain_db find gain_mag at=5meg
 meas ac gain_low find gain_mag at=100k
 let corner_level = gain_low - 3
 meas ac bb_pole_hz when gain_mag=corner_level fall=1
+let gain_5m = 10^(gain_db/20)
+set gain_5m_value = "$&gain_5m"
+let transfer = abs(v(outp) - v(outn))
+meas ac transfer_5m find transfer at=5meg
+set transfer_value = "$&transfer_5m"
 
 * CM LOOP GAIN
 alter @r.xbb.xprobe.rbody[resistance]=1e12
@@ -152,36 +169,131 @@ let pm = 180 + cm_phase
 echo "cmfb_pm_deg = $&pm"
 alter @iprobe[acmag]=0
 
+* DEGENERATION LOOP GAINS
+alter @r.xbb.xloop_probe_p.rsky130_fd_pr__res_generic_po[resistance]=1e12
+alter @r.xbb.xloop_probe_n.rsky130_fd_pr__res_generic_po[resistance]=1e12
+foreach sign -1 1
+  alter @vloop_p[acmag]=1
+  alter @vloop_n[acmag]=$sign
+  ac dec 40 100k 10g
+  let loop_v = -v(xbb.feed_p)/v(xbb.src_p)
+  set voltage_plot = $curplot
+  alter @vloop_p[acmag]=0
+  alter @vloop_n[acmag]=0
+  alter @iloop_p[acmag]=1
+  alter @iloop_n[acmag]=$sign
+  ac dec 40 100k 10g
+  let loop_i = i(vloop_p)/(1 - i(vloop_p))
+  let loop_v = {$voltage_plot}.loop_v
+  let loop = (loop_v*loop_i - 1)/(loop_v + loop_i + 2)
+  let loop_db = db(loop)
+  let loop_phase = cph(loop)*180/pi
+  meas ac degen_ugf when loop_db=0 fall=1
+  meas ac degen_phase find loop_phase when loop_db=0 fall=1
+  meas ac degen_dc_db find loop_db at=100k
+  let degen_pm = 180 + degen_phase
+  if $sign < 0
+    echo "degen_pm_deg = $&degen_pm"
+    echo "degen_loop_db = $&degen_dc_db"
+  else
+    echo "degen_cm_pm_deg = $&degen_pm"
+  end
+  alter @iloop_p[acmag]=0
+  alter @iloop_n[acmag]=0
+end
+
+* NOISE
+* .noise estimate at 5 MHz of the BB amp's own devices, referred to its input by the 5 MHz gain.
+* The probe resistors are open by now and stay out of the sum.
+* The save list would leave the noise analysis no data, so it is cleared here and set again after.
+delete all
+noise v(outp, outn) iac lin 1 5meg 5meg 1
+let own = 0
+foreach device xin_p xin_n xtail xdrive_sink_p xdrive_sink_n xdrive_ref xreturn_fixed xreturn_steered xcm_diode xbias_diode xbias_casc xbias_cmfb xbias_pref
+  let own = own + "onoise.m.xbb.{$device}.msky130_fd_pr__nfet_01v8"^2
+end
+foreach device xcm_sense xcm_ref
+  let own = own + "onoise.m.xbb.{$device}.msky130_fd_pr__nfet_01v8_lvt"^2
+end
+foreach device xfeed_p xfeed_n xout_p xout_n xpref_diode xdrive_ref_source xcasc_p xcasc_n xcasc_diode xcm_load xcm_ref_load xcm_mirror
+  let own = own + "onoise.m.xbb.{$device}.msky130_fd_pr__pfet_01v8_lvt"^2
+end
+foreach device xdegen_p xdegen_n xtop_p xtop_n xload_p1 xload_p2 xload_p3 xload_n1 xload_n2 xload_n3 xsense_p xsense_n xdrive_deg_p1 xdrive_deg_p2 xdrive_deg_n1 xdrive_deg_n2 xdrive_ref_deg1 xdrive_ref_deg2 xfold_drop1 xfold_drop2 xfold_drop3 xfold_drop4 xfold_drop5 xfold_drop6 xfold_drop7 xfold_drop8 xref_top1 xref_top2 xref_top3 xref_top4 xref_top5 xref_bot1 xref_bot2 xref_bot3 xref_bot4 xref_bot5
+  let own = own + "onoise_r.xbb.{$device}.rbody"^2 + "onoise_r.xbb.{$device}.rhead"^2
+end
+let bb_noise = sqrt(own)/$gain_5m_value*1e9
+let path_noise = onoise_spectrum/$gain_5m_value*1e9
+echo "bb_noise_nv = $&bb_noise"
+echo "input_noise_nv = $&path_noise"
+save outp outn inp inn
+
+* COMPRESSION
+* 5 MHz gain of the BB amp, BBOUT over its input, at 0.7 V differential peak at BBOUT against a
+* tenth of that, over two periods after the DAC step and the last strobe have settled. The LO is
+* at rest, so the step can follow the baseband alone.
+alter @vlop[sin] = [ 0 0 910e6 ]
+alter @vlon[sin] = [ 0 0 910e6 ]
+foreach level 0.07 0.7
+  let drive = $level/$transfer_value
+  alter @itone[sin] = [ 0 $&drive 5e6 ]
+  tran 0.2n 700n 290n 0.2n
+  let phase = 2*pi*5e6*time
+  let output = v(outp) - v(outn)
+  let input = v(inp) - v(inn)
+  let output_sin = output*sin(phase)
+  let output_cos = output*cos(phase)
+  let input_sin = input*sin(phase)
+  let input_cos = input*cos(phase)
+  meas tran os integ output_sin from=300n to=700n
+  meas tran oc integ output_cos from=300n to=700n
+  meas tran is integ input_sin from=300n to=700n
+  meas tran ic integ input_cos from=300n to=700n
+  let output_peak = sqrt(os^2 + oc^2)/200n
+  let input_peak = sqrt(is^2 + ic^2)/200n
+  let tone_gain = output_peak/input_peak
+  if $level < 0.1
+    set small_gain = "$&tone_gain"
+  else
+    set large_gain = "$&tone_gain"
+    echo "bb_tone_peak_v = $&output_peak"
+  end
+end
+let compression = 20*log10($small_gain/$large_gain)
+echo "bb_compression_db = $&compression"
+alter @itone[sin] = [ 0 0 5e6 ]
+alter @vlop[sin] = [ 0 0.3 910e6 ]
+alter @vlon[sin] = [ 0 -0.3 910e6 ]
+
 * SATURATION MARGINS
-* Least VDS - VDSAT over every BB amp device with the input differential at +-15 mV (the DAC's
-* full range) and at +-150 mV.
+* Least VDS - VDSAT over every BB amp device with the input differential at +-30 mV (the DAC's
+* full range at a gain of 5) and at +-150 mV.
 op
 let base = v(inp) - v(inn)
 set base_value = "$&base"
-set worst_15 = 10
+set worst_30 = 10
 set worst_150 = 10
-foreach target 15m -15m 150m -150m
+foreach target 30m -30m 150m -150m
   let shift = ($target - $base_value)/2
   let minus = -shift
   alter voffset_p dc = $&minus
   alter voffset_n dc = $&shift
   op
   let worst = 10
-  foreach device xin_p xin_n xtail xsink_fixed_p xsink_fixed_n xsink_p xsink_n xcm_sense xcm_ref xcm_diode xbias_diode xbias_top xbias_casc xbias_cmfb
+  foreach device xin_p xin_n xtail xdrive_sink_p xdrive_sink_n xreturn_fixed xreturn_steered xcm_diode xbias_diode xbias_casc xbias_cmfb xbias_pref xdrive_ref
     let margin = @m.xbb.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xbb.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
     if margin < worst
       let worst = margin
       set worst_device = $device
     end
   end
-  foreach device xtop_p xtop_n xtop_ref xcm_load xcm_ref_load xcm_mirror
-    let margin = abs(@m.xbb.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbb.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+  foreach device xcm_sense xcm_ref
+    let margin = @m.xbb.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbb.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     if margin < worst
       let worst = margin
       set worst_device = $device
     end
   end
-  foreach device xcasc_p xcasc_n xtop_ref_casc xcasc_diode
+  foreach device xfeed_p xfeed_n xout_p xout_n xpref_diode xdrive_ref_source xcasc_p xcasc_n xcasc_diode xcm_load xcm_ref_load xcm_mirror
     let margin = abs(@m.xbb.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbb.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if margin < worst
       let worst = margin
@@ -193,8 +305,8 @@ let applied = (v(inp) - v(inn))*1e3
   let worst_mv = worst*1e3
   echo "input $&applied mV, output $&output mV, least margin $&worst_mv mV at $worst_device"
   if abs($target) < 0.1
-    if worst < $worst_15
-      set worst_15 = "$&worst"
+    if worst < $worst_30
+      set worst_30 = "$&worst"
     end
   else
     if worst < $worst_150
@@ -202,9 +314,9 @@ let applied = (v(inp) - v(inn))*1e3
     end
   end
 end
-let sat_15 = $worst_15*1e3
+let sat_30 = $worst_30*1e3
 let sat_150 = $worst_150*1e3
-echo "sat_margin_mv = $&sat_15"
+echo "sat_margin_mv = $&sat_30"
 echo "sat_margin_150_mv = $&sat_150"
 .endc
 .end

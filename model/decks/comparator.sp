@@ -5,13 +5,13 @@ model bench: comparator offset from a rising input staircase, and its own noise 
 vdd vdd 0 {vdd}
 
 * INPUT
-* The BB amp's output stand-in: about 1.8 kohm a side at its 1.1 V common mode, with the largest
+* The BB amp's output stand-in: about 2 kohm a side at its VDD/2 common mode, with the largest
 * load specified at BBOUT. The difference steps by 0.1 mV from -1 mV, 20 ns before each strobe.
 * The resistors are noiseless, so .noise holds the comparator's own noise alone.
-vcm cm 0 1.1
+vcm cm 0 {vdd/2}
 @STAIRCASE@
-rin_p drive_p inp 1.8k noisy=0
-rin_n drive_n inn 1.8k noisy=0
+rin_p drive_p inp 2k noisy=0
+rin_n drive_n inn 2k noisy=0
 cload_p inp 0 1p
 cload_n inn 0 1p
 rload inp inn 100k
