@@ -26,31 +26,31 @@ xfold_drop5 fold_ref_4 fold_ref_5 VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
 xfold_drop6 fold_ref_5 fold_ref_6 VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
 xfold_drop7 fold_ref_6 fold_ref_7 VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
 xfold_drop8 fold_ref_7 fold_ref VSS sky130_fd_pr__res_high_po w=1.41 l=21.9
-xcasc_diode vcp vcp fold_ref VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ cascode density, 1 uA/um
+xcasc_diode vcp vcp fold_ref VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ cascode density, 0.33 uA/um
 
 * INPUT PAIR
 * Each input device is held at a constant current by a loop through its fold, cascode and feedback
 * device, so its source follows the gate and the degeneration resistor carries vin/(n Rs). The
-* feedback current is copied 13:6 to the output, and the gain is 13/6 x RL/Rs x 1/n with n = 1.15
+* feedback current is copied 20:9 to the output, and the gain is 20/9 x RL/Rs x 1/n with n = 1.15
 * from the body effect, which moves by 0.2 % over the corners. The sense resistors, the
-* output devices, the loop's finite gain and the specified 100 kohm load take the remaining 11 %.
-xin_p fold_p INP src_p VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=400.58 ps=400.58  $ 67 uA in weak inversion, gm 1.5 mS for its noise
-xin_n fold_n INN src_n VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=400.58 ps=400.58  $ 67 uA in weak inversion, gm 1.5 mS for its noise
+* output devices, the loop's finite gain and the specified 100 kohm load take the remaining 13 %.
+xin_p fold_p INP src_p VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=400.58 ps=400.58  $ 68 uA in weak inversion, gm 1.5 mS for its noise
+xin_n fold_n INN src_n VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=400.58 ps=400.58  $ 68 uA in weak inversion, gm 1.5 mS for its noise
 xdegen_p src_p tail VSS sky130_fd_pr__res_high_po w=2.85 l=4.88  $ 700 ohm, one load unit
 xdegen_n src_n tail VSS sky130_fd_pr__res_high_po w=2.85 l=4.88  $ 700 ohm, one load unit
 xtail tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 323 uA, input device plus feedback current of both sides
 
 * The common-mode part of each loop sees the tail's high impedance in place of Rs, which left it
-* 39 deg of margin at ss_cold. 16 pF makes the tail look like the differential loop's ground near
+* 36 deg of margin at ss_cold. 16 pF makes the tail look like the differential loop's ground near
 * crossover.
 xtail_cap tail VSS sky130_fd_pr__cap_mim_m3_1 w=89 l=89  $ 16 pF
 
 * FOLD
 * A poly top is quieter than a PMOS source at the 0.41 V available above the fold node.
-xtop_p VDD fold_p VSS sky130_fd_pr__res_high_po w=1.41 l=21.9  $ 5.3 kohm, 77 uA
-xtop_n VDD fold_n VSS sky130_fd_pr__res_high_po w=1.41 l=21.9  $ 5.3 kohm, 77 uA
-xcasc_p drive_p vcp fold_p VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 10 uA; low VT keeps its gate at 0.49 V at ss_cold
-xcasc_n drive_n vcp fold_n VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 10 uA; low VT keeps its gate at 0.49 V at ss_cold
+xtop_p VDD fold_p VSS sky130_fd_pr__res_high_po w=1.41 l=21.9  $ 5.3 kohm, 78 uA
+xtop_n VDD fold_n VSS sky130_fd_pr__res_high_po w=1.41 l=21.9  $ 5.3 kohm, 78 uA
+xcasc_p drive_p vcp fold_p VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 10 uA; low VT holds its gate at 0.54 V at ss_cold, and the width its VDSAT at 0.11 V at ff_hot, where the drive node swings up near it
+xcasc_n drive_n vcp fold_n VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 10 uA; low VT holds its gate at 0.54 V at ss_cold, and the width its VDSAT at 0.11 V at ff_hot, where the drive node swings up near it
 xdrive_sink_p drive_p vdn drive_deg_p VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA
 xdrive_sink_n drive_n vdn drive_deg_n VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA
 xdrive_deg_p1 drive_deg_p drive_deg_p1 VSS sky130_fd_pr__res_high_po w=0.69 l=30.9
@@ -59,15 +59,15 @@ xdrive_deg_n1 drive_deg_n drive_deg_n1 VSS sky130_fd_pr__res_high_po w=0.69 l=30
 xdrive_deg_n2 drive_deg_n1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30.9
 
 * FEEDBACK AND OUTPUT DEVICES
-* Six and thirteen fingers of one 2.625/0.75 device. Low VT and VSG near 0.86 V at tt keep the
-* drive sink 0.2 V out of triode at ss_cold and the cascode 0.16 V at ff_hot.
-xfeed_p feed_p drive_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.025 l=0.75 nf=9 ad=3.2 as=3.2 pd=22.63 ps=22.63  $ 99 uA, gm 0.52 mS
-xfeed_n feed_n drive_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.025 l=0.75 nf=9 ad=3.2 as=3.2 pd=22.63 ps=22.63  $ 99 uA, gm 0.52 mS
+* Nine and twenty fingers of one 1.225/0.75 device. Low VT and a VSG of 0.92 V at tt keep the
+* drive sink 0.14 V out of triode at ss_cold and the cascode 0.28 V at ff_hot.
+xfeed_p feed_p drive_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.025 l=0.75 nf=9 ad=3.2 as=3.2 pd=22.63 ps=22.63  $ 98 uA, gm 0.45 mS
+xfeed_n feed_n drive_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.025 l=0.75 nf=9 ad=3.2 as=3.2 pd=22.63 ps=22.63  $ 98 uA, gm 0.45 mS
 * The testbench opens the degeneration loops across these resistors for their loop-gain probe
 xloop_probe_p feed_p src_p sky130_fd_pr__res_generic_po w=2 l=0.5  $ 12 ohm, 1 mV at the feedback current
 xloop_probe_n feed_n src_n sky130_fd_pr__res_generic_po w=2 l=0.5  $ 12 ohm, 1 mV at the feedback current
-xout_p OUTP drive_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.5 l=0.75 nf=20 ad=7.11 as=7.11 pd=49.58 ps=49.58  $ 221 uA, leaves 35 uA at 0.35 V peak a side
-xout_n OUTN drive_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.5 l=0.75 nf=20 ad=7.11 as=7.11 pd=49.58 ps=49.58  $ 221 uA, leaves 35 uA at 0.35 V peak a side
+xout_p OUTP drive_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.5 l=0.75 nf=20 ad=7.11 as=7.11 pd=49.58 ps=49.58  $ 220 uA, leaves about 40 uA at 0.35 V peak a side
+xout_n OUTN drive_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.5 l=0.75 nf=20 ad=7.11 as=7.11 pd=49.58 ps=49.58  $ 220 uA, leaves about 40 uA at 0.35 V peak a side
 
 * LOAD
 * Three degeneration units a side, 2.1 kohm, which puts the -3 dB point near 48 MHz with 1 pF and
@@ -81,9 +81,9 @@ xload_n2 load_n1 load_n2 VSS sky130_fd_pr__res_high_po w=2.85 l=4.88
 xload_n3 load_n2 return VSS sky130_fd_pr__res_high_po w=2.85 l=4.88
 
 * RETURN SINKS
-* Only the steered part is in the CM loop, as in release 3, which keeps its margin above 70 deg.
+* Only the steered part is in the CM loop, as in release 3, which keeps its margin above 55 deg.
 xreturn_fixed return IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=103 l=2 nf=8 ad=29.87 as=29.87 pd=206.58 ps=206.58  $ 345 uA, L = 2 for output resistance
-xreturn_steered return cm_gate VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 78 uA, six CMFB diodes
+xreturn_steered return cm_gate VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 76 uA, six CMFB diodes
 
 * CMFB
 * The reference is VDD/2 from ten matched 20 kohm units, so the output swings symmetrically
