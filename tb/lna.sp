@@ -138,7 +138,7 @@ print bias_pm_deg
 alter @iprobe[acmag]=0
 
 * CURRENTS AND ENABLE
-save v(vdd) v(xmix.rf) v(xlna.vcas) v(xlna.vg) i(vlna) @m.xlna.xm2.msky130_fd_pr__nfet_01v8[id] @m.xlna.xmb.msky130_fd_pr__nfet_01v8[id] @m.xmix.xdio.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(xmix.rf) v(xlna.vcas) v(xlna.vg) i(vlna) @m.xlna.xm2.msky130_fd_pr__nfet_01v8[id] @m.xlna.xmb.msky130_fd_pr__nfet_01v8[id] @m.xmix.xna.msky130_fd_pr__nfet_01v8[id]
 save @m.xlim.xdio.msky130_fd_pr__nfet_01v8[id] @m.xdbb.msky130_fd_pr__nfet_01v8[id] @m.xddac.msky130_fd_pr__nfet_01v8[id]
 tran 10p 110n 0 20p
 * The LNA's current is the signal cascode's; the supply also carries the steered copy.
@@ -149,7 +149,7 @@ meas tran i_supply avg supply from=10n to=30n
 let i_lna_ma = i_on*1e3
 let i_lna_supply_ma = i_supply*1e3
 meas tran i_bias_lna avg @m.xlna.xmb.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
-meas tran i_bias_mix avg @m.xmix.xdio.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
+meas tran i_bias_mix avg @m.xmix.xna.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
 meas tran i_bias_lo avg @m.xlim.xdio.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
 meas tran i_bias_bb avg @m.xdbb.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
 meas tran i_bias_dac avg @m.xddac.msky130_fd_pr__nfet_01v8[id] from=10n to=30n
