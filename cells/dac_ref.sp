@@ -24,12 +24,12 @@ xcomp pass_gate VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, the loop's dom
 * CONVERTER
 * The unit current is half the supply over a poly resistor of the mixer loads' type, so the DAC step
 * at BBOUT, unit current times load times BB gain, holds while the poly moves over the corners.
-xpass node_x pass_gate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 24 uA
-xconv1 node_x r1 VSS sky130_fd_pr__res_high_po w=1.41 l=70  $ 18.8 kohm
-xconv2 r1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=70  $ 18.8 kohm
+xpass node_x pass_gate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 20 uA at tt
+xconv1 node_x r1 VSS sky130_fd_pr__res_high_po w=1.41 l=92  $ 22 kohm
+xconv2 r1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=92  $ 22 kohm
 
 * COPIES
-xcopy1 OUT pass_gate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two copies of the pass device, 48 uA
+xcopy1 OUT pass_gate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ two copies of the pass device, 40 uA at tt
 xcopy2 OUT pass_gate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends

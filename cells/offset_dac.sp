@@ -5,7 +5,7 @@
 
 * UNIT MIRROR
 XTRACK IBIAS VB VDD VSS dac_ref
-XREF VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=32 ad=2.32 as=2.32 pd=20.6 ps=20.6  $ 32 unit fingers, so 48 uA gives 1.5 uA a unit
+XREF VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=32 ad=2.32 as=2.32 pd=20.6 ps=20.6  $ 32 unit fingers, so 40 uA gives 1.25 uA a unit at tt
 XCB VB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF keeps switching kickback and bias noise off the gates
 
 * SWITCH DRIVERS
