@@ -312,7 +312,7 @@ def calnoise_bench(folder):
     deck = lines[0] + "\n" + includes(["cells/mixer.sp", "cells/offset_dac.sp", "tb/board.sp"]) + "\n" + text + "\n"
     path = write_deck("calnoise.sp", deck, folder)
     log = run_spice(path, folder)
-    return measures.read_figures(log, ["bbout_noise_mv", "cal_noise_mv", "cal_noise_3sigma_mv",
+    return measures.read_figures(log, ["bbout_noise_mv", "cal_noise_mv", "cal_noise_3sigma_mv", "latch_noise_mv",
                                        "bbout_density_nv"])
 
 
@@ -461,7 +461,8 @@ def main():
         "dac_step_mv": baseband["dac_step_mv"],
         "half_step_mv": baseband["half_step_mv"],
         "cmp_offset_mv": comparator["cmp_offset_mv"],
-        "cmp_noise_mv": comparator["cmp_noise_mv"],
+        # the StrongARM's own noise, from the calibration-noise bench, adds to its preamplifier's
+        "cmp_noise_mv": math.hypot(comparator["cmp_noise_mv"], calnoise["latch_noise_mv"]),
         "cal_noise_mv": calnoise["bbout_noise_mv"],
     }
     for k in range(6):

@@ -35,9 +35,10 @@ set wr_singlescale
 set wr_vecnames
 
 * OWN NOISE
-* The clock is low at the operating point, so the static preamplifier is the part that reaches the decision. Integrated 1 kHz to
-* 3 GHz at its output and referred back by its low-frequency gain.
-noise v(xcmp.pre_p, xcmp.pre_n) vstep_p dec 20 1k 3g
+* The clock is low at the operating point, so the static preamplifier is the part that reaches the
+* decision. Integrated from 1 MHz to 3 GHz at its output, as the calibration-noise bench does, and
+* referred back by its low-frequency gain.
+noise v(xcmp.pre_p, xcmp.pre_n) vstep_p dec 20 1meg 3g
 let preamp_noise = onoise_total
 echo "preamp_noise_v = $&preamp_noise"
 alter @vstep_p[acmag] = 1
