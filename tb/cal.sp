@@ -16,9 +16,10 @@ BCLK clk_emf 0 v=v(clk_free)*v(clk_gate)
 .tran 50p {t_stop} 0 50p
 .control
 save v(clk) v(cal_en) v(done) v(bbout_p) v(bbout_n) v(rfpin) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save @r.xrx.xmix.xrxp.rbody[i] @r.xrx.xmix.xrxn.rbody[i]
 run
 set wr_singlescale
 set wr_vecnames
-wrdata cal.dat v(clk) v(cal_en) v(done) v(bbout_p) v(bbout_n) v(rfpin) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata cal.dat v(clk) v(cal_en) v(done) v(bbout_p) v(bbout_n) v(rfpin) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) @r.xrx.xmix.xrxp.rbody[i] @r.xrx.xmix.xrxn.rbody[i]
 .endc
 .end

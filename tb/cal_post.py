@@ -37,6 +37,10 @@ def main():
 
     code = measure.final_code(waves, time, finished + 50e-9, vdd)
 
+    # SWITCHED CURRENT
+    # The two switch drains' currents through the series resistors of the mixer's drain filter
+    switched = sum(abs(measure.vector(waves, f"@r.xrx.xmix.xrx{side}.rbody[i]")) for side in ("p", "n"))
+
     figures = {
         "residual_mv": abs(residual) * 1e3,
         "pretrim_mv": abs(pretrim) * 1e3,
@@ -46,6 +50,7 @@ def main():
         "dc_lna_on_mv": residual * 1e3,
         "lo_ripple_mv": ripple * 1e3,
         "lo_pin_dbm": measure.dbm(lo_at_pin),
+        "isw_ua": measure.mean(time, switched, residual_start, residual_stop) * 1e6,
         "extracted_cells": len(measure.extracted_cells(measure.environment("SIGNOFF_DIR"))),
     }
 

@@ -143,6 +143,20 @@ def check_periods(edges, period, tolerance=0.01):
             raise MeasureError(f"edges at {before:g} and {after:g} s are not one {period:g} s period apart")
 
 
+def moving_average(time, value, width):
+    """The mean over the window of the given width that ends at each time point, over what there is
+    of it at the start of the run."""
+    if width <= 0:
+        raise MeasureError("an averaging window must have a width")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    begin = np.maximum(time - width, time[0])
+    span = time - begin
+    averaged = np.array(value, dtype=float)
+    inside = span > 0
+    averaged[inside] = (integral[inside] - np.interp(begin[inside], time, integral)) / span[inside]
+    return averaged
+
+
 def settling_time(time, value, final, band, start, skip=()):
     """The last time after start that a value lies more than band from final, outside the skipped
     (start, stop) windows; start itself if it never does. A value still outside at the end of the

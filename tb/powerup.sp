@@ -53,9 +53,10 @@ CLC0 code0 0 0.2p
 .control
 save v(vdd) v(clk) v(cal_en) v(done) v(bbout_p) v(bbout_n) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save @m.xrx.xlna.xm2.msky130_fd_pr__nfet_01v8[id] @m.xrx.xlna.xmb.msky130_fd_pr__nfet_01v8[id] @m.xrx.xdac.xref.msky130_fd_pr__nfet_01v8[id]
+save @m.xrx.xmix.xpd.msky130_fd_pr__pfet_01v8_lvt[id] @r.xrx.xmix.xrxp.rbody[i] @r.xrx.xmix.xrxn.rbody[i]
 run
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.dat v(vdd) v(clk) v(cal_en) v(done) v(bbout_p) v(bbout_n) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) @m.xrx.xlna.xm2.msky130_fd_pr__nfet_01v8[id] @m.xrx.xlna.xmb.msky130_fd_pr__nfet_01v8[id] @m.xrx.xdac.xref.msky130_fd_pr__nfet_01v8[id]
+wrdata powerup.dat v(vdd) v(clk) v(cal_en) v(done) v(bbout_p) v(bbout_n) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) @m.xrx.xlna.xm2.msky130_fd_pr__nfet_01v8[id] @m.xrx.xlna.xmb.msky130_fd_pr__nfet_01v8[id] @m.xrx.xdac.xref.msky130_fd_pr__nfet_01v8[id] @m.xrx.xmix.xpd.msky130_fd_pr__pfet_01v8_lvt[id] @r.xrx.xmix.xrxp.rbody[i] @r.xrx.xmix.xrxn.rbody[i]
 .endc
 .end

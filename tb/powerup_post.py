@@ -8,15 +8,21 @@ DEVICE = "@m.xrx.{}.msky130_fd_pr__nfet_01v8[id]"
 BLOCKS = [
     ("bias", DEVICE.format("xlna.xmb"), 0.01, None, False),
     ("lna_current", DEVICE.format("xlna.xm2"), 0.01, None, True),
+    ("gm_reference", "@m.xrx.xmix.xpd.msky130_fd_pr__pfet_01v8_lvt[id]", 0.01, None, False),
+    ("switched_current", "switched", 0.01, None, False),
     ("dac_reference", DEVICE.format("xdac.xref"), 0.01, None, False),
     ("cmfb", "bbout_cm", None, 1e-3, True),
 ]
+LO_AVERAGE = 8 / measure.LO_HZ
 
 
 def main():
     waves, time, vdd = measure.run_record("powerup.dat")
     output = measure.baseband(waves)
     waves["bbout_cm"] = (measure.vector(waves, "v(bbout_p)") + measure.vector(waves, "v(bbout_n)")) / 2
+    # The switch drains' currents carry the LO's commutation, so they are averaged over LO periods.
+    switched = sum(abs(measure.vector(waves, f"@r.xrx.xmix.xrx{side}.rbody[i]")) for side in ("p", "n"))
+    waves["switched"] = measure.moving_average(time, switched, LO_AVERAGE)
 
     # SUPPLY AND CALIBRATION
     supply_up = measure.crossing(time, measure.vector(waves, "v(vdd)"), 0.99 * vdd)

@@ -40,6 +40,16 @@ class ToneTest(unittest.TestCase):
 
 
 class TimeDomainTest(unittest.TestCase):
+    def test_moving_average_removes_whole_periods(self):
+        time = uneven_time(400e-9, 40000)
+        value = 2.0 + 0.5 * np.sin(2 * math.pi * 910e6 * time) + 1e6 * time
+        averaged = measure.moving_average(time, value, 4 / 910e6)
+        late = time > 100e-9
+        expected = 2.0 + 1e6 * (time - 2 / 910e6)
+        self.assertLess(float(np.max(np.abs(averaged[late] - expected[late]))), 1e-3)
+        with self.assertRaises(measure.MeasureError):
+            measure.moving_average(time, value, 0.0)
+
     def test_settling_of_a_known_exponential(self):
         time = uneven_time(10e-6, 50000)
         value = 3e-3 * (1 - np.exp(-np.maximum(time - 1e-6, 0) / 0.5e-6))
