@@ -3,7 +3,7 @@ CONFIG := signoff/nitpick_zero.toml
 BUILD := build
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all gds pictures crossings sim test test-sar flow signoff clean
+.PHONY: all gds pictures crossings two-tone sim test test-sar flow signoff clean
 
 all: $(BUILD)/sar.vvp $(BUILD)/sar_late.vvp gds
 
@@ -32,6 +32,12 @@ CROSSINGS := ss_hot,ss_cold_1v9,ff_hot_1v7,ff_cold,ss_rc_low,ff_rc_high
 crossings: all
 	$(SIGNOFF) sim tb/crossings.toml lna mixer mixer_core bbamp dac_array settle channel \
 	  --corner $(CROSSINGS) --samples 0 2>&1 | tee $(BUILD)/crossings.log
+
+# TWO TONES
+# The whole channel on transistors with two -38 dBm tones at tt, against the model's intercept.
+# Run outside CI; the result is recorded in doc/model_records.md.
+two-tone: all
+	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out $(BUILD)/two_tone 2>&1 | tee $(BUILD)/two_tone.log
 
 # CHANNEL AT TYPICAL
 sim: all

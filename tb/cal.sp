@@ -7,7 +7,7 @@ nitpick-zero calibration: pretrim, search and residual, no tone
 * CAL_EN, at the reset code with the half step on the P side and the LNA on, as after done.
 * After the last strobe the clock holds low for two periods, which delays only the registering
 * of bit 0, so the final code can be read with the LNA still off and the half step applied.
-.param t_cal=180.6n t_tone=2u t_stop=850n rf_emf=0
+.param t_cal=180.6n t_tone=2u t_stop=850n rf_emf=0 rf_emf_2=0
 VCLKF clk_free 0 pulse(0 {vdd} 20n 200p 200p 19.8n 40n)
 VCLKG clk_gate 0 pwl(0 1 530n 1 530.2n 0 610n 0 610.2n 1)
 BCLK clk_emf 0 v=v(clk_free)*v(clk_gate)

@@ -5,7 +5,7 @@ nitpick-zero channel: one calibration, the residual window, then a 915 MHz tone
 * Clock edges cross mid-rail at 20.1 ns + k 40 ns. CAL_EN crosses 0.6 ns after the edge at
 * 100.1 ns, the latest place in a period, so the search takes its longest.
 * 632.5 uV of EMF into 50 ohm is -60 dBm available.
-.param t_cal=100.6n t_tone=700n t_stop=1160n rf_emf=632.5u
+.param t_cal=100.6n t_tone=700n t_stop=1160n rf_emf=632.5u rf_emf_2=0
 VCLK clk_emf 0 pulse(0 {vdd} 20n 200p 200p 19.8n 40n)
 
 * The tone's start, carried to the measurement as a node voltage in seconds

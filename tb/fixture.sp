@@ -1,5 +1,6 @@
 * The channel with its sources, board and loads. The deck that includes it defines the
-* parameters t_cal, t_tone and rf_emf, and the clock's EMF at node clk_emf.
+* parameters t_cal, t_tone, rf_emf and rf_emf_2 (a second tone at 916 MHz, for the two-tone run),
+* and the clock's EMF at node clk_emf.
 .include ../cells/rx_i.sp
 .include board.sp
 
@@ -9,7 +10,8 @@ IREF vdd ibias 20u
 RREF ibias 0 1Meg
 
 * RF SOURCE AND BOARD
-VRF rf_emf 0 dc 0 sin(0 {rf_emf} 915e6 {t_tone})
+VRF rf_emf rf_tone_2 dc 0 sin(0 {rf_emf} 915e6 {t_tone})
+VRF2 rf_tone_2 0 dc 0 sin(0 {rf_emf_2} 916e6 {t_tone})
 RRF rf_emf rfpin 50
 XBOARD rfpin rfg rfs board
 

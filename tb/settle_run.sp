@@ -8,7 +8,7 @@
 * applied. E2 would have come at 220.1 ns. The output settles within about 80 ns of E1 at ss_cold,
 * so the run stops 220 ns after E1 and the settled window (the last 70 LO periods) lies well past
 * the tail.
-.param t_cal=100.6n t_tone=2u t_stop=400n rf_emf=0
+.param t_cal=100.6n t_tone=2u t_stop=400n rf_emf=0 rf_emf_2=0
 VCLKF clk_free 0 pulse(0 {vdd} 20n 200p 200p 19.8n 40n)
 VCLKG clk_gate 0 pwl(0 1 210n 1 210.2n 0)
 BCLK clk_emf 0 v=v(clk_free)*v(clk_gate)
