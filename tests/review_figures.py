@@ -21,13 +21,13 @@ BOUNDS = [
     ("F5", "channel", "i_bias_lo_ua", 19, 21, None),
     ("F5", "channel", "i_bias_bbamp_ua", 19, 21, None),
     ("F5", "channel", "i_bias_dac_ua", 19, 21, None),
-    ("F7", "mixer", "isw_ua", 120, 180, None),
+    ("F7", "mixer", "isw_ua", 405, 495, None),
     ("F7", "cal", "lo_ripple_mv", None, 0.5, None),
     ("F8", "calnoise", "cal_noise_3sigma_mv", None, 1.5, "noise-budget"),
 ]
 
 # Benches that the sign-off run simulates leave their logs in its folder; the others run here.
-SIGNED_OFF = {"lna", "bbamp", "channel", "cal"}
+SIGNED_OFF = {"lna", "mixer", "bbamp", "channel", "cal"}
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
