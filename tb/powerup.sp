@@ -7,7 +7,7 @@ nitpick-zero power-up: every self-biased block starting, and a calibration right
 * until the clock edge after the ramp. The calibration is requested 0.6 ns after the third edge
 * from there. The run goes on until the board's DC block has charged, and the residual is read at
 * its end.
-.param t_ramp=1u t_reset=1020.6n t_cal=1140.6n t_stop=4600n
+.param t_ramp=1u t_reset=1020.6n t_cal=1140.6n t_stop=5000n
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 pwl(0 0 {t_ramp} {vdd})

@@ -20,9 +20,7 @@ def main():
     waves, time, vdd = measure.run_record("powerup.dat")
     output = measure.baseband(waves)
     waves["bbout_cm"] = (measure.vector(waves, "v(bbout_p)") + measure.vector(waves, "v(bbout_n)")) / 2
-    # The switch drains' currents carry the LO's commutation, so they are averaged over LO periods.
-    switched = sum(abs(measure.vector(waves, f"@r.xrx.xmix.xrx{side}.rbody[i]")) for side in ("p", "n"))
-    waves["switched"] = measure.moving_average(time, switched, LO_AVERAGE)
+    waves["switched"] = sum(abs(measure.vector(waves, f"@r.xrx.xmix.xrx{side}.rbody[i]")) for side in ("p", "n"))
 
     # SUPPLY AND CALIBRATION
     supply_up = measure.crossing(time, measure.vector(waves, "v(vdd)"), 0.99 * vdd)
@@ -34,12 +32,13 @@ def main():
 
     # START-UP
     # Each block's final value is its mean over the last window; settled means within the band
-    # from then on. The LNA is off while it calibrates, so figures that follow it skip that time.
+    # from then on. Every figure carries some of the LO, so each is averaged over eight LO periods
+    # first. The LNA is off while it calibrates, so figures that follow it skip that time.
     stop = time[-1]
     start = stop - LO_WINDOW
     figures = {"supply_us": supply_up * 1e6}
     for name, vector, share, band, follows_lna in BLOCKS:
-        value = measure.vector(waves, vector)
+        value = measure.moving_average(time, measure.vector(waves, vector), LO_AVERAGE)
         final = measure.mean(time, value, start, stop)
         width = abs(final) * share if share else band
         skip = (lna_off,) if follows_lna else ()
