@@ -3,7 +3,7 @@ CONFIG := signoff/nitpick_zero.toml
 BUILD := build
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all gds pictures crossings two-tone sim test test-sar flow signoff clean
+.PHONY: all gds pictures crossings two-tone noisy-cal sim test test-sar flow signoff clean
 
 all: $(BUILD)/sar.vvp $(BUILD)/sar_late.vvp gds
 
@@ -38,6 +38,13 @@ crossings: all
 # Run outside CI; the result is recorded in doc/model_records.md.
 two-tone: all
 	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out $(BUILD)/two_tone 2>&1 | tee $(BUILD)/two_tone.log
+
+# DECISION NOISE ON TRANSISTORS
+# The cal bench at ss_cold with a seeded noise current at a mixer output, sized from the .noise
+# estimate, beside the model's calibration with the same seeds. Outside CI, recorded in
+# doc/model_records.md; the model's parameters come from make model-parameters.
+noisy-cal: all
+	python3 tb/noisy_cal.py --parameters $(MODEL_RUN)/spec/model/ss_cold/model_parameters.txt 2>&1 | tee $(BUILD)/noisy_cal.log
 
 # CHANNEL AT TYPICAL
 sim: all

@@ -44,6 +44,7 @@ def main():
     figures = {
         "residual_mv": abs(residual) * 1e3,
         "pretrim_mv": abs(pretrim) * 1e3,
+        "pretrim_signed_mv": pretrim * 1e3,
         "code_final": code,
         "code_margin": measure.code_margin(code),
         "dc_lna_off_mv": final_lna_off * 1e3,

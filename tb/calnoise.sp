@@ -149,6 +149,9 @@ let bbout_noise_mv = sqrt($bbout_balanced^2 + $folded^2)*1e3
 let cal_noise_mv = sqrt(($preamp_balanced/$gain_low)^2 + $folded^2 + latch^2)*1e3
 let cal_noise_3sigma_mv = 3*cal_noise_mv
 let folded_mv = $folded*1e3
-print bbout_noise_mv folded_mv latch_noise_mv integration_ps cal_noise_mv cal_noise_3sigma_mv
+* The same BBOUT noise as a white current density into one mixer output, for a noise source in a
+* transient of the channel
+let equivalent_current_pa = sqrt(($bbout_balanced^2 + $folded^2)/$transfer_total)*1e12
+print bbout_noise_mv folded_mv latch_noise_mv integration_ps cal_noise_mv cal_noise_3sigma_mv equivalent_current_pa
 .endc
 .end
