@@ -8,7 +8,7 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "poly.res": (66, 13),
     "via2": (69, 44), "met3": (70, 20),
     "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5),
 }
@@ -264,6 +264,66 @@ def gate_bar(canvas, gates, edge, below, contacts, gap=GATE_PAD_GAP):
     for x in contacts:
         gate_contact(canvas, x, (low + top) / 2)
     return (low + top) / 2
+
+
+# POLY RESISTORS
+# res_high_po as the kit's own generator draws it: a poly strip with a head at each end that holds
+# 0.19 x 2.0 licon slots, the body marked on 66/13 between the heads, and npc around the strip.
+# rpm and psdm go over the whole row, since rpm pieces less than 0.84 apart fail rpm.2.
+RES_HEAD = 2.08          # poly from the strip's end to the body
+RES_SLOT = (0.19, 2.0)
+RES_SLOT_SPACE = 0.52
+RES_SLOT_ENCLOSE = 0.08
+RES_NPC = 0.095
+RES_RPM = 0.2
+RES_PSDM = 0.11
+RES_SPACE = 0.48         # between strips, as the generator spaces them
+MCON_EDGE = 0.08
+
+
+def cut_grid(canvas, layer, x1, y1, x2, y2, space):
+    """Square cuts filling a box, centred in it."""
+    across = max(1, int((x2 - x1 + space) // (CUT + space)))
+    up = max(1, int((y2 - y1 + space) // (CUT + space)))
+    left = (x1 + x2) / 2 - (across * CUT + (across - 1) * space) / 2
+    bottom = (y1 + y2) / 2 - (up * CUT + (up - 1) * space) / 2
+    for i in range(across):
+        for j in range(up):
+            x, y = left + i * (CUT + space), bottom + j * (CUT + space)
+            canvas.box(layer, x, y, x + CUT, y + CUT)
+
+
+def resistor(canvas, x, y, width, length):
+    """A vertical res_high_po strip with the lower left of its poly at (x, y). Returns the met1
+    plates of the lower and upper heads."""
+    top = y + 2 * RES_HEAD + length
+    canvas.box("poly", x, y, x + width, top)
+    canvas.box("poly.res", x, y + RES_HEAD, x + width, y + RES_HEAD + length)
+    canvas.box("npc", x - RES_NPC, y - RES_NPC, x + width + RES_NPC, top + RES_NPC)
+    slot_wide, slot_long = RES_SLOT
+    count = max(1, int((width - 2 * RES_SLOT_ENCLOSE + RES_SLOT_SPACE) // (slot_wide + RES_SLOT_SPACE)))
+    left = x + width / 2 - (count * slot_wide + (count - 1) * RES_SLOT_SPACE) / 2
+    plates = []
+    for low, high in ((y, y + RES_HEAD), (top - RES_HEAD, top)):
+        for k in range(count):
+            x1 = left + k * (slot_wide + RES_SLOT_SPACE)
+            if low == y:
+                canvas.box("licon", x1, high - slot_long, x1 + slot_wide, high)
+            else:
+                canvas.box("licon", x1, low, x1 + slot_wide, low + slot_long)
+        li_low, li_high = (low, high + LI_END) if low == y else (low - LI_END, high)
+        canvas.box("li", x, li_low, x + width, li_high)
+        cut_grid(canvas, "mcon", x + MCON_EDGE, li_low + MCON_EDGE, x + width - MCON_EDGE,
+                 li_high - MCON_EDGE, MCON_SPACE)
+        plates.append(canvas.box("met1", x + MCON_EDGE - MET1_SIDE, li_low + MET1_SIDE,
+                                 x + width - MCON_EDGE + MET1_SIDE, li_high - MET1_SIDE))
+    return plates
+
+
+def resistor_implants(canvas, x1, y1, x2, y2):
+    """rpm and psdm over a row of strips whose poly spans the box."""
+    canvas.box("rpm", x1 - RES_RPM, y1 - RES_RPM, x2 + RES_RPM, y2 + RES_RPM)
+    canvas.box("psdm", x1 - RES_PSDM, y1 - RES_PSDM, x2 + RES_PSDM, y2 + RES_PSDM)
 
 
 # ROUTING
