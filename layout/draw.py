@@ -9,6 +9,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "poly.res": (66, 13),
+    "lvtn": (125, 44),
     "via2": (69, 44), "met3": (70, 20),
     "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5),
 }
@@ -208,38 +209,6 @@ def fingers(canvas, x, y, width, length, count, pmos=False):
     return columns, gates
 
 
-def source_drain_row(canvas, y, width, length, contacts):
-    """Gates over one diffusion centred on the axis, with an end column at each side. contacts
-    gives the number of contact columns in each space between two gates. Returns the centre of
-    each space (end columns included), its met1 plate and the gates."""
-    pitch = CUT + COLUMN_GAP
-    spans = [2 * LICON_TO_GATE + n * pitch - COLUMN_GAP for n in contacts]
-    total = 2 * SD_END + (len(contacts) + 1) * length + sum(spans)
-    x = -total / 2
-    canvas.box("diff", x, y, x + total, y + width)
-    implant(canvas, x, y, x + total, y + width, False)
-
-    left, right = x + DIFF_ENCLOSE_END + CUT / 2, x + total - DIFF_ENCLOSE_END - CUT / 2
-    centres = [left]
-    plates = [canvas.stack(left, y, y + width)]
-    gates = [(x + SD_END, x + SD_END + length)]
-    edge = gates[0][1]
-    for count, span in zip(contacts, spans):
-        first = edge + LICON_TO_GATE + CUT / 2
-        strips = [canvas.stack(first + k * pitch, y, y + width) for k in range(count)]
-        plates.append(canvas.box("met1", strips[0][0], strips[0][1], strips[-1][2], strips[0][3]))
-        centres.append(edge + span / 2)
-        edge += span
-        gates.append((edge, edge + length))
-        edge += length
-    centres.append(right)
-    plates.append(canvas.stack(right, y, y + width))
-
-    for g1, g2 in gates:
-        canvas.box("poly", g1, y - POLY_ENDCAP, g2, y + width + POLY_ENDCAP)
-    return centres, plates, gates
-
-
 def gate_contact(canvas, xc, yc):
     """Poly contact with a narrow met1 landing that fits between two source straps."""
     canvas.box("poly", xc - PAD_WIDE / 2, yc - PAD_HIGH / 2, xc + PAD_WIDE / 2, yc + PAD_HIGH / 2)
@@ -370,33 +339,80 @@ def tap_column(canvas, xc, y1, y2):
 
 
 # MIXER CORE
-# Loads and switches are cross-coupled quads of halves lying on their side, left and right of the
-# axis. Each half keeps the schematic's W bin (at least 7 um), since the kit's models are binned by
-# finger width and the Gm units must track the 7/0.18 bias diode and replica in the mixer.
+# Every unit of the Gm row is a 7/0.18 finger on a diffusion of its own, all drawn alike, so the
+# Gm units, the reference diode and the K units have the same source and drain lengths (SA, SB).
+# A shared diffusion can't hold the row, because no neighbour shares the diode's drain or the K
+# units' sources.
 GM_WIDTH, GM_LENGTH = 7.0, 0.18
-SWITCH_WIDTH = 9.0
-LOAD_WIDTH, LOAD_LENGTH = 12.0, 0.5
-INNER = 1.0              # quads start this far from the axis
-OUT_X = 0.3              # OUTP and OUTN lines either side of the axis
-SIDE_X = 14.0            # p-tap strips and VSS straps at both sides
+GM_CONTACTS = 3          # contact columns on each unit's source
+GM_PITCH = 1.8
+# Left to right: G Gm unit, D reference diode, K K unit, X dummy. The Gm units and the three bias
+# units have their centroids on the centre place, which holds a dummy, and the diode is one place
+# from it.
+GM_ROW = "XGKGDXGGGKX"
+
+# The switches are quads of halves lying on their side, left and right of the axis. Each half is
+# two 7.5 um fingers, which keeps the kit's W bin (7 um and up) of the schematic's 30/0.15.
+SWITCH_WIDTH = 7.5
+SWITCH_FINGERS = 2       # fingers a half
+# Lower and upper half on the left, then on the right: P xswp, N xswn
+QUAD = (("P", "N"), ("N", "P"))
+SWITCH_NETS = {"P": ("LOP", "XP"), "N": ("LON", "XN")}
+
+LOAD_WIDTH, LOAD_LENGTH = 1.41, 5.4
+LOAD_PITCH = LOAD_WIDTH + RES_SPACE
+# Left to right: P OUTP load, N OUTN load, R replica (VDD, REP1, REP2, REP in that order), X dummy
+LOAD_ROW = "XPNNPRRRNPPNX"
+
+INNER = 1.0              # quad halves start this far from the axis
+OUT_X = 0.3              # XP and XN lines either side of the axis
+SIDE_X = 13.0            # p-tap strips and VSS straps at both sides
 DUMMY_PAD = 0.35         # dummy gate contacts beyond the diffusion end
-GM_CONTACTS = 3          # contact columns on each Gm unit's source
+LO_X = (0.6, 1.3)        # upper and lower halves' gate contacts beyond the diffusion end
 SW_RISERS = (2.5, 5.0, 7.5)
-VDD_RISERS = (3.0, 6.0, 9.0, 12.0)
+LVTN_ENCLOSE = 0.18
 
 
-def quad(canvas, y, width, length, pmos):
-    """The two halves of a cross-coupled quad with a dummy above and below each, from height y.
-    Returns columns and gates of each part by (name, side); columns are heights, low drain first."""
+def gm_source_length():
+    return DIFF_ENCLOSE_END + GM_CONTACTS * CUT + (GM_CONTACTS - 1) * COLUMN_GAP + LICON_TO_GATE
+
+
+def gm_unit(canvas, x, y):
+    """One unit on its own diffusion from (x, y): the source columns, the gate, one drain column,
+    and the gate contacted below the drain. Returns the source plate, the drain strip and the
+    gate contact's centre."""
+    g1 = x + gm_source_length()
+    g2 = g1 + GM_LENGTH
+    canvas.box("diff", x, y, g2 + SD_END, y + GM_WIDTH)
+    strips = [canvas.stack(x + DIFF_ENCLOSE_END + CUT / 2 + k * (CUT + COLUMN_GAP), y, y + GM_WIDTH)
+              for k in range(GM_CONTACTS)]
+    plate = canvas.box("met1", strips[0][0], strips[0][1], strips[-1][2], strips[0][3])
+    drain_x = g2 + LICON_TO_GATE + CUT / 2
+    drain = canvas.stack(drain_x, y, y + GM_WIDTH)
+    canvas.box("poly", g1, y - POLY_ENDCAP, g2, y + GM_WIDTH + POLY_ENDCAP)
+    pad_y = gate_bar(canvas, [(g1, g2)], y, True, [drain_x])
+    return plate, drain, (drain_x, pad_y)
+
+
+def gm_row_x():
+    """Left end of each unit's diffusion, with the centre place's gate on the axis."""
+    centre = len(GM_ROW) // 2
+    return [(k - centre) * GM_PITCH - gm_source_length() - GM_LENGTH / 2 for k in range(len(GM_ROW))]
+
+
+def switch_quad(canvas, y):
+    """Both halves on each side of the axis with a dummy above and below, from height y. Returns
+    columns and gates of each part by (name, side); columns are heights, lowest first."""
     side = Transposed(canvas)
-    dummy = mos_length(length, 1)
-    rows = [y, y + dummy + DIFF_SPACE, y + dummy + 2 * DIFF_SPACE + mos_length(length, 2)]
+    dummy = mos_length(SWITCH_LENGTH, 1)
+    count = 2 * SWITCH_FINGERS
+    rows = [y, y + dummy + DIFF_SPACE, y + dummy + 2 * DIFF_SPACE + mos_length(SWITCH_LENGTH, count)]
     parts = {}
     for sign in (-1, 1):
-        v = INNER if sign > 0 else -INNER - width
-        for name, u, count in (("low", rows[0], 1), ("stack", rows[1], 2), ("high", rows[2], 1)):
-            parts[name, sign] = fingers(side, u, v, width, length, count, pmos)
-        implant(side, y, v, rows[2] + dummy, v + width, pmos)
+        v = INNER if sign > 0 else -INNER - SWITCH_WIDTH
+        for name, u, gates in (("low", rows[0], 1), ("stack", rows[1], count), ("high", rows[2], 1)):
+            parts[name, sign] = fingers(side, u, v, SWITCH_WIDTH, SWITCH_LENGTH, gates)
+        implant(side, y, v, rows[2] + dummy, v + SWITCH_WIDTH, False)
     return parts
 
 
@@ -413,89 +429,130 @@ def tie_dummy(canvas, part, outer, sign):
     return (g1 + g2) / 2
 
 
+def track(canvas, x1, x2, y):
+    return canvas.box("met2", x1, y - TRACK / 2, x2, y + TRACK / 2)
+
+
+def swap_or_join(canvas, x0, high, low, nets, reach):
+    """Two met2 tracks that meet at x0 from both sides. nets gives each piece's net by (side,
+    "high" or "low") and reach the far end of each track on each side. Pieces of one net cross
+    over, run straight through, or join on their own side."""
+    left_high, left_low = nets[-1, "high"], nets[-1, "low"]
+    right_high, right_low = nets[1, "high"], nets[1, "low"]
+    if left_high != left_low and (left_high, left_low) == (right_low, right_high):
+        crossover(canvas, x0, high, low)
+        for sign in (-1, 1):
+            for y, name in ((high, "high"), (low, "low")):
+                track(canvas, *sorted((x0 + sign * reach[name], x0 + sign * CROSS_HALF)), y)
+    elif (left_high, left_low) == (right_high, right_low):
+        for y, name in ((high, "high"), (low, "low")):
+            track(canvas, x0 - reach[name], x0 + reach[name], y)
+    elif left_high == left_low and right_high == right_low:
+        for sign in (-1, 1):
+            for y, name in ((high, "high"), (low, "low")):
+                track(canvas, *sorted((x0 + sign * reach[name], x0 + sign * CROSS_HALF)), y)
+            x = x0 + sign * (CROSS_HALF - TRACK / 2)
+            canvas.box("met2", x - TRACK / 2, low, x + TRACK / 2, high)
+    else:
+        raise ValueError(f"tracks at {x0:.2f} um can't carry {nets}")
+
+
 def draw_mixer_core(canvas):
     side = Transposed(canvas)
-    load_outer = INNER + LOAD_WIDTH
     switch_outer = INNER + SWITCH_WIDTH
 
     # HEIGHTS
-    y_rf = TAP_WIDTH + 0.5
-    y_gm = y_rf + 0.9
-    lo_low = y_gm + GM_WIDTH + 1.0
+    y_rf, y_gb, y_ks = TAP_WIDTH + 0.5, TAP_WIDTH + 1.0, TAP_WIDTH + 1.5
+    y_gm = y_ks + 0.84
+    y_ds, y_kd = y_gm + GM_WIDTH + 0.6, y_gm + GM_WIDTH + 1.1
+    lo_low = y_kd + 0.6
     lo_high = lo_low + 0.6
     sw_low, sw_high = lo_high + 0.45, lo_high + 1.05
     y_ptap = sw_high + 0.25
     y_switch = y_ptap + TAP_WIDTH + DIFF_SPACE
-    switch_top = y_switch + 2 * mos_length(SWITCH_LENGTH, 1) + mos_length(SWITCH_LENGTH, 2) + 2 * DIFF_SPACE
-    y_load = switch_top + 0.34 + NWELL_ENCLOSE + 0.2
-    load_top = y_load + 2 * mos_length(LOAD_LENGTH, 1) + mos_length(LOAD_LENGTH, 2) + 2 * DIFF_SPACE
-    y_ntap = load_top + 0.4
+    stack = mos_length(SWITCH_LENGTH, 2 * SWITCH_FINGERS)
+    switch_top = y_switch + 2 * mos_length(SWITCH_LENGTH, 1) + stack + 2 * DIFF_SPACE
+    y_load = switch_top + 1.0
+    load_top = y_load + 2 * RES_HEAD + LOAD_LENGTH
+    vdd_low, vdd_high = load_top + 0.3, load_top + 0.8
 
     # BODY TIES
     tap(canvas, -SIDE_X - TAP_WIDTH / 2, 0, 2 * SIDE_X + TAP_WIDTH)
     canvas.box("met1", -SIDE_X - TAP_WIDTH / 2, 0, SIDE_X + TAP_WIDTH / 2, TAP_WIDTH)
     canvas.label("met1", "VSS", 0, TAP_WIDTH / 2)
-    tap(canvas, -load_outer, y_ntap, 2 * load_outer, pmos_body=True)
-    canvas.box("met1", -load_outer, y_ntap, load_outer, y_ntap + TAP_WIDTH)
-    canvas.box("nwell", -load_outer - NWELL_ENCLOSE, y_load - NWELL_ENCLOSE,
-               load_outer + NWELL_ENCLOSE, y_ntap + TAP_WIDTH + NWELL_ENCLOSE)
-    canvas.label("met1", "VDD", 0, y_ntap + TAP_WIDTH / 2)
 
-    # GM UNITS
-    # Six 7/0.18 units as single fingers, drains (SW) shared in pairs, one dummy at each end.
-    # Every unit has GM_CONTACTS contact columns on its own side of the source. Magic charges
-    # 185 ohm a licon and takes the diffusion from the gate edge to the middle of a merged
-    # contact, so separate columns give less source resistance than one wide contact.
-    count = 8
-    contacts = [1 if k % 2 == 0 else GM_CONTACTS if k in (1, count - 1) else 2 * GM_CONTACTS
-                for k in range(1, count)]
-    columns, plates, gates = source_drain_row(canvas, y_gm, GM_WIDTH, GM_LENGTH, contacts)
-    drains = columns[2:7:2]
-    for xc in drains:
-        strap(canvas, xc, y_gm + GM_WIDTH / 2, sw_high)
-
-    for k, xc in enumerate(drains):
-        yc = gate_bar(canvas, gates[1 + 2 * k:3 + 2 * k], y_gm, True, [xc])
-        strap(canvas, xc, y_rf, yc)
-        canvas.via(xc, y_rf)
-    canvas.box("met2", drains[0] - 0.16, y_rf - 0.2, drains[-1] + 0.16, y_rf + 0.2)
-    canvas.label("met2", "RF", 0, y_rf)
-    for gate, pair in ((gates[0], columns[:2]), (gates[-1], columns[-2:])):
-        yc = gate_bar(canvas, [gate], y_gm + GM_WIDTH, False, [(gate[0] + gate[1]) / 2])
-        canvas.box("met1", pair[0] - STRAP / 2, y_gm + GM_WIDTH / 2, pair[1] + STRAP / 2,
-                   yc + MET1_MIN_LENGTH / 2)
-
-    # SOURCE STRAPS
-    # Each source goes down to the tap rail at its full width, the outer two together with the end
-    # columns beyond the dummies. The rail is widened under the units up to the RF vias.
-    sources = [(plates[0], plates[1])] + [(p, p) for p in plates[3:-2:2]] + [(plates[-2], plates[-1])]
-    for left, right in sources:
-        canvas.box("met1", left[0], 0, right[2], y_gm + GM_WIDTH / 2)
+    # GM ROW
+    # Sources go down to the tap rail on met1 of their full width (the K units' to KS), gates to
+    # the RF and GB tracks below the row, drains up to SW, DS and KD.
+    lefts = gm_row_x()
+    units = [gm_unit(canvas, x, y_gm) for x in lefts]
+    right = lefts[-1] + gm_source_length() + GM_LENGTH + SD_END
+    implant(canvas, lefts[0], y_gm, right, y_gm + GM_WIDTH, False)
     rail_top = y_rf - VIA_LANDING[1] / 2 - MET1_SPACE
-    canvas.box("met1", plates[0][0], 0, plates[-1][2], rail_top)
+    canvas.box("met1", units[0][0][0], 0, units[-1][1][2], rail_top)
+    ends = {}
+    for kind, (plate, drain, (gate_x, gate_y)) in zip(GM_ROW, units):
+        if kind == "X":
+            canvas.box("met1", plate[0], 0, drain[2], drain[3])
+            continue
+        gate_track = y_rf if kind == "G" else y_gb
+        strap(canvas, gate_x, gate_track, gate_y)
+        canvas.via(gate_x, gate_track)
+        ends.setdefault(gate_track, []).append(gate_x)
+        if kind == "K":
+            source_x = (plate[0] + plate[2]) / 2
+            canvas.box("met1", plate[0], y_ks - VIA_LANDING[1] / 2, plate[2], plate[3])
+            canvas.via(source_x, y_ks)
+            ends.setdefault(y_ks, []).append(source_x)
+        else:
+            canvas.box("met1", plate[0], 0, plate[2], plate[3])
+        drain_x = (drain[0] + drain[2]) / 2
+        if kind == "G":
+            strap(canvas, drain_x, drain[1], sw_high)
+            ends.setdefault(sw_high, []).append(drain_x)
+        else:
+            drain_track = y_ds if kind == "D" else y_kd
+            strap(canvas, drain_x, drain[1], drain_track)
+            canvas.via(drain_x, drain_track)
+            ends.setdefault(drain_track, []).append(drain_x)
+    for y, name in ((y_rf, "RF"), (y_gb, "GB"), (y_ks, "KS"), (y_ds, "DS"), (y_kd, "KD")):
+        x1, x2 = min(ends[y]) - 0.5, max(ends[y]) + 0.5
+        track(canvas, x1, x2, y)
+        canvas.label("met2", name, x1 + 0.2, y)
 
     # SWITCH QUAD
-    # Left half: xswn over xswp; right half: xswp over xswn. Gates contacted at the outer ends,
-    # the upper one nearer the quad; sources (SW) taken down to the SW bar on met2, over a p-tap
-    # row that ties the lower dummies.
-    parts = quad(canvas, y_switch, SWITCH_WIDTH, SWITCH_LENGTH, False)
-    switch_rows, switch_gates = parts["stack", -1]
-    lo_x = (switch_outer + 0.6, switch_outer + 1.3)
-    for sign in (-1, 1):
+    # Each half's two gates are joined by a poly bar beyond the outer end, the upper half's nearer
+    # the quad. Sources (SW) go down to the SW bar on met2 risers, over a p-tap row that ties the
+    # lower dummies.
+    parts = switch_quad(canvas, y_switch)
+    rows, gates = parts["stack", -1]
+    lo_nets, out_nets = {}, {}
+    for sign, halves in zip((-1, 1), QUAD):
         outer = sign * switch_outer
-        for k, (g1, g2) in enumerate(switch_gates):
-            x = sign * lo_x[1 - k]
-            side.box("poly", g1, min(outer, x), g2, max(outer, x))
-            gate_contact(side, (g1 + g2) / 2, x)
-            canvas.via(x, (g1 + g2) / 2)
-            line(canvas, x, lo_high if k == 1 else lo_low, (g1 + g2) / 2)
+        for half, (name, x_out, level) in enumerate(((halves[0], LO_X[1], "low"), (halves[1], LO_X[0], "high"))):
+            pair = gates[half * SWITCH_FINGERS:(half + 1) * SWITCH_FINGERS]
+            x = outer + sign * x_out
+            for g1, g2 in pair:
+                side.box("poly", g1, min(outer, x), g2, max(outer, x))
+            side.box("poly", pair[0][0], x - PAD_HIGH / 2, pair[-1][1], x + PAD_HIGH / 2)
+            y = rows[2 * half + 1]
+            gate_contact(side, y, x)
+            canvas.via(x, y)
+            line(canvas, x, lo_high if level == "high" else lo_low, y)
+            lo_nets[sign, level] = SWITCH_NETS[name][0]
+            out_nets[sign, level] = SWITCH_NETS[name][1]
         for name in ("low", "high"):
             y = tie_dummy(canvas, parts[name, sign], outer, sign)
             canvas.box("met1", outer, y - STRAP / 2, sign * SIDE_X, y + STRAP / 2)
         for x in SW_RISERS:
-            line(canvas, sign * x, sw_low + 0.3, switch_rows[1])
-            canvas.via(sign * x, switch_rows[1])
+            line(canvas, sign * x, sw_low + 0.3, rows[-1])
             canvas.via(sign * x, sw_low + 0.3)
+            for y in rows[::2]:
+                canvas.via(sign * x, y)
+        strap(canvas, sign * SIDE_X, 0, parts["high", sign][1][0][1], TAP_WIDTH)
+        tap_column(canvas, sign * SIDE_X, 0, switch_top)
+    canvas.box("lvtn", -switch_outer - LVTN_ENCLOSE, y_switch - LVTN_ENCLOSE,
+               switch_outer + LVTN_ENCLOSE, switch_top + LVTN_ENCLOSE)
     canvas.box("met1", -SW_RISERS[-1] - 0.5, sw_low, SW_RISERS[-1] + 0.5, sw_high)
     canvas.label("met1", "SW", 0, (sw_low + sw_high) / 2)
     tap(canvas, -switch_outer, y_ptap, 2 * switch_outer)
@@ -503,50 +560,71 @@ def draw_mixer_core(canvas):
     canvas.box("met1", -switch_outer, y_ptap + TAP_WIDTH / 2 - STRAP / 2, switch_outer, low_dummy[1] + STRAP / 2)
 
     # LO
-    # The upper gate's net (LON on the left) runs on the high track and steps over at the axis
-    lo_reach = (lo_x[0] + 0.15, lo_x[1] + 0.15)
-    crossover(canvas, 0, lo_high, lo_low)
-    canvas.box("met2", -lo_reach[0], lo_high - TRACK / 2, -CROSS_HALF, lo_high + TRACK / 2)
-    canvas.box("met2", CROSS_HALF, lo_high - TRACK / 2, lo_reach[0], lo_high + TRACK / 2)
-    canvas.box("met2", -lo_reach[1], lo_low - TRACK / 2, -CROSS_HALF, lo_low + TRACK / 2)
-    canvas.box("met2", CROSS_HALF, lo_low - TRACK / 2, lo_reach[1], lo_low + TRACK / 2)
-    canvas.label("met2", "LON", -lo_x[0], lo_high)
-    canvas.label("met2", "LOP", lo_x[0], lo_high)
+    reach = {"high": switch_outer + LO_X[0] + TRACK / 2, "low": switch_outer + LO_X[1] + TRACK / 2}
+    swap_or_join(canvas, 0, lo_high, lo_low, lo_nets, reach)
+    for (sign, level), net in lo_nets.items():
+        canvas.label("met2", net, sign * (switch_outer + LO_X[0]), lo_high if level == "high" else lo_low)
 
-    # LOAD QUAD
-    # Left half: xldp over xldn; right half: xldn over xldp. Gates joined at the outer ends and
-    # taken to VSS, sources (VDD) and the dummies up to the n-tap on met2.
-    load_parts = quad(canvas, y_load, LOAD_WIDTH, LOAD_LENGTH, True)
-    load_rows, load_gates = load_parts["stack", -1]
-    for sign in (-1, 1):
-        outer = sign * load_outer
-        yc = gate_bar(side, load_gates, outer, sign < 0, [load_rows[1]])
-        canvas.box("met1", yc, load_rows[1] - STRAP / 2, sign * SIDE_X, load_rows[1] + STRAP / 2)
-        for name in ("low", "high"):
-            tie_dummy(canvas, load_parts[name, sign], outer, sign)
-        low_dummy = load_parts["low", sign][0]
-        for x in VDD_RISERS:
-            line(canvas, sign * x, low_dummy[0], y_ntap + TAP_WIDTH / 2)
-            for y in (low_dummy[0], load_rows[1], load_parts["high", sign][0][1], y_ntap + TAP_WIDTH / 2):
-                canvas.via(sign * x, y)
-        strap(canvas, sign * SIDE_X, 0, load_rows[1] + STRAP / 2, TAP_WIDTH)
-        tap_column(canvas, sign * SIDE_X, 0, switch_top)
-
-    # OUTPUTS
-    # Every drain row meets the line on its own side. Going down, the left drains are OUTP, OUTN,
-    # OUTN, OUTP, so the lines swap at each quad's source row: OUTP steps on met2 in the loads and
-    # OUTN in the switches, which keeps the two equal.
-    for y in (load_rows[2], load_rows[0], switch_rows[2], switch_rows[0]):
+    # SWITCH OUTPUTS
+    # Each drain row meets the line on its own side. The lines swap at the middle source row when
+    # the halves are cross-coupled, and run up past the quad as a mirror pair.
+    for y in rows[1::2]:
         for sign in (-1, 1):
             canvas.box("met1", sign * OUT_X, y - STRAP / 2, sign * (INNER + 0.3), y + STRAP / 2)
             canvas.via(sign * OUT_X, y)
-    for y1, y2 in ((load_rows[0], load_rows[2]), (switch_rows[0], switch_rows[2])):
-        crossover(side, (y1 + y2) / 2, OUT_X, -OUT_X)
+    out_top = switch_top + 0.3
+    if out_nets[-1, "low"] != out_nets[-1, "high"]:
+        if out_nets[1, "low"] != out_nets[-1, "high"]:
+            raise ValueError(f"switch drains {out_nets} can't be joined")
+        crossover(side, rows[2], OUT_X, -OUT_X)
+        bottom = rows[2] + CROSS_HALF
+    else:
+        bottom = rows[1] - VIA_LANDING[1] / 2
     for x in (-OUT_X, OUT_X):
-        line(canvas, x, switch_rows[1] + CROSS_HALF, load_rows[1] - CROSS_HALF)
-        line(canvas, x, load_rows[1] + CROSS_HALF, load_rows[2])
-    canvas.label("met2", "OUTP", -OUT_X, load_rows[2])
-    canvas.label("met2", "OUTN", OUT_X, load_rows[2])
+        line(canvas, x, bottom, out_top)
+    for sign in (-1, 1):
+        canvas.label("met2", out_nets[sign, "high"], sign * OUT_X, out_top - 0.2)
+
+    # LOADS AND REPLICA
+    # Bottom heads meet the OUTP and OUTN tracks, which swap at the axis. Top heads go up to the VDD
+    # bar; the replica's strips are joined head to head in series. Dummies are covered in met1
+    # and tied to VDD.
+    strips = []
+    for k in range(len(LOAD_ROW)):
+        x = (k - len(LOAD_ROW) // 2) * LOAD_PITCH - LOAD_WIDTH / 2
+        strips.append(resistor(canvas, x, y_load, LOAD_WIDTH, LOAD_LENGTH))
+    resistor_implants(canvas, -(len(LOAD_ROW) // 2) * LOAD_PITCH - LOAD_WIDTH / 2, y_load,
+                      len(LOAD_ROW) // 2 * LOAD_PITCH + LOAD_WIDTH / 2, load_top)
+    out_low, out_high = y_load + 0.75, y_load + 1.35
+    replica = [k for k, kind in enumerate(LOAD_ROW) if kind == "R"]
+    if replica != list(range(replica[0], replica[0] + 3)):
+        raise ValueError(f"the replica's three strips must be neighbours in {LOAD_ROW}")
+    loads = [k for k, kind in enumerate(LOAD_ROW) if kind in "PN"]
+    for k, kind in enumerate(LOAD_ROW):
+        low, high = strips[k]
+        centre = (low[0] + low[2]) / 2
+        if kind == "X":
+            canvas.box("met1", low[0], low[1], low[2], vdd_high)
+        elif kind in "PN":
+            if abs(centre) < CROSS_HALF + VIA_LANDING[0]:
+                raise ValueError(f"load strip {k} sits on the output crossover")
+            net_high = (kind == "P") == (centre > 0)
+            canvas.via(centre, out_high if net_high else out_low)
+            canvas.box("met1", high[0], high[3], high[2], vdd_high)
+    first = replica[0]
+    canvas.box("met1", strips[first][1][0], strips[first][1][3], strips[first][1][2], vdd_high)
+    canvas.box("met1", strips[first][0][0], strips[first][0][1], strips[first + 1][0][2], strips[first][0][3])
+    canvas.box("met1", strips[first + 1][1][0], strips[first + 1][1][1], strips[first + 2][1][2], strips[first + 1][1][3])
+    rep = strips[first + 2][0]
+    canvas.label("met1", "REP", (rep[0] + rep[2]) / 2, (rep[1] + rep[3]) / 2)
+    out_reach = -strips[loads[0]][0][0] + 0.1
+    swap_or_join(canvas, 0, out_high, out_low,
+                 {(-1, "high"): "OUTN", (-1, "low"): "OUTP", (1, "high"): "OUTP", (1, "low"): "OUTN"},
+                 {"high": out_reach, "low": out_reach})
+    canvas.label("met2", "OUTP", -out_reach + 0.2, out_low)
+    canvas.label("met2", "OUTN", out_reach - 0.2, out_low)
+    canvas.box("met1", strips[0][0][0], vdd_low, strips[-1][0][2], vdd_high)
+    canvas.label("met1", "VDD", 0, (vdd_low + vdd_high) / 2)
 
 
 # DAC ARRAY
