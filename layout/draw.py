@@ -515,10 +515,11 @@ def draw_mixer_core(canvas):
             strap(canvas, drain_x, drain[1], drain_track)
             canvas.via(drain_x, drain_track)
             ends.setdefault(drain_track, []).append(drain_x)
+    # Every track is symmetric about the axis, so it couples equally to LOP and LON.
     for y, name in ((y_rf, "RF"), (y_gb, "GB"), (y_ks, "KS"), (y_ds, "DS"), (y_kd, "KD")):
-        x1, x2 = min(ends[y]) - 0.5, max(ends[y]) + 0.5
-        track(canvas, x1, x2, y)
-        canvas.label("met2", name, x1 + 0.2, y)
+        reach = max(abs(x) for x in ends[y]) + 0.5
+        track(canvas, -reach, reach, y)
+        canvas.label("met2", name, -reach + 0.2, y)
 
     # SWITCH QUAD
     # Each half's two gates are joined by a poly bar beyond the outer end, the upper half's nearer
