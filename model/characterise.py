@@ -215,7 +215,7 @@ def baseband_bench(folder, vdd):
     output_response = measures.column(table, "output_re") + 1j * measures.column(table, "output_im")
     amplifier = output_response / filter_response
     filter_poles = measures.fit_poles(frequency, filter_response, 2, 300e6)
-    amplifier_poles = measures.fit_poles(frequency, amplifier, 2, 500e6)
+    amplifier_f0, amplifier_q = measures.fit_section(frequency, amplifier, 500e6)
     filter_loss_5mhz = np.interp(math.log10(5e6), np.log10(frequency), np.abs(filter_response)) / abs(filter_response[0])
     transimpedance = abs(output_response[0])
 
@@ -250,8 +250,8 @@ def baseband_bench(folder, vdd):
         "bb_gain_5mhz_tran_db": 20 * math.log10(gains[0]),
         "filter_pole1_mhz": filter_poles[0] / 1e6,
         "filter_pole2_mhz": filter_poles[1] / 1e6,
-        "bb_pole_mhz": amplifier_poles[0] / 1e6,
-        "bb_pole2_mhz": amplifier_poles[1] / 1e6,
+        "bb_f0_mhz": amplifier_f0 / 1e6,
+        "bb_q": amplifier_q,
         "filter_loss_5mhz_db": -20 * math.log10(filter_loss_5mhz),
         "transimpedance_kohm": transimpedance / 1e3,
         "dac_step_mv": step * 1e3,
@@ -400,7 +400,6 @@ def two_tone(vvp, folder, parameters, levels_dbm):
     referred to the input through the model's small-signal gain at their own frequency."""
     small_signal = 0.5 * 10 ** ((parameters["lna_gain_db"] + parameters["mixer_gain_db"]
                                  + parameters["bb_gain_db"]) / 20)
-    poles = [parameters[name] * 1e6 for name in ("filter_pole1_mhz", "filter_pole2_mhz", "bb_pole_mhz", "bb_pole2_mhz")]
     rows = []
     for level in levels_dbm:
         emf = measures.emf_from_dbm(level)
@@ -409,7 +408,7 @@ def two_tone(vvp, folder, parameters, levels_dbm):
 
         def referred(frequency):
             amplitude = measures.tone(time, output, frequency, 200e-9, 1200e-9)
-            return measures.available_dbm(amplitude / (small_signal * measures.pole_response(frequency, poles)))
+            return measures.available_dbm(amplitude / (small_signal * measures.channel_response(frequency, parameters)))
 
         fundamental = min(referred(5e6), referred(6e6))
         intermodulation = max(referred(4e6), referred(7e6))
@@ -452,8 +451,8 @@ def main():
         "bb_gain_db": baseband["bb_gain_db"],
         "filter_pole1_mhz": baseband["filter_pole1_mhz"],
         "filter_pole2_mhz": baseband["filter_pole2_mhz"],
-        "bb_pole_mhz": baseband["bb_pole_mhz"],
-        "bb_pole2_mhz": baseband["bb_pole2_mhz"],
+        "bb_f0_mhz": baseband["bb_f0_mhz"],
+        "bb_q": baseband["bb_q"],
         "iip3_dbm": cascade_iip3,
         "noise_nv": input_noise * 1e9,
         "offset_mv": baseband["offset_mv"],

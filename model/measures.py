@@ -163,6 +163,39 @@ def fit_poles(frequency, response, order, highest):
     return sorted(float(-root.real * highest) for root in roots)
 
 
+def fit_section(frequency, response, highest):
+    """A second-order section w0^2 / (s^2 + s w0 / Q + w0^2) times the DC gain, fitted as the pole
+    pair is. Returns f0 in Hz and Q; poles that are not stable fail."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    chosen = frequency <= highest
+    if np.count_nonzero(chosen) < 4:
+        raise MeasureError(f"too few points below {highest:g} Hz for a second-order section")
+    scaled = frequency[chosen] / highest
+    basis = np.array([(1j * scaled) ** k for k in range(3)]).T
+    target = 1 / response[chosen]
+    weight = np.abs(target)
+    matrix = np.vstack([(basis.real.T / weight).T, (basis.imag.T / weight).T])
+    values = np.concatenate([target.real / weight, target.imag / weight])
+    b0, b1, b2 = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    if not (b0 > 0 and b1 > 0 and b2 > 0):
+        raise MeasureError(f"the second-order fit is not stable: {b0:g} {b1:g} {b2:g}")
+    return float(highest * math.sqrt(b0 / b2)), float(math.sqrt(b0 * b2) / b1)
+
+
+def section_response(frequency, f0, q):
+    """Magnitude of the second-order section, 1 at DC."""
+    x = frequency / f0
+    return 1 / math.sqrt((1 - x * x) ** 2 + (x / q) ** 2)
+
+
+def channel_response(frequency, parameters):
+    """The model's baseband response at a frequency: the filter's two poles and the BB amp's section."""
+    poles = [parameters[name] * 1e6 for name in ("filter_pole1_mhz", "filter_pole2_mhz")]
+    return pole_response(frequency, poles) * section_response(frequency, parameters["bb_f0_mhz"] * 1e6,
+                                                              parameters["bb_q"])
+
+
 def pole_response(frequency, poles):
     """Magnitude of a chain of real poles, 1 at DC."""
     magnitude = 1.0

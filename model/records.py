@@ -43,8 +43,10 @@ def sample_figures(run_folder, bench, figure):
             value = measures.read_figures(log, [figure])[figure]
         except MeasureError as error:
             # the cal bench leaves the shift out where the final code is next to the reset code
-            if bench == "cal" and os.path.isfile(log) and "not measured" in open(log).read():
-                continue
+            if bench == "cal" and os.path.isfile(log):
+                with open(log) as handle:
+                    if "not measured" in handle.read():
+                        continue
             raise error
         found.setdefault(corner, []).append(value)
     return found
@@ -124,8 +126,6 @@ def small_signal_gain(parameters):
     return 0.5 * 10 ** ((parameters["lna_gain_db"] + parameters["mixer_gain_db"] + parameters["bb_gain_db"]) / 20)
 
 
-def poles(parameters):
-    return [parameters[name] * 1e6 for name in ("filter_pole1_mhz", "filter_pole2_mhz", "bb_pole_mhz", "bb_pole2_mhz")]
 
 
 # LINEARITY
@@ -135,11 +135,10 @@ def poles(parameters):
 def linearity(parameters, binary, folder, output):
     quiet = dict(parameters, noise_nv=0.0, cal_noise_mv=0.0, cmp_noise_mv=0.0)
     gain = small_signal_gain(parameters)
-    pole_list = poles(parameters)
 
     def referred(time, value, frequency):
         amplitude = measures.tone(time, value, frequency, 200e-9, 1200e-9)
-        return measures.available_dbm(amplitude / (gain * measures.pole_response(frequency, pole_list)))
+        return measures.available_dbm(amplitude / (gain * measures.channel_response(frequency, parameters)))
 
     rows = []
     for level in np.arange(-80.0, -14.9, 2.5):
@@ -209,7 +208,7 @@ def spectrum(parameters, binary, folder, output, seed):
 
     quiet_band = (frequency > 8e6) & (frequency < 20e6)
     expected = small_signal_gain(parameters) * parameters["noise_nv"] * 1e-9 \
-        * np.array([measures.pole_response(f, poles(parameters)) for f in frequency[quiet_band]])
+        * np.array([measures.channel_response(f, parameters) for f in frequency[quiet_band]])
     return {
         "tone_5mhz_mv": peak(5e6) * 1e3,
         "tone_6mhz_mv": peak(6e6) * 1e3,

@@ -23,8 +23,8 @@ module rx_i_model (
   real bb_gain_db       = 19.83;    // filtered mixer outputs to BBOUT, DC
   real filter_pole1_mhz = 30.1;     // mixer output filter, two real poles
   real filter_pole2_mhz = 116.6;
-  real bb_pole_mhz      = 60.2;     // BB amp with its load, two real poles
-  real bb_pole2_mhz     = 566.0;
+  real bb_f0_mhz        = 76.0;     // BB amp with its load, a second-order section
+  real bb_q             = 0.77;
   real iip3_dbm         = -26.6;    // available power at the RF pin
   real noise_nv         = 2.87;     // input-referred density at the source EMF, nV/rtHz
   real offset_mv        = -0.37;    // BBOUT with the LNA off and the DAC term removed
@@ -51,8 +51,8 @@ module rx_i_model (
     void'($value$plusargs("bb_gain_db=%f", bb_gain_db));
     void'($value$plusargs("filter_pole1_mhz=%f", filter_pole1_mhz));
     void'($value$plusargs("filter_pole2_mhz=%f", filter_pole2_mhz));
-    void'($value$plusargs("bb_pole_mhz=%f", bb_pole_mhz));
-    void'($value$plusargs("bb_pole2_mhz=%f", bb_pole2_mhz));
+    void'($value$plusargs("bb_f0_mhz=%f", bb_f0_mhz));
+    void'($value$plusargs("bb_q=%f", bb_q));
     void'($value$plusargs("iip3_dbm=%f", iip3_dbm));
     void'($value$plusargs("noise_nv=%f", noise_nv));
     void'($value$plusargs("offset_mv=%f", offset_mv));
@@ -114,15 +114,35 @@ module rx_i_model (
   endfunction
 
   // BASEBAND
-  // Every term meets at the mixer outputs and passes the filter's two poles and the BB amp's two.
+  // Every term meets at the mixer outputs and passes the filter's two real poles and the BB amp's
+  // second-order section, w0^2 / (s^2 + s w0 / Q + w0^2), its loops' poles being complex. The
+  // section is stepped by the bilinear transform, whose frequency warping is under 0.2 % below
+  // 100 MHz at this step.
   real target_v;
   real filter1_v        = 0.0;
   real filter2_v        = 0.0;
-  real amplifier_v      = 0.0;
+  real section_in [2]   = '{0.0, 0.0};
+  real section_out [2]  = '{0.0, 0.0};
   real output_v         = 0.0;
 
   function automatic real pole_step(input real pole_mhz);
     pole_step = 1.0 - $exp(-2.0 * PI * pole_mhz * 1.0e6 * STEP_NS * 1.0e-9);
+  endfunction
+
+  function automatic real section_step(input real in_v);
+    real k, w, a0, a1, a2, b0;
+    k = 2.0 / (STEP_NS * 1.0e-9);
+    w = 2.0 * PI * bb_f0_mhz * 1.0e6;
+    a0 = k * k + w * k / bb_q + w * w;
+    a1 = 2.0 * (w * w - k * k);
+    a2 = k * k - w * k / bb_q + w * w;
+    b0 = w * w;
+    section_step = (b0 * (in_v + 2.0 * section_in[0] + section_in[1]) - a1 * section_out[0]
+                    - a2 * section_out[1]) / a0;
+    section_in[1] = section_in[0];
+    section_in[0] = in_v;
+    section_out[1] = section_out[0];
+    section_out[0] = section_step;
   endfunction
 
   initial begin
@@ -143,8 +163,7 @@ module rx_i_model (
       end
       filter1_v += (target_v - filter1_v) * pole_step(filter_pole1_mhz);
       filter2_v += (filter1_v - filter2_v) * pole_step(filter_pole2_mhz);
-      amplifier_v += (filter2_v - amplifier_v) * pole_step(bb_pole_mhz);
-      output_v += (amplifier_v - output_v) * pole_step(bb_pole2_mhz);
+      output_v = section_step(filter2_v);
       bb_v = output_v;
       #(STEP_NS);
     end

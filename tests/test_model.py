@@ -149,6 +149,25 @@ class PoleTest(unittest.TestCase):
         with self.assertRaises(measures.MeasureError):
             measures.fit_poles(frequency, resonant, 2, 300e6)
 
+    def section(self, frequency, f0, q):
+        s = 1j * frequency / f0
+        return 5.0 / (s ** 2 + s / q + 1)
+
+    def test_section_recovered_with_real_and_complex_poles(self):
+        frequency = np.logspace(5, 9, 81)
+        for f0, q in ((76e6, 0.77), (76e6, 0.4), (150e6, 1.2)):
+            found_f0, found_q = measures.fit_section(frequency, self.section(frequency, f0, q), 500e6)
+            self.assertAlmostEqual(found_f0, f0, delta=f0 * 1e-4)
+            self.assertAlmostEqual(found_q, q, delta=q * 1e-4)
+        self.assertAlmostEqual(measures.section_response(76e6, 76e6, 0.77), 0.77, delta=1e-12)
+        self.assertAlmostEqual(measures.section_response(0.0, 76e6, 0.77), 1.0, delta=1e-12)
+
+    def test_unstable_section_fails(self):
+        frequency = np.logspace(5, 9, 81)
+        s = 1j * frequency / 76e6
+        with self.assertRaises(measures.MeasureError):
+            measures.fit_section(frequency, 1 / (s ** 2 - s / 0.8 + 1), 500e6)
+
 
 # DAC
 
@@ -313,7 +332,7 @@ class ModelRunTest(unittest.TestCase):
 
     QUIET = {"noise_nv": 0.0, "cal_noise_mv": 0.0, "cmp_noise_mv": 0.0, "lna_gain_db": 12.0,
              "mixer_gain_db": 7.0, "bb_gain_db": 20.0, "filter_pole1_mhz": 30.0, "filter_pole2_mhz": 120.0,
-             "bb_pole_mhz": 60.0, "bb_pole2_mhz": 500.0, "iip3_dbm": -10.0, "offset_mv": 3.0,
+             "bb_f0_mhz": 70.0, "bb_q": 0.6, "iip3_dbm": -10.0, "offset_mv": 3.0,
              "lna_shift_mv": -1.0, "dac_step_mv": 5.0, "half_step_mv": 2.0}
 
     @classmethod
@@ -340,8 +359,15 @@ class ModelRunTest(unittest.TestCase):
         emf = 632.5e-6
         time, value = self.run_model([(5e6, emf)], 32, 0)
         gain = 20 * math.log10(measures.tone(time, value, 5e6, 200e-9, 600e-9) / (emf / 2))
-        expected = 39.0 + 20 * math.log10(measures.pole_response(5e6, [30e6, 120e6, 60e6, 500e6]))
+        expected = 39.0 + 20 * math.log10(measures.channel_response(5e6, self.QUIET))
         self.assertAlmostEqual(gain, expected, delta=0.02)
+
+    def test_gain_near_the_section(self):
+        emf = 632.5e-6
+        time, value = self.run_model([(50e6, emf)], 32, 0)
+        gain = 20 * math.log10(measures.tone(time, value, 50e6, 200e-9, 600e-9) / (emf / 2))
+        expected = 39.0 + 20 * math.log10(measures.channel_response(50e6, self.QUIET))
+        self.assertAlmostEqual(gain, expected, delta=0.05)
 
     def test_dac_sign_and_half_step(self):
         for code, half in ((0, 1), (63, 0), (40, 1)):
@@ -387,8 +413,7 @@ class ModelKnownAnswerTest(unittest.TestCase):
         frequency = np.fft.rfftfreq(len(samples), 0.25e-9)
         density = 2 * np.abs(transform) ** 2 / (4e9 * np.sum(np.hanning(len(samples)) ** 2))
         band = (frequency > 8e6) & (frequency < 20e6)
-        poles = [30e6, 120e6, 60e6, 500e6]
-        expected = [records.small_signal_gain(noisy) * 3e-9 * measures.pole_response(f, poles) for f in frequency[band]]
+        expected = [records.small_signal_gain(noisy) * 3e-9 * measures.channel_response(f, noisy) for f in frequency[band]]
         ratio_db = 10 * math.log10(np.mean(density[band]) / np.mean(np.square(expected)))
         self.assertAlmostEqual(ratio_db, 0.0, delta=1.0)
 
