@@ -1,6 +1,8 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/nitpick_zero.toml
 BUILD := build
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 .PHONY: all gds pictures crossings two-tone noisy-cal sim test test-sar flow signoff clean
@@ -34,10 +36,13 @@ crossings: all
 	  --corner $(CROSSINGS) --samples 0 2>&1 | tee $(BUILD)/crossings.log
 
 # TWO TONES
-# The whole channel on transistors with two -38 dBm tones at tt, against the model's intercept.
+# The whole channel on transistors with two tones at tt, against the model's intercept. The IM3
+# product follows the cubic's 3 dB a dB only at the lower levels, so the run sweeps the level.
 # Run outside CI; the result is recorded in doc/model_records.md.
+TWO_TONE_LEVELS := -38,-44,-50,-56
 two-tone: all
-	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out $(BUILD)/two_tone 2>&1 | tee $(BUILD)/two_tone.log
+	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --at tone_dbm=$(TWO_TONE_LEVELS) -j 4 \
+	  --out $(BUILD)/two_tone 2>&1 | tee $(BUILD)/two_tone.log
 
 # DECISION NOISE ON TRANSISTORS
 # The cal bench at ss_cold with a seeded noise current at a mixer output, sized from the .noise

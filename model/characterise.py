@@ -29,15 +29,17 @@ TONE_START = 60e-9
 CHANNEL_STOP = 500e-9
 MINUS_60_DBM_EMF = 632.5e-6
 
-# Compression levels: LNA as source EMF, mixer as source amplitude at its input, BB amp as
-# differential current at the mixer outputs. The first of each is the small-signal reference.
+# Compression: the LNA by one tone at three EMF levels, the first the small-signal reference. The
+# mixer and the BB amp by two equal tones 1 MHz apart, with IM3 read at 4 and 7 MHz. A single tone
+# misses the beat at 1 MHz, which the mixer's bias loops follow, and the single-tone gain moved by
+# less than its settling error at any level the cubic still holds.
 LNA_LEVELS = (0.02, 0.15, 0.3)
-MIXER_LEVELS = (0.0025, 0.025, 0.05)
-MIXER_SEGMENT = 230e-9
-MIXER_SETTLE = 100e-9
-BASEBAND_LEVELS = (2.5e-6, 10e-6, 17e-6, 24e-6)
-BASEBAND_SEGMENT = 400e-9
+MIXER_TONE = 0.012             # source amplitude a tone, about 10 mV at the Gm gate
+MIXER_SETTLE = 150e-9
+BASEBAND_TONE = 22e-6          # a tone at the mixer outputs, about 15 mV at the BB amp's input
+BASEBAND_SETTLE = 200e-9
 BASEBAND_HZ = 5e6
+TWO_TONE_WINDOW = 1e-6         # whole periods of every product on the 1 MHz grid
 
 COMPARATOR_STEPS = 21
 COMPARATOR_FIRST = -1e-3
@@ -149,56 +151,51 @@ def lna_bench(folder):
     }
 
 
-def staggered_sources(name, node_from, node_to, levels, frequency, first_start, segment, current=False):
-    """Series voltage (or parallel current) sources, one a level, each adding the step to the next
-    level from the start of its segment rounded to a whole period, so all are in phase. Returns
-    their lines, the starts, and the alter commands that silence and restore them."""
+def two_tone_sources(name, node_from, node_to, amplitude, frequencies, start, current=False):
+    """Two equal tones from start: series voltage sources in a chain, or parallel currents. Returns
+    their lines and the alter commands that silence and restore them."""
     lines, silence, restore = [], [], []
-    previous = 0.0
-    starts = []
-    for index, level in enumerate(levels):
-        start = round((first_start + index * segment) * frequency) / frequency
-        starts.append(start)
-        step = level - previous
-        previous = level
+    for index, frequency in enumerate(frequencies):
         source = f"{'i' if current else 'v'}{name}{index}"
         silence.append(f"alter @{source}[sin] = [ 0 0 {frequency:.9g} {start:.9g} ]")
-        restore.append(f"alter @{source}[sin] = [ 0 {step:.6g} {frequency:.9g} {start:.9g} ]")
+        restore.append(f"alter @{source}[sin] = [ 0 {amplitude:.6g} {frequency:.9g} {start:.9g} ]")
         if current:
-            lines.append(f"{source} {node_from} {node_to} dc 0 sin(0 {step:.6g} {frequency:.9g} {start:.9g})")
+            lines.append(f"{source} {node_from} {node_to} dc 0 sin(0 {amplitude:.6g} {frequency:.9g} {start:.9g})")
         else:
-            low = node_to if index == len(levels) - 1 else f"{name}_{index + 1}"
+            low = node_to if index == len(frequencies) - 1 else f"{name}_{index + 1}"
             high = node_from if index == 0 else f"{name}_{index}"
-            lines.append(f"{source} {low} {high} dc 0 sin(0 {step:.6g} {frequency:.9g} {start:.9g})")
-    return "\n".join(lines), starts, "\n".join(silence), "\n".join(restore)
+            lines.append(f"{source} {low} {high} dc 0 sin(0 {amplitude:.6g} {frequency:.9g} {start:.9g})")
+    return "\n".join(lines), "\n".join(silence), "\n".join(restore)
+
+
+def intermodulation(time, input_wave, output_wave, input_hz, output_hz, begin, end):
+    """Gain and cubic c of gain = a1 (1 + c A^2) from two equal tones of amplitude A: the output's
+    IM3 is 3/4 |a3| A^3 against a fundamental of a1 A, so |c| = IM3 / (fundamental A^2). The weaker
+    fundamental and the stronger product are taken, and the cubic is taken as compressive."""
+    amplitude = min(measures.tone(time, input_wave, frequency, begin, end) for frequency in input_hz)
+    fundamental = min(measures.tone(time, output_wave, frequency, begin, end) for frequency in output_hz[:2])
+    product = max(measures.tone(time, output_wave, frequency, begin, end) for frequency in output_hz[2:])
+    return amplitude, fundamental / amplitude, -product / (fundamental * amplitude ** 2)
 
 
 def mixer_bench(folder):
-    tones, starts, _, _ = staggered_sources("tone", "lna_dc", "rf_src", MIXER_LEVELS, 915e6, MIXER_SETTLE,
-                                            MIXER_SEGMENT)
-    stop = starts[-1] + MIXER_SEGMENT + 1e-9
+    tones, _, _ = two_tone_sources("tone", "lna_dc", "rf_src", MIXER_TONE, (915e6, 916e6), 0.0)
+    stop = MIXER_SETTLE + TWO_TONE_WINDOW + 1e-9
     deck = write_deck("mixer.sp", template("mixer.sp", ["cells/mixer.sp"], tones=tones, stop=f"{stop:.9g}"), folder)
     run_spice(deck, folder)
 
     table = measures.load_table(os.path.join(folder, "mixer_levels.dat"), "time")
-    time = measures.column(table, "time")
-    gates, gains = [], []
-    for start in starts:
-        begin = start + MIXER_SEGMENT - 200e-9
-        end = begin + 200e-9
-        gate = measures.tone(time, measures.column(table, "v(xmix.rf)"), 915e6, begin, end)
-        output = measures.tone(time, measures.column(table, "filter"), 5e6, begin, end)
-        gates.append(gate)
-        gains.append(output / gate)
-    small_signal, coefficient = measures.cubic_coefficient(gates, gains)
-    return {"mixer_gain_5mhz_db": 20 * math.log10(gains[0]), "mixer_gate_levels": gates,
-            "mixer_per_gate": small_signal, "mixer_cubic": coefficient}
+    gate, gain, coefficient = intermodulation(measures.column(table, "time"), measures.column(table, "v(xmix.rf)"),
+                                              measures.column(table, "filter"), (915e6, 916e6),
+                                              (5e6, 6e6, 4e6, 7e6), MIXER_SETTLE, MIXER_SETTLE + TWO_TONE_WINDOW)
+    return {"mixer_gain_5mhz_db": 20 * math.log10(gain), "mixer_gate_tone_mv": gate * 1e3,
+            "mixer_per_gate": gain, "mixer_cubic": coefficient}
 
 
 def baseband_bench(folder, vdd):
-    tones, starts, silence, restore = staggered_sources("tone", "mix_n", "mix_p", BASEBAND_LEVELS, BASEBAND_HZ,
-                                                        0.0, BASEBAND_SEGMENT, current=True)
-    stop = starts[-1] + BASEBAND_SEGMENT
+    tones, silence, restore = two_tone_sources("tone", "mix_n", "mix_p", BASEBAND_TONE, (5e6, 6e6), 0.0,
+                                               current=True)
+    stop = BASEBAND_SETTLE + TWO_TONE_WINDOW
     deck = write_deck("baseband.sp", template("baseband.sp", ["cells/mixer.sp", "cells/offset_dac.sp"],
                                               tones=tones, tones_off=silence, tones_on=restore,
                                               stop=f"{stop:.9g}", vdd=f"{vdd:g}"), folder)
@@ -234,20 +231,13 @@ def baseband_bench(folder, vdd):
 
     # BB AMP COMPRESSION
     table = measures.load_table(os.path.join(folder, "baseband_levels.dat"), "time")
-    time = measures.column(table, "time")
-    inputs, gains = [], []
-    for start in starts:
-        begin = start + BASEBAND_SEGMENT / 2
-        end = start + BASEBAND_SEGMENT
-        filtered = measures.tone(time, measures.column(table, "filter"), BASEBAND_HZ, begin, end)
-        output = measures.tone(time, measures.column(table, "output"), BASEBAND_HZ, begin, end)
-        inputs.append(filtered)
-        gains.append(output / filtered)
-    small_signal, coefficient = measures.cubic_coefficient(inputs, gains)
+    filtered, gain_5mhz, coefficient = intermodulation(
+        measures.column(table, "time"), measures.column(table, "filter"), measures.column(table, "output"),
+        (5e6, 6e6), (5e6, 6e6, 4e6, 7e6), BASEBAND_SETTLE, BASEBAND_SETTLE + TWO_TONE_WINDOW)
 
     result = {
         "bb_gain_db": 20 * math.log10(abs(amplifier[0])),
-        "bb_gain_5mhz_tran_db": 20 * math.log10(gains[0]),
+        "bb_gain_5mhz_tran_db": 20 * math.log10(gain_5mhz),
         "filter_pole1_mhz": filter_poles[0] / 1e6,
         "filter_pole2_mhz": filter_poles[1] / 1e6,
         "bb_f0_mhz": amplifier_f0 / 1e6,
@@ -259,8 +249,7 @@ def baseband_bench(folder, vdd):
         "dac_unit_ua": abs(figures["dac_current_63"] - figures["dac_current_0"]) / 126 * 1e6,
         "half_step_mv": half_step * 1e3,
         "offset_mv": offset * 1e3,
-        "bb_output_levels": [gain * level for gain, level in zip(gains, inputs)],
-        "bb_per_filter": small_signal,
+        "bb_input_tone_mv": filtered * 1e3,
         "bb_cubic": coefficient,
     }
     for k, error in enumerate(errors):
@@ -527,6 +516,8 @@ def main():
         "channel_output_dc_mv": channel["output_dc"] * 1e3,
         "extracted_cells": len(extracted),
         "channel_nf_db": channel_noise_figure(input_noise),
+        "mixer_gate_tone_mv": mixer["mixer_gate_tone_mv"],
+        "bb_input_tone_mv": baseband["bb_input_tone_mv"],
     })
     # Each block's intercept referred to the pin, where its cubic term compresses
     for block, coefficient, ahead in (("lna", lna["lna_cubic"], 1.0),

@@ -14,10 +14,10 @@ VSCHED sched_tone 0 {t_tone}
 .tran 25p {t_stop} 0 25p
 .control
 save v(sched_tone) v(rf_emf) v(clk) v(cal_en) v(done) v(bbout_p) v(bbout_n) v(rfpin) i(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xrx.xmix.rf)
-save @m.xrx.xlna.xm2.msky130_fd_pr__nfet_01v8[id] @m.xrx.xlna.xmb.msky130_fd_pr__nfet_01v8[id] @m.xrx.xmix.xna.msky130_fd_pr__nfet_01v8[id] @m.xrx.xlo.xdio.msky130_fd_pr__nfet_01v8[id] @m.xrx.xbb.xbias_diode.msky130_fd_pr__nfet_01v8[id] @m.xrx.xdac.xref.msky130_fd_pr__nfet_01v8[id]
+save @m.xrx.xlna.xm2.msky130_fd_pr__nfet_01v8[id] @m.xrx.xlna.xmb.msky130_fd_pr__nfet_01v8[id] @m.xrx.xmix.xna.msky130_fd_pr__nfet_01v8[id] @m.xrx.xlo.xdio.msky130_fd_pr__nfet_01v8[id] @m.xrx.xbb.xbias_diode.msky130_fd_pr__nfet_01v8[id] @m.xrx.xdac.xtrack.xbias_diode.msky130_fd_pr__nfet_01v8[id] @m.xrx.xdac.xref.msky130_fd_pr__nfet_01v8[id]
 run
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat v(sched_tone) v(rf_emf) v(clk) v(cal_en) v(done) v(bbout_p) v(bbout_n) v(rfpin) i(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xrx.xmix.rf) @m.xrx.xlna.xm2.msky130_fd_pr__nfet_01v8[id] @m.xrx.xlna.xmb.msky130_fd_pr__nfet_01v8[id] @m.xrx.xmix.xna.msky130_fd_pr__nfet_01v8[id] @m.xrx.xlo.xdio.msky130_fd_pr__nfet_01v8[id] @m.xrx.xbb.xbias_diode.msky130_fd_pr__nfet_01v8[id] @m.xrx.xdac.xref.msky130_fd_pr__nfet_01v8[id]
+wrdata channel.dat v(sched_tone) v(rf_emf) v(clk) v(cal_en) v(done) v(bbout_p) v(bbout_n) v(rfpin) i(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xrx.xmix.rf) @m.xrx.xlna.xm2.msky130_fd_pr__nfet_01v8[id] @m.xrx.xlna.xmb.msky130_fd_pr__nfet_01v8[id] @m.xrx.xmix.xna.msky130_fd_pr__nfet_01v8[id] @m.xrx.xlo.xdio.msky130_fd_pr__nfet_01v8[id] @m.xrx.xbb.xbias_diode.msky130_fd_pr__nfet_01v8[id] @m.xrx.xdac.xtrack.xbias_diode.msky130_fd_pr__nfet_01v8[id] @m.xrx.xdac.xref.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

@@ -7,7 +7,7 @@ LO_WINDOW = 140 / measure.LO_HZ   # 153.8 ns of whole LO periods
 BASEBAND_HZ = 5e6
 DEVICE = "@m.xrx.{}.msky130_fd_pr__nfet_01v8[id]"
 BIAS_INPUTS = {"lna": "xlna.xmb", "mixer": "xmix.xna", "lo": "xlo.xdio", "bbamp": "xbb.xbias_diode",
-               "dac": "xdac.xref"}
+               "dac": "xdac.xtrack.xbias_diode"}
 
 
 def main():
@@ -73,6 +73,10 @@ def main():
     for block, device in BIAS_INPUTS.items():
         current = measure.vector(waves, DEVICE.format(device))
         figures[f"i_bias_{block}_ua"] = measure.mean(time, current, tone_begin, tone_stop) * 1e6
+    # The DAC's reference current is not a bias copy: it is half the supply over the poly, so it
+    # moves with the corner by design (about 40 uA at tt).
+    reference = measure.vector(waves, DEVICE.format("xdac.xref"))
+    figures["i_dac_reference_ua"] = measure.mean(time, reference, tone_begin, tone_stop) * 1e6
     measure.report(figures)
 
 

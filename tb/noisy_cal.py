@@ -3,6 +3,7 @@ one mixer output, sized from the calibration-noise bench's .noise estimate, for 
 beside the model's calibration with the same offset and noise seeds."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -88,6 +89,7 @@ def main():
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "noisy_cal"))
     parser.add_argument("--parameters", required=True, help="the model bench's parameters at ss_cold")
     parser.add_argument("--seeds", type=int, default=8)
+    parser.add_argument("--jobs", type=int, default=4, help="transistor runs at once, one thread each")
     arguments = parser.parse_args()
     folder = os.path.abspath(arguments.folder)
     seeds = list(range(1, arguments.seeds + 1))
@@ -104,11 +106,10 @@ def main():
     density = noise["equivalent_current_pa"] * 1e-12
 
     # SEEDED NOISE
-    rows = []
-    for seed in seeds:
-        noisy = transistor_run(cal_folder, os.path.join(folder, f"seed_{seed}"), density, seed,
-                               os.path.join(base, "spice"))
-        rows.append((seed, noisy))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        runs = {seed: pool.submit(transistor_run, cal_folder, os.path.join(folder, f"seed_{seed}"), density,
+                                  seed, os.path.join(base, "spice")) for seed in seeds}
+        rows = [(seed, runs[seed].result()) for seed in seeds]
     model = model_runs(records.read_parameters(arguments.parameters), quiet["pretrim_signed_mv"], seeds, folder)
 
     print(f"# decision noise at {CORNER}: BBOUT noise {noise['bbout_noise_mv']:.3f} mV rms (.noise estimate), "

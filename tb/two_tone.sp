@@ -1,11 +1,13 @@
-nitpick-zero two tones at 915 and 916 MHz, -38 dBm each, at the reset code, no calibration
+nitpick-zero two tones at 915 and 916 MHz, at the reset code, no calibration
 .include fixture.sp
 
 * SCHEDULE
 * CAL_EN stays low, so after reset the code is 32 with the LNA on. Both tones start at 60 ns and
 * are read over the microsecond from 100 ns, which holds whole periods of 4 to 7 MHz and of the RF.
-* 7.96 mV of EMF into 50 ohm is -38 dBm available a tone.
-.param t_cal=10u t_tone=60n t_stop=1100n rf_emf=7.96m rf_emf_2=7.96m
+* A tone of tone_dbm available from 50 ohm has an EMF of sqrt(0.4 W * 10^(tone_dbm/10)) peak.
+.param tone_dbm=-38
+.param level={tone_dbm}
+.param t_cal=10u t_tone=60n t_stop=1100n rf_emf={sqrt(0.4*pwr(10, level/10))} rf_emf_2={rf_emf}
 VCLK clk_emf 0 pulse(0 {vdd} 20n 200p 200p 19.8n 40n)
 
 .tran 25p {t_stop} 0 25p

@@ -111,6 +111,18 @@ class CubicTest(unittest.TestCase):
         intercept = measures.intercept_dbm(measures.available_dbm(amplitude), fundamental, intermodulation)
         self.assertAlmostEqual(intercept, measures.available_dbm(self.IP3), delta=1e-6)
 
+    def test_two_tone_cubic_from_a_waveform(self):
+        # equal tones at 5 and 6 MHz through the cubic, as the mixer and BB amp benches read them
+        time = np.linspace(0, 1.2e-6, 48001)
+        amplitude = 0.02
+        wave = amplitude * (np.cos(2 * math.pi * 5e6 * time) + np.cos(2 * math.pi * 6e6 * time))
+        output = cubic(wave, self.A1, self.A3)
+        level, gain, coefficient = characterise.intermodulation(time, wave, output, (5e6, 6e6),
+                                                                (5e6, 6e6, 4e6, 7e6), 0.2e-6, 1.2e-6)
+        self.assertAlmostEqual(level, amplitude, delta=amplitude * 1e-4)
+        self.assertAlmostEqual(gain, self.A1, delta=self.A1 * 0.01)
+        self.assertAlmostEqual(measures.ip3_amplitude(coefficient), self.IP3, delta=self.IP3 * 0.01)
+
     def test_cascade_refers_later_stages_by_gain(self):
         # the second stage, behind a gain of 10, has 100 times the weight of the first
         total = measures.cascade_coefficient([-0.5, -0.02], [10.0])

@@ -1,4 +1,4 @@
-model bench: offset DAC, mixer loads and filter, BB amp and comparator; response, DAC, offset, compression
+model bench: offset DAC, mixer loads and filter, BB amp and comparator; response, DAC, offset, intermodulation
 @INCLUDES@
 
 * SUPPLY AND BIAS
@@ -71,8 +71,7 @@ cwire_clk clk 0 10f
 
 * BASEBAND STIMULUS
 * A differential current at the mixer outputs, where the core's output current flows: AC for the
-* response, and 5 MHz tones in 400 ns steps for the BB amp's compression, each step starting on a
-* whole period.
+* response, and equal tones at 5 and 6 MHz for the BB amp's intermodulation.
 iac mix_n mix_p dc 0 ac 0
 @TONES@
 
@@ -125,7 +124,7 @@ let output = v(outp) - v(outn)
 meas tran offset_output avg output from=60n to=114.945n
 echo "offset_output = $&offset_output"
 
-* BB AMP COMPRESSION
+* BB AMP INTERMODULATION
 * LO at rest, so the step can follow the baseband alone.
 alter @vlop[sin] = [ 0 0 910e6 ]
 alter @vlon[sin] = [ 0 0 910e6 ]

@@ -1,4 +1,4 @@
-model bench: mixer conversion gain and compression at 915 MHz, loaded as in the mixer bench
+model bench: mixer conversion gain and intermodulation at 915 and 916 MHz, loaded as in the mixer bench
 @INCLUDES@
 
 * SUPPLIES
@@ -15,7 +15,7 @@ xlim lop_in lon_in lo_p lo_n ibias_lo vdd_lo 0 lo_limiter
 
 * RF
 * LNA output stand-in: its load, four 5.73/3 poly strips, returned to its output level through the
-* source. Each source adds one level of the tone from its start, every 230 ns.
+* source. Two sources in series add equal tones at 915 and 916 MHz.
 vlna lna_dc 0 {vdd - 0.18}
 @TONES@
 xrs1 rf_src in 0 sky130_fd_pr__res_high_po w=5.73 l=3

@@ -64,6 +64,15 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
   disable edge's glitch at the LNA output, which the Gm gate's coupling network turns into the
   slowest part of the first-strobe tail, is smaller with the node left fast. The estimate stays a
   listed miss.
+- **Decision noise from the LNA's gate-bias loop.** In a held .noise run at 910 MHz, 81 to 86 % of
+  the noise current at SW came from the bias loop (XD, XA, XNB, XRB and XPC). It reached the Gm gate
+  through the stand-in sink XM4, whose gate sat on VG. Fix: XM4's gate is filtered from VG (10 kohm
+  of poly and 1 pF), and the LNA turns off at E0, from the first synchroniser flop, so the sink
+  settles a period earlier. The first-strobe tail that kept an RC filter out in release 3 now holds
+  with the LNA off as late as E1 (rows first_strobe_settle and first_strobe_settle_late).
+- **Start-up of 14.7 us to 99 % of the LNA current.** The 100 pF DC block charged through XRB
+  (2.1 us). Fix: XRB cut to about 5.3 kohm (0.53 us), at 0.3 dB of noise figure. The LNA current
+  reaches its band in 3.86 to 4.29 us (powerup bench, tt, ss_cold and ff_hot).
 
 ## Mixer and LO limiter
 
@@ -85,6 +94,28 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
 - **bb_settle 43 ns at ss_cold with the real filter.** C1 (8 pF a side) and C2 with R2 put two poles
   below 50 MHz at ss_cold, where RL and the poly rise. Fix: C1 and C2 cut by a quarter; the LO ripple
   across the BB amp inputs rises from 0.34 to 0.61 mV peak at ff_hot.
+- **Switched current a 6:5 difference.** Isw was the Gm current less the bleed current, so an error
+  between a Gm unit and its replica was multiplied by six (sigma about 18 %), and 58 of the 150 uA
+  were set by the bleed PMOS's output conductance. Fix: a loop per mixer compares the load drop with
+  a poly replica (12 times RL) and drives the bleed gate. Isw is 448 uA at tt, within 3 % over the
+  corners, with a sigma of 1.6 % over mismatch (mixer bench).
+- **Isw of 543 uA in place of 122 uA with the drawn diffusion lengths.** The Gm units, the diode and
+  the replica sat at different SA and SB, and the kit's stress parameters moved each differently.
+  Fix: one Gm row of separate units, diode and K units among them, all at SA 1.025 um and SB
+  0.285 um. The stress bench gives 448.45, 440.46 and 460.64 uA at tt, ss_cold and ff_hot.
+- **Gain spread of the triode loads and of the Gm.** The PMOS loads ran from 361 to 454 ohm and the
+  Gm moved by 3.1 dB. Fix: poly loads (four 1.52 kohm strips a side, 380 ohm) and a constant-gm
+  Gm bias whose reference resistor is the same poly.
+- **Constant-gm reference that did not start at ss_cold.** A weak injector could not lift the gate
+  bias. Fix: the start-up pulls the reference's PMOS gate gently instead.
+- **Isw loop offset** near 3 % of the 30 mV replica drop. Fix: a standard-VT level shift and larger
+  input devices.
+- **LO ripple through the switch drains.** Fix: 1 kohm and 0.89 pF at the switch drains, ahead of
+  the loads. Ripple at the comparator input is at most 0.53 mV at ff_hot in the mixer's own run and
+  at most 0.0072 mV in the cal bench over mismatch.
+- **Mixer gain 4.33 to 5.50 dB over the nine corners and crossings**, outside the 4.4 dB that
+  core_gain held for the old core. The poly load and the constant-gm Gm track, the switches' share
+  of the current does not. Fix: core_gain moved to 2.4 dB with its reason in the configuration.
 
 ## BB amp and comparator
 
@@ -103,6 +134,14 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
 - **Kickback of 125 mV common mode and 9 mV differential on the BB output**, which made bb_settle
   64 ns. Fix: a static preamplifier ahead of the StrongARM, 6 mV and 1.2 mV.
 - **Decision time 2.08 ns** with L = 1 latch devices. Fix: L = 0.5, 1.05 ns.
+- **Gain spread of 4.2 dB from the input pair's gm** at a fixed 283 uA, and 26 % of the signal lost
+  at the fold node, so the old comment of a gain of 10 was wrong (gm R was 13.3 at tt). Fix: a
+  degenerated pair held at constant current by a local loop. The gain is 20/9 times RL over the
+  degeneration, both poly, 13.77 to 13.96 dB over the corners. The output common mode moved to
+  VDD/2.
+- **BB amp noise 9.8 to 12.0 nV/rtHz** against a target of 10, missed at tt and ff_hot. The
+  degeneration resistors add their own noise. Not fixed: the channel's noise figure stays under its
+  10 dB.
 
 ## Layout
 
@@ -180,6 +219,19 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
   a step.
 - **Logic unknown after power-up in simulation.** RST_N low from t = 0 gives the asynchronous reset
   no edge. Fix: every bench starts RST_N high and drops it at 1 ns.
+- **cmp_clk unknown after reset with the clock high.** enable_latch had no reset. The reset test
+  with the clock starting high gave 19 unknowns. Fix: the gate enable is a falling-edge flop with
+  a reset, and the reset test runs both clock phases.
+- **A calibration started from a held CAL_EN.** RST_N released with CAL_EN high started a search
+  four edges later. Fix: a search starts only on a rise that the logic has seen after reset.
+- **Zero-width DONE and lna_en pulses** when CAL_EN dropped for two edges (code 101010, 500 ns).
+  Fix: both come from flops.
+- **cmp never hold-timed and the path from cmp to the code unconstrained.** `set_input_delay 10.0`
+  also set the minimum. Fix: separate minimum (0.5 ns) and maximum (10 ns) delays and a 13 ns
+  bound on the path from cmp to the code.
+- **Model bench failed in a checkout path with capitals.** characterise.py passed an absolute path
+  to d_cosim, ngspice lowercased it, and the co-simulation started with no ports. Fix: the run
+  folder holds a copy of the compiled logic, named by a relative path.
 
 ## Benches
 
@@ -192,3 +244,30 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
 - **Channel residual window ran into the tone.** Fix: 140 whole LO periods and the tone at 700 ns.
 - **A crossing found twice** by the edge search, because the time test came before interpolation.
   Found by the measurement's own test. Fix: the interpolated time must lie after the start.
+- **DAC bias read at the reference's output.** Once the DAC took a tracking reference, the channel
+  bench's DAC bias figure read the 40 uA reference sink, not the 20 uA bias input, and the design
+  review bound failed in CI (36 to 50 uA). Fix: the bench reads the reference's bias diode and
+  prints the reference current apart (i_dac_reference_ua).
+- **Model intercept 9 dB above the channel's.** The model cascaded single-tone compression fits.
+  The mixer's single-tone gain moved by under 2 % at every level, up and down, which is within its
+  settling error, and a single tone has no beat for the bias loops to follow. The transistor
+  two-tone run of the whole channel gave -16.6 dBm at tt at -38 and -44 dBm tones, against the
+  model's -7.4 dBm. Fix: the mixer and the BB amp are characterised with two tones 1 MHz apart.
+
+## Input IP3
+
+The stretch row asks for -12 dBm at every corner. The transistor two-tone run gives -16.6 dBm at
+tt (`make two-tone`), and the mixer sets most of it. The switches cut off when the RF current's
+amplitude passes Isw. The constant-gm Gm current at ss_cold is about 0.65 times that at tt, so the
+loop cannot hold a larger Isw there, and the BB amp's output swing at 1.7 V and the gain margin at
+ff_hot leave no room to move the gain back ahead of the mixer. Three attempts were run at tt,
+ss_cold and ff_hot on the schematic core, each with two -38 dBm tones.
+
+| Attempt | Change | IIP3 tt / ss_cold / ff_hot | Cost |
+|---|---|---|---|
+| 1 | the built design, Isw 448 uA | -16.9 / -17.0 / -16.3 dBm | none |
+| 2 | Isw 0.61 mA (loop sense device 8 to 10.7 um) | -15.4 / -16.5 dBm, ff_hot not run | the Isw loop saturates at ss_cold and has no phase margin there; ripple 0.35 mV |
+| 3 | LNA load length 3 to 2.4 um, 1.2 dB less LNA gain | -15.6 / -15.8 / -15.0 dBm | conversion gain 28.8 dB at ff_hot, lna_gain 10.3 dB at ff_hot (under 10.5), noise figure 0.5 dB worse |
+
+None reached -12 dBm, and attempts 2 and 3 broke a row of their own, so the built design stays.
+The -18 dBm floor is met at every corner.
