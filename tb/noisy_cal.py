@@ -79,9 +79,23 @@ def model_runs(parameters, pretrim_mv, seeds, folder):
             path = os.path.join(folder, "model_cal.txt")
             records.run(binary, records.plusargs(settings) + ["+calibrations=1", "+offset_span_mv=0",
                                                               f"+output={path}"], folder)
-            table = measures.load_table(path, "offset_mv")
-            results[seed, noise] = (int(table["code"][0]), float(table["residual_mv"][0]))
+            row = one_row(path)
+            results[seed, noise] = (int(row["code"]), float(row["residual_mv"]))
     return results
+
+
+def one_row(path):
+    """The model bench's table of one calibration: a header and one row of numbers."""
+    lines = [line.split() for line in open(path) if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise measure.MeasureError(f"{path}: not a header and one row")
+    try:
+        row = {name: float(value) for name, value in zip(lines[0], lines[1])}
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}")
+    if not all(math.isfinite(value) for value in row.values()) or "code" not in row or "residual_mv" not in row:
+        raise measure.MeasureError(f"{path}: no finite code and residual")
+    return row
 
 
 def main():
