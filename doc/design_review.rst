@@ -6,7 +6,10 @@ specification followed. Each case below was worked by hand from the plan. The ta
 failing case, its severity, the fix that the design carries, and the test or run that covers it.
 Figures name the run that made them. "Sign-off run" means ``signoff run signoff/nitpick_zero.toml``
 at tt, ss_cold and ff_hot. Cases R3 to R6 and P1 to P5 come from a review of the first cut, which
-read its netlists and waveforms and worked each case with a simulation or an ngspice probe.
+read its netlists and waveforms and worked each case with a simulation or an ngspice probe. Cases
+R7 onwards come from a review of release 3 that read its netlists and ran probes, and Q2 to Q4 from
+the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of commit c2691f7
+(2026-12-23, SIGNOFF PASS), with ``tests/review_figures.py`` run on its folder.
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +43,17 @@ read its netlists and waveforms and worked each case with a simulation or an ngs
        the mixer outputs near VDD, where a plain NMOS baseband pair leaves saturation at ff_hot.
      - serious
      - Triode PMOS loads near 400 ohm hold the mixer outputs about 40 mV below VDD. The BB amp
-       folds an NMOS pair into PMOS cascodes.
+       folds an NMOS pair into PMOS cascodes. Release 4 replaced the triode loads with poly strips
+       of 380 ohm at tt, held at about 90 mV of drop by the switched-current loop (Q3), and moved
+       the BB amp's output common mode to VDD/2 (R12).
      - The mixer bench prints RL, the output common mode and the 5 MHz gain at each corner. The
        BB amp bench prints the least VDS - VDSAT of every BB amp device at +-15 mV across the
        mixer outputs, which is +-150 mV at the BB output, the DAC's full range. The review's
        literal case, +-150 mV across the mixer outputs, drives any stage with a gain of 10 into
        limiting (the outputs stop near +-330 mV), so the input pair leaves saturation by about
-       120 mV. That case is printed as ``sat_margin_150_mv`` and is a listed miss.
+       120 mV. That case is printed as ``sat_margin_150_mv`` and is a listed miss. In the release 4
+       run the margin is 87.8 mV or more over the DAC's range and -118.5 to 19.1 mV in the
+       literal case.
    * - F4
      - Through the RF pin, Lg and the pad, the LNA's gate was tied to the 50 ohm source at DC, so
        the LNA was off. A mirror-side enable behind a DC block takes about 1 us.
@@ -78,11 +85,12 @@ read its netlists and waveforms and worked each case with a simulation or an ngs
        current, a difference of 0.9 and 0.75 mA, rises 24%.
      - serious
      - Gm and bleed currents come from one replica held at the SW voltage. Ripple budgeted at
-       ff_hot, 0.5 mV peak.
+       ff_hot, 0.5 mV peak. Release 4 sets the switched current with a loop instead (Q3).
      - The mixer bench prints the switched current at each corner. The cal bench prints the
        910 MHz peak at the comparator input with the code frozen, in the pause between the
        last strobe and done (``lo_ripple_mv``), at every corner and sample: 0.09 to 0.30 mV in
-       the sign-off run of commit 7a234d2.
+       the sign-off run of commit 7a234d2, and 0.0005 to 0.0072 mV in the release 4 run, whose
+       switch drain filter adds a pole that the DAC's step does not pass.
    * - F8
      - The residual budget had no term for noise at the comparator's decisions.
      - serious
@@ -97,6 +105,8 @@ read its netlists and waveforms and worked each case with a simulation or an ngs
        corner, noise from the .noise estimates) puts the term at the residual at 5.4 to 10.6 mV
        (3 sigma): the noise moves the final code by one step in 23 to 27 % of the calibrations,
        and 11 of the 10000 at ss_cold end above 10 mV (largest 12.5 mV). See the model records.
+       Release 4 took the noise back under the budget's reach (R7, R9, Q4): 1.53 to 1.87 mV in
+       the release 4 run, still over the 1.5 mV term and listed as noise-budget.
    * - F9
      - With the LNA on, LO at the RF pin of -60 dBm makes up to 20 mV of DC that the search, run
        with the LNA off, never sees.
@@ -108,7 +118,8 @@ read its netlists and waveforms and worked each case with a simulation or an ngs
        7a234d2 the shift was -0.37 to 1.11 mV in the 21 samples whose final code lay two or more
        codes from the reset code (the others cannot give the step). The largest, at ss_cold
        sample 8, is over the 1 mV term and is listed (lna-shift). The LO at the pin stayed below
-       -145 dBm.
+       -145 dBm. In the release 4 run the shift is -0.115 to 0.167 mV over the 21 such samples,
+       so lna-shift left the pending list.
    * - R1
      - BBOUT had no specified load. A 2 pF load a side slows the output pole to about 11 ns, and a
        16-step move is about 6 mV off at the next strobe.
@@ -208,3 +219,256 @@ read its netlists and waveforms and worked each case with a simulation or an ngs
      - Run on the drawn array in CI. ``tests/test_centroid.py``: the drawn placement (LSB half a
        row below the centre), a swapped pair of an MSB and a bit-4 unit and an LSB moved to a
        corner (both must fail), and missing and garbled files (must fail).
+   * - R7
+     - In a held .noise run at 910 MHz, 81 to 86 % of the noise current at SW came from the LNA's
+       gate-bias loop. It reached the Gm gate through the stand-in sink XM4, whose gate sat on VG
+       (4.3 nV/rtHz at 910 MHz). calnoise gave 4.80 (tt), 7.11 (ss_cold) and 3.30 mV (ff_hot) at
+       3 sigma.
+     - serious
+     - XM4's gate has its own node, 10 kohm and 1 pF from VG, and the first synchroniser flop's
+       output drives lna_en, so the LNA turns off at E0 and the filtered node has two periods to
+       settle before the first strobe. The bleed gate is filtered too (21 kohm and 0.52 pF), since
+       the Isw loop's amplifier would otherwise put its own noise at SW.
+     - calnoise in the release 4 run: 1.75 (tt), 1.53 (ss_cold) and 1.87 mV (ff_hot) at 3 sigma,
+       a listed miss against 1.5 mV (noise-budget, restated in Q4). Row first_strobe_settle,
+       0.007 to 0.011 mV. ``tests/sar_timing_test.sv`` checks that lna_en falls at E0 and the
+       start code is applied at E1; the datasheet's calibration table gives the edges.
+   * - R8
+     - The first flop can resolve late in its period, so the LNA may turn off as late as E1, with
+       one period less for the filtered node. DONE must fall no later than the LNA turns off.
+     - serious
+     - Only the state's low bit samples lna_en, so a late lna_en still starts the search at E1. A
+       new calibration needs CAL_EN seen low first, and that low clears DONE, so DONE is low
+       before the next rise can turn the LNA off.
+     - Row first_strobe_settle_late (the settle bench with logic whose first flop resolves a period
+       late, ``tb/settle_late.sv``): 0.001 to 0.092 mV against 0.3 mV in the release 4 run.
+       sar_bench checks DONE and lna_en against its own reference throughout.
+   * - Q4
+     - With 3.85 mV in place of the 1.5 mV noise term the residual budget summed to 11.05 mV
+       (11.16 mV with the 1.11 mV re-enable shift) at release 3's gains.
+     - moderate
+     - Budget restated at release 4's gains and DAC step, 3 sigma terms and worst corner each:
+       half a step 2.46 mV (step 4.03 to 4.92 mV at BBOUT, ff_hot largest), comparator offset
+       3.0 mV (measured 3 sigma 2.05 to 2.45 mV), noise 1.87 mV (measured, ff_hot), LO ripple
+       0.5 mV (measured 0.007 mV), settling 0.3 mV (measured 0.092 mV with the late flop),
+       re-enable shift 1.0 mV (measured 0.167 mV). The sum is 9.13 mV against 10 mV, and 7.05 mV
+       with every measured figure in place of its term.
+     - The model's record of 10000 noisy calibrations a corner (R11): largest residual 5.48
+       (tt), 4.95 (ss_cold) and 5.85 mV (ff_hot), none above 10 mV. The noise term stays listed
+       as noise-budget, since 1.87 mV is over the 1.5 mV term that the plan set.
+   * - R9
+     - calnoise integrated from 1 kHz. Below about 1 MHz the noise is a fixed offset over one
+       calibration that the search trims out, yet the model drew it afresh at every decision
+       (35 % of the power at ss_cold). The StrongARM latch's own noise was missing.
+     - moderate
+     - The noise is integrated from 1 MHz: one calibration's six decisions span 200 ns, and noise
+       below 1 MHz moves little over that. The latch's noise is estimated from its integration
+       phase (each input device's thermal current against the integrated gm, plus the drain
+       nodes' reset noise) and added. The held run's switch noise is the white current at SW near
+       910 MHz, folded by the switches with the square wave's weights, which sum to 1 over every
+       odd harmonic and both sidebands, so the density at 910 MHz stands for all of them.
+     - calnoise prints each part: in the release 4 run the balanced path is 0.53 to 0.61 mV rms,
+       the folded switch current 0.26 to 0.30 mV and the latch 0.049 to 0.079 mV. The model
+       takes ``cal_noise_mv`` from this bench.
+   * - R10
+     - The model's comparator offset sigma (0.7 mV) and LNA-shift sigma (0.5 mV) were typed into
+       ``model/records.py``.
+     - moderate
+     - ``make model-records`` reads both from a sign-off run's mismatch samples: the comparator
+       bench's staircase and the cal bench's LNA shift.
+     - From the release 4 run: comparator offset sigma 0.77, 0.68 and 0.82 mV, LNA shift sigma
+       0.070, 0.061 and 0.098 mV (tt, ss_cold, ff_hot). ``tests/test_model.py`` holds the reader
+       to known samples and fails on a missing or garbled log.
+   * - R11
+     - The record of 10000 noisy calibrations at release 3 left 11 residuals above 10 mV at
+       ss_cold (largest 12.54 mV).
+     - serious
+     - R7, R9 and R10 in the model, and the gains of R12.
+     - ``make model-records`` on the release 4 parameters (``make model-parameters``) and the
+       release 4 run's mismatch samples: largest residual 5.48, 4.95 and 5.85 mV and 99.9 % points
+       4.83, 4.34 and 5.25 mV (tt, ss_cold, ff_hot). The noise moves the final code by a step in
+       10 to 11 % of the calibrations. On transistors, ``make noisy-cal`` runs the cal bench at
+       ss_cold with a seeded noise current at a mixer output, sized from calnoise, beside the
+       model's calibration with the same seeds; see the model records.
+   * - R12
+     - The conversion gain spanned 34.1 to 43.4 dB. The BB pair's gm at a fixed 283 uA gave
+       4.2 dB of it, the mixer's triode loads and Gm 3.1 dB and the LNA 2.3 dB. The BB amp's
+       gain was gm R (13.3 at tt), with 26 % of the signal current lost at the fold, so its
+       comment "gain 10" was wrong.
+     - serious
+     - The BB amp is a degenerated pair held at constant current by a local loop, with a gain of
+       20/9 x RL/Rs/n, both poly. The mixer's Gm comes from a constant-gm reference against the
+       load's poly, and its loads are poly strips. The LNA's gain is unchanged.
+     - Row conv_gain: 30.07 to 32.49 dB in the release 4 run. Row gain_mismatch: 29.54 to
+       33.40 dB over 30 samples. ``make crossings``: 29.15 to 33.11 dB. The spread over the
+       corners and crossings is 3.96 dB (Crossings). The BB amp bench prints 13.77 to 13.97 dB.
+   * - Q2
+     - The switches carry only Isw plus the RF current, so they cut off when the RF current's
+       amplitude passes Isw: 16.7 mV on the Gm gate, -38.3 dBm at the pin, at release 3's
+       0.15 mA. -12 dBm needs about 4.9 times that Isw and -18 dBm 2.5 times. The BB amp's
+       cascodes at ss_cold held its share near -16 to -17 dBm.
+     - serious
+     - Isw is 0.45 mA (three times release 3's), set by the Isw loop, with a drain filter for the
+       larger ripple. The BB amp's output common mode is VDD/2 and its output devices carry
+       220 uA, so +-0.35 V a side still leaves them current.
+     - The mixer bench prints Isw and the gate swing at which the switches cut off: 440.6 to
+       460.7 uA and 52.8 to 62.7 mV, -28.2 to -26.8 dBm at the pin, in the release 4 run. The
+       model's cascade puts the mixer's share at -15.3 to -14.6 dBm and the BB amp's at -17.2 to
+       -12.6 dBm at the pin.
+   * - R13
+     - The stretch row's input IP3 was -23.4 to -30.7 dBm, against -12 dBm at every corner and
+       -18 dBm at the worst corner at least. The model's iip3 was the cascade of single-tone fits.
+     - moderate
+     - The model's cubic terms come from two tones 1 MHz apart at each stage, so the bias loops
+       see the beat as the channel does. Three attempts at a larger intercept are recorded in the
+       design failure notes, section Input IP3.
+     - Row iip3 (the model): -18.43 (tt), -19.43 (ss_cold) and -16.77 dBm (ff_hot), missed.
+       ``make two-tone`` (the whole channel on transistors at tt, four levels): IIP3 -16.6 dBm
+       where IM3 follows the cubic, 1.8 dB above the model, whose cascade adds each stage's
+       product in phase. On transistors the least of -18 dBm is met at the three corners
+       (design failure notes); on the model it is missed at ss_cold by 1.4 dB.
+   * - R14
+     - Dropping the 2 in ip3_emf (6 dB of IIP3) or doubling the noise sigma passed every model
+       test.
+     - moderate
+     - Known-answer tests of the model in Icarus.
+     - ``tests/test_model.py``, ModelKnownAnswerTest: a two-tone run must return the intercept
+       that the model was given within 0.3 dB, the noise floor in 8 to 20 MHz must match the given
+       density within 1 dB, and the decision probability at 1 mV over the threshold must match a
+       1 mV sigma within 0.03.
+   * - R15
+     - Moving gain from the LNA to later stages raises the channel's input noise, and no figure
+       showed it.
+     - moderate
+     - The model bench prints the channel's DSB noise figure from its input-referred density
+       against the source.
+     - ``channel_nf_db`` in the release 4 run: 9.79 (tt), 8.53 (ss_cold) and 11.76 dB (ff_hot)
+       against 10 dB, a listed miss (channel-nf) in ``tests/review_figures.py``. The attempts are
+       in the design failure notes. The specification's lna_nf row is met (3.18 dB at worst).
+   * - R16
+     - The DAC's unit current was fixed while the gain moved, so the step at BBOUT spanned 3.75
+       to 6.69 mV.
+     - moderate
+     - The DAC's reference tracks the step it must make (``dac_ref``), so its unit current
+       follows the gain from the mixer outputs to BBOUT.
+     - The model bench's step at BBOUT: 4.03 to 4.92 mV in the release 4 run. Row trim_range:
+       22 codes or more to spare over 30 samples. Row dac_reference_pm: 57.3 deg at least.
+   * - R17
+     - The rows of our own lna_gain and core_gain followed the release 3 design.
+     - minor
+     - core_gain moved to 2.4 dB, 1 dB under the schematic core's worst corner at release 4, with
+       its reason in the mixer core's configuration. lna_gain keeps its window, since the LNA's
+       gain is unchanged, and its reason is restated at release 4's mixer and BB amp gains.
+     - Rows core_gain (3.40 dB at worst over the corners and crossings) and lna_gain (11.06 to
+       13.86 dB).
+   * - Q3
+     - Isw was a 6:5 difference of the Gm and bleed currents, so any error between a Gm unit and
+       its replica or diode was multiplied by six (sigma about 18 % a mixer). The bleed units
+       carried 159 uA against the replica's 150 uA because their drains sat 0.34 V apart.
+     - serious
+     - A loop sets Isw: it compares the load drop with a 12 RL poly replica carrying a copy of
+       IBIAS and drives the bleed gate, so a 1 mV offset on about 90 mV of drop is about 1 %. A
+       start-up circuit pulls the Gm reference gently until it nears its working level.
+     - Row isw_loop_pm: 59.96 deg at least (59.5 over the crossings). Isw over the cal bench's 30
+       samples: 375 to 444 uA, sigma 3.9 to 4.9 % of the mean at each corner. Rows startup_time
+       and startup_residual (R26) show the loop starting.
+   * - R18
+     - With the kit's stress parameters at the drawn diffusion lengths a tt operating point gave
+       543 uA instead of 122 uA of Isw, and no extracted netlist carries SA and SB.
+     - serious
+     - The Gm units, the reference diode and the K units are one row of equal units with the
+       same diffusion lengths, with dummies. ``tb/stress.sp`` gives every Gm-row device its drawn
+       SA and SB.
+     - Row isw_stress: 440.5 to 460.6 uA, within 10 % of the schematic's 448.5 uA, in the release
+       4 run.
+   * - R19
+     - The diode and replica were undrawn single fingers, and the centroid check covered the DAC
+       array alone.
+     - moderate
+     - They are drawn in the Gm row with their switch pairs and dummies. ``layout/centroid.py``
+       also checks the mixer core's quads, its Gm row and its load replica.
+     - CI runs it on both drawn cells. ``tests/test_centroid.py``: the drawn cell, a quad drawn
+       without its cross-coupling (which passes LVS and extraction and must fail here), and a
+       missing or garbled file.
+   * - R20
+     - enable_latch had no reset, so with CLK high when RST_N fell, cmp_clk stayed unknown until
+       CLK fell. The reset test with the clock starting high gave 19 unknowns.
+     - serious
+     - The clock gate's enable is held by a falling-edge flop with the reset, in place of the
+       latch (the flow maps a latch with a reset into a plain latch that fails its clock-gating
+       check).
+     - Row sar_reset: 0 unknowns in 6000 samples, with the clock low in one copy of the logic and
+       high in the other (``tb/sar/sar_reset_test.sv``). sar_bench resets inside searches at
+       both clock levels.
+   * - R21
+     - RST_N released with CAL_EN held high started a calibration four edges later.
+     - moderate
+     - A calibration starts only on a rise: the low detector is reset high, so a level held
+       through reset is never taken for a rise.
+     - sar_bench, ``release_with_cal_en_high`` at two phases.
+   * - R22
+     - Dropping CAL_EN for two edges and raising it so that the second flop saw it at E8 gave
+       zero-width pulses of DONE and lna_en at 500 ns.
+     - serious
+     - DONE and lna_en come from flops.
+     - sar_bench, ``drop_and_rise`` over the first low edge and the number of low edges, with
+       the outputs checked for pulses shorter than a period.
+   * - R23
+     - A clock that stops in a search leaves the LNA off and DONE low, and nothing said so.
+     - moderate
+     - The datasheet states it. RST_N recovers the outputs without a clock.
+     - sar_bench, ``stop_in_search`` at each edge of a search with the clock stopped high and
+       low. sar_bench and sar_verilator: 0 failures in 93094 checks in Icarus and 93088 in
+       Verilator (``signoff sim signoff/nitpick_zero.toml sar``, with the model's release 4
+       typical values). The bench checks against its own reference, not against the logic.
+   * - R24
+     - ``set_input_delay 10.0`` on cmp set the minimum too, so the comparator's response of about
+       1 ns was never hold-timed, and the path from cmp to the code (2.13 ns at slow) was
+       unconstrained.
+     - moderate
+     - Separate maximum (10 ns) and minimum (0.5 ns) input delays, and a 13 ns bound from cmp to
+       the code. The slacks come from the flow's own report where it has them.
+     - Rows flow_setup (1.395 ns), flow_hold (0.1115 ns) and flow_route (0) in the release 4 run.
+       The flow's timing script prints the cmp-to-code slack at both corners (1.395 and 2.479
+       ns). ``tests/test_logic_reports.py`` reads the report and fails on a missing or garbled
+       one.
+   * - R25
+     - In a checkout whose path holds capital letters the model bench failed. characterise.py
+       passed an absolute path to d_cosim, ngspice lowercased it, and the co-simulation started
+       with no ports.
+     - serious
+     - The logic is copied into the run folder and named by a relative path.
+     - ``tests/test_model.py``: the logic's co-simulation runs from a folder with capital letters
+       and must give the reset code, and other root paths fail.
+   * - R26
+     - After power-up the LNA current took 14.7 us to reach 99 %, because the 100 pF DC block
+       charged through XRB (2.1 us), and no bench showed any self-biased block starting.
+     - moderate
+     - XRB is 5.3 kohm (0.53 us with the DC block). ``tb/powerup.sp`` ramps the supply and shows
+       the bias cell, the LNA's bias loop, the Gm reference, the Isw loop, the DAC reference and
+       the CMFB starting, and requests a calibration right after power-up.
+     - Rows startup_time (every block within 1 % by 3.96 to 4.54 us, at most 4.6 us) and
+       startup_residual (1.08 to 1.35 mV) in the release 4 run. The datasheet gives the time from
+       power-up to a valid calibration.
+   * - R27
+     - ``tb/lna.sp``, which carries s11 and lna_nf, and ``tb/calnoise.sp`` had no wire loads,
+       while rx_i puts 30 fF on LNA_OUT and 25 fF on each LO net.
+     - minor
+     - Both benches carry the same wire loads.
+     - Rows s11 and lna_nf, and calnoise, in the release 4 run.
+   * - R28
+     - The datasheet's 1 dB compression was the sweep's 2.5 dB step. The README said that OUTP and
+       OUTN had the same coupling to the LO nets, that the DAC had seven dummies, and gave RC
+       figures from a scratch copy. layout/draw.py held two unused constants.
+     - minor
+     - The compression point is given from the cubic (IIP3 less 9.6 dB) and named so. The
+       coupling figures, the 45 dummies and the RC figures' standing are stated. The constants
+       are gone.
+     - The datasheet and README of release 4, which name the release 4 run.
+   * - R29
+     - The first release 4 run failed the bound on the DAC's bias current (35.9 to 49.7 uA). The
+       channel bench read the tracking reference's own sink instead of the DAC's bias input.
+     - minor
+     - The bench reads the bias input (``xdac.xtrack.xbias_diode``) and prints the reference's
+       current as its own figure.
+     - ``tests/review_figures.py``: 19.9 to 20.2 uA in the release 4 run.

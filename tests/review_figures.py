@@ -24,16 +24,17 @@ BOUNDS = [
     ("F7", "mixer", "isw_ua", 405, 495, None),
     ("F7", "cal", "lo_ripple_mv", None, 0.5, None),
     ("F8", "calnoise", "cal_noise_3sigma_mv", None, 1.5, "noise-budget"),
+    ("R15", "model", "channel_nf_db", None, 10.0, "channel-nf"),
 ]
 
 # Benches that the sign-off run simulates leave their logs in its folder; the others run here.
-SIGNED_OFF = {"lna", "mixer", "bbamp", "channel", "cal"}
+SIGNED_OFF = {"lna", "mixer", "bbamp", "channel", "cal", "model"}
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def figures_in(folder):
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, log)
         if os.path.isfile(path):
             for line in open(path):

@@ -8,20 +8,28 @@ LO self-mixing and the mismatch of the mixer, baseband amplifier and comparator 
 together. The design carries the 1990s CMOS direct-conversion receivers to a 1.8 V process with a
 single-ended LNA and the offset search moved onto the chip.
 
-This is release 3. Every block is in transistors, and the mixer core and the DAC array are drawn,
+This is release 4. Every block is in transistors, and the mixer core and the DAC array are drawn,
 pass DRC and LVS, and are simulated from their extracted netlists wherever a bench holds them. The
 search logic runs in Icarus inside ngspice, has its own bench in Icarus and Verilator, and goes
 through the OpenROAD flow on the kit's standard cells. A real-number model of the channel takes its
 parameters from the extracted core. The datasheet gives the figures in full.
 
-The release's sign-off run, `signoff run signoff/nitpick_zero.toml --release` on a clone of commit
-3b2c13f (2026-12-23, 11 minutes on this machine's 8 cores), ended with this line:
+Release 3 met its rows only in noiseless transients and at more gain than the channel needs. In
+release 4 the calibration holds under its own noise: the model's record of 10000 noisy
+calibrations a corner ends at 5.85 mV at most, against 12.54 mV before. Each stage's gain is a
+ratio of like parts where it can be, so the conversion gain spans 30.1 to 32.5 dB over the corners
+instead of 34.1 to 43.4 dB, and the input IP3 rose from -30.7 to -19.4 dBm at the worst corner.
+A loop sets the mixer's switched current, and the search logic holds under any sequence of its
+inputs. The design review (`doc/design_review.rst`, cases R7 onwards) lists each change.
+
+The release 4 sign-off run, `signoff run signoff/nitpick_zero.toml` at commit c2691f7 (2026-12-23,
+17 minutes on this machine's 8 cores beside other runs), ended with this line:
 
 ```
 SIGNOFF PASS nitpick_zero: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-`signoff run signoff/mixer_core.toml` and `signoff run signoff/dac_array.toml` in the same clone
+`signoff run signoff/mixer_core.toml` and `signoff run signoff/dac_array.toml` at the same commit
 ended SIGNOFF PASS too.
 
 ## Block diagram
@@ -31,91 +39,101 @@ ended SIGNOFF PASS too.
  (50 ohm)               Ls ---+   ^ EN      |   ^ LO         |              |                  |
                         (board)   |         |   |            +-- offset DAC |                  +-- comparator
                                   |         |  LO limiter <-- LO_P/N                                    |
-                   bias cell <-- IBIAS      +-- Gm replica bias and bleed                               v
+                   bias cell <-- IBIAS      +-- constant-gm bias, switched-current loop                 v
                                   +------------------------------------------------ SAR search <-- CLK, CAL_EN
                                                                                      CODE[5:0], DONE
 ```
 
 ## Results
 
-The run named "release" is the release run above. The figures are at tt (1.8 V, 27 C), ss_cold
+The run named "release 4" is the sign-off run above. The figures are at tt (1.8 V, 27 C), ss_cold
 (1.7 V, -40 C, R and C high) and ff_hot (1.9 V, 85 C, R and C low). Mismatch rows use ten
-fixed-seed samples at each corner. The worst value is over the corners and samples. The sign-off table says "on the
-schematic" for every analog row, because the benches hold undrawn blocks on their schematics. The
-column "View" says what the figure was simulated on: "extracted core" means that the bench
-simulated both drawn cells from their extraction in the same run (the channel and cal benches
-print `extracted_cells`, which rows of our own hold at 2). The schematic figures beside them are in
-the datasheet's electrical characteristics.
+fixed-seed samples at each corner. The worst value is over the corners and samples. The sign-off
+table says "on the schematic" for every analog row, because the benches hold undrawn blocks on
+their schematics. The column "View" says what the figure was simulated on: "extracted core" means
+that the bench simulated both drawn cells from their extraction in the same run (the channel and
+cal benches print `extracted_cells`, which rows of our own hold at 2).
 
 | Figure | Limit | Worst | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
-| Residual offset after one calibration, whole channel (function_tt) | at most 10 mV | 1.14 mV | tt | extracted core | release | met |
-| Residual offset after one calibration, whole channel (function) | at most 10 mV | 1.48 mV | ss_cold | extracted core | release | met |
-| Conversion gain, 915 MHz to 5 MHz (conv_gain) | at least 28 dB | 34.1 dB (34.1 to 43.4) | ff_hot | extracted core | release | met |
-| S11, 902 to 928 MHz (s11) | at most -8 dB | -12.7 dB | ff_hot | LNA schematic, extracted core as its load | release | met |
-| LNA noise figure at 915 MHz (lna_nf) | at most 4.5 dB | 2.75 dB | ff_hot | as s11, .noise estimate | release | met |
-| Residual offset, LNA re-enabled, 30 mismatch samples (residual) | at most 10 mV | 4.12 mV | ss_cold sample 2 | extracted core | release | met |
-| Final code's distance from either end (trim_range) | at least 1 code | 25 codes | tt sample 3 | extracted core | release | met |
-| Offset before calibration, LNA on at the reset code (pretrim, printed) | none | 42.7 mV (0.34 to 42.7) | ss_cold sample 3 | extracted core | release | printed |
-| Calibration time (cal_time) | at most 400 ns | 360.3 ns | ss_cold | extracted core, logic in Icarus | release | met |
-| Supply power while receiving (power) | at most 18 mW | 13.0 mW | tt | extracted core | release | met |
-| BB settling to half a step (bb_settle) | at most 40 ns | 34.6 ns | ss_cold | extracted core and DAC | release | met |
-| CMFB phase margin (cmfb_pm) | at least 45 deg | 68.1 deg | tt | BB amp schematic, extracted core and DAC | release | met |
-| Model gain against transistors (model_gain) | at most 1 dB | 0.16 dB | ff_hot | model, parameters from the extracted core | release | met |
-| Search logic bench, Icarus (sar_bench) | 0 failures | 0 of 28151 checks | | logic and model | release | met |
-| Search logic bench, Verilator (sar_verilator) | 0 failures | 0 of 28151 checks | | logic and model | release | met |
-| Unknown outputs after reset (sar_reset) | 0 | 0 in 3000 samples | | logic | release | met |
-| Setup slack (flow_setup) | at least 0 ns | 16.99 ns | flow's slow corner | routed logic | release | met |
-| Hold slack (flow_hold) | at least 0 ns | 0.126 ns | flow's fast corner | routed logic | release | met |
-| Violations after detailed routing (flow_route) | 0 | 0 | | routed logic | release | met |
-| Input third-order intercept (iip3, stretch) | at least -12 dBm | -30.7 dBm (-30.7 to -23.4) | ss_cold | model | release | missed |
-| LO leakage at the RF pin (lo_leak, stretch) | at most -60 dBm | -166.8 dBm | ff_hot | extracted core, no mismatch | release | met |
+| Residual offset after one calibration, whole channel (function_tt) | at most 10 mV | 1.23 mV | tt | extracted core | release 4 | met |
+| Residual offset after one calibration, whole channel (function) | at most 10 mV | 1.35 mV | ff_hot | extracted core | release 4 | met |
+| Conversion gain, 915 MHz to 5 MHz (conv_gain) | at least 28 dB | 30.07 dB (30.07 to 32.49) | ff_hot | extracted core | release 4 | met |
+| S11, 902 to 928 MHz (s11) | at most -8 dB | -13.8 dB | ff_hot | LNA schematic, extracted core as its load | release 4 | met |
+| LNA noise figure at 915 MHz (lna_nf) | at most 4.5 dB | 3.18 dB | ff_hot | as s11, .noise estimate | release 4 | met |
+| Residual offset, LNA re-enabled, 30 mismatch samples (residual) | at most 10 mV | 4.07 mV | tt sample 2 | extracted core | release 4 | met |
+| Final code's distance from either end (trim_range) | at least 1 code | 22 codes | ss_cold sample 2 | extracted core | release 4 | met |
+| Offset before calibration, LNA on at the reset code (pretrim, printed) | none | 42.9 mV (0.67 to 42.9) | ss_cold sample 2 | extracted core | release 4 | printed |
+| Calibration time (cal_time) | at most 400 ns | 360.3 ns | ss_cold | extracted core, logic in Icarus | release 4 | met |
+| Supply power while receiving (power) | at most 18 mW | 13.0 mW | tt | extracted core | release 4 | met |
+| BB settling to half a step (bb_settle) | at most 40 ns | 27.6 ns | ss_cold | extracted core and DAC | release 4 | met |
+| CMFB phase margin (cmfb_pm) | at least 45 deg | 62.7 deg | ff_hot | BB amp schematic, extracted core and DAC | release 4 | met |
+| Model gain against transistors (model_gain) | at most 1 dB | 0.12 dB | ff_hot | model, parameters from the extracted core | release 4 | met |
+| Search logic bench, Icarus (sar_bench) | 0 failures | 0 of 93093 checks | | logic and model | release 4 | met |
+| Search logic bench, Verilator (sar_verilator) | 0 failures | 0 of 93087 checks | | logic and model | release 4 | met |
+| Unknown outputs after reset, both clock levels (sar_reset) | 0 | 0 in 6000 samples | | logic | release 4 | met |
+| Setup slack (flow_setup) | at least 0 ns | 1.395 ns | flow's slow corner | routed logic | release 4 | met |
+| Hold slack (flow_hold) | at least 0 ns | 0.112 ns | flow's fast corner | routed logic | release 4 | met |
+| Violations after detailed routing (flow_route) | 0 | 0 | | routed logic | release 4 | met |
+| Input third-order intercept (iip3, stretch) | at least -12 dBm | -19.4 dBm (-19.4 to -16.8) | ss_cold | model | release 4 | missed |
+| LO leakage at the RF pin (lo_leak, stretch) | at most -60 dBm | -172.1 dBm | ff_hot | extracted core, no mismatch | release 4 | met |
 
 The run table's "Where" column gives tt for the sar and flow rows, because these commands run once
 and have no process corner. The pretrim row's "Where" in the run table names tt sample 1, whose
-value is 11.2 mV; the largest value is the one above.
+value is 7.76 mV; the largest value is the one above. The setup slack is the path from the
+comparator's decision to the code, which release 4 constrains (design review R24).
 
 Rows of our own, from the same run:
 
 | Figure | Limit | Worst | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
-| LNA current (lna_current) | 2.55 to 3.45 mA | 2.95 to 3.13 mA | ss_cold, ff_hot | schematic LNA | release | met |
-| LNA current at 1.7 and 1.9 V, -40 and 85 C (lna_current_crossings) | 2.55 to 3.45 mA | 2.95 to 3.15 mA | ff_hot at 1.9 V, -40 C | schematic LNA | release | met |
-| LNA current over mismatch (lna_current_spread, printed) | 2.55 to 3.45 mA | 2.59 to 3.37 mA | ss_cold sample 2 | schematic LNA | release | printed |
-| LNA gain at 915 MHz (lna_gain) | 10.5 to 15 dB | 11.36 to 13.64 dB | ff_hot | schematic LNA, extracted core as its load | release | met |
-| First strobe's settling error (first_strobe_settle) | at most 0.3 mV | 0.27 mV | ss_cold | extracted core and DAC | release | met |
-| LNA gate-bias loop phase margin (lna_bias_pm) | at least 45 deg | 82.6 deg | ss_cold | schematic LNA | release | met |
-| Drawn cells simulated from extraction, channel and cal (channel_extracted, cal_extracted) | exactly 2 | 2 | every run | extracted core | release | met |
-| Mixer core conversion gain, gate to outputs (mixer_core configuration, core_gain) | at least 4.4 dB | 5.38 dB (5.38 to 7.55) | ff_hot | extracted | `signoff run signoff/mixer_core.toml` | met |
+| LNA current (lna_current) | 2.55 to 3.45 mA | 2.95 to 3.13 mA | ss_cold, ff_hot | schematic LNA | release 4 | met |
+| LNA current at 1.7 and 1.9 V, -40 and 85 C (lna_current_crossings) | 2.55 to 3.45 mA | 2.95 to 3.15 mA | ff_hot at 1.9 V, -40 C | schematic LNA | release 4 | met |
+| LNA current over mismatch (lna_current_spread, printed) | 2.55 to 3.45 mA | 2.59 to 3.37 mA | ss_cold sample 2 | schematic LNA | release 4 | printed |
+| LNA gain at 915 MHz (lna_gain) | 10.5 to 15 dB | 11.45 to 13.71 dB | ff_hot | schematic LNA, extracted core as its load | release 4 | met |
+| First strobe's settling error, LNA off at E0 (first_strobe_settle) | at most 0.3 mV | 0.011 mV | tt | extracted core and DAC | release 4 | met |
+| The same, first flop resolving a period late (first_strobe_settle_late) | at most 0.3 mV | 0.092 mV | ss_cold | extracted core and DAC | release 4 | met |
+| Comparator offset, 30 mismatch samples (cmp_offset) | at most 3 mV | 1.48 mV | tt sample 1 | schematic comparator | release 4 | met |
+| Switched current with the drawn SA and SB (isw_stress) | 403.6 to 493.4 uA | 440.5 to 460.6 uA | ss_cold, ff_hot | schematic mixer, stress deck | release 4 | met |
+| Switched-current loop phase margin (isw_loop_pm) | at least 45 deg | 60.0 deg | ff_hot | schematic mixer | release 4 | met |
+| BB amp input-pair loops, differential and common mode (bb_degeneration_pm, bb_degeneration_cm_pm) | at least 45 deg | 61.4 and 50.5 deg | ss_cold | BB amp schematic | release 4 | met |
+| DAC reference loop phase margin (dac_reference_pm) | at least 45 deg | 57.3 deg | ss_cold | schematic | release 4 | met |
+| LNA gate-bias loop phase margin (lna_bias_pm) | at least 45 deg | 89.4 deg | tt | schematic LNA | release 4 | met |
+| Conversion gain over mismatch, reset code (gain_mismatch) | at least 28 dB | 29.54 dB (29.54 to 33.40) | ff_hot sample 7 | extracted core | release 4 | met |
+| Power-up to every self-biased block within 1 % (startup_time) | at most 4.6 us | 4.54 us | ss_cold | extracted core | release 4 | met |
+| Residual of a calibration requested right after power-up (startup_residual) | at most 10 mV | 1.35 mV | ff_hot | extracted core | release 4 | met |
+| Drawn cells simulated from extraction, channel and cal (channel_extracted, cal_extracted) | exactly 2 | 2 | every run | extracted core | release 4 | met |
+| Mixer core conversion gain, gate to outputs (mixer_core configuration, core_gain) | at least 2.4 dB | 3.46 dB (3.46 to 6.67) | ff_hot | extracted | `signoff run signoff/mixer_core.toml` | met |
 | DAC step error against the average step, 30 mismatch samples (dac_array configuration, step_error) | at most 0.5 steps | 0.23 steps | ss_cold sample 4 | extracted | `signoff run signoff/dac_array.toml` | met |
 
 The last two rows are from `signoff run signoff/mixer_core.toml` and `signoff run
-signoff/dac_array.toml` in the release run's clone.
+signoff/dac_array.toml` at commit c2691f7.
 
-The iip3 stretch row is missed by 11 to 19 dB. The BB amp sets the intercept: its own IIP3 is near
-0.15 V peak at its input at tt, and the 19 dB of LNA and mixer gain ahead of it bring that to -21
-to -30 dBm at the pin. The model's records of linearity, spectrum and 10000 calibrations a corner
-are in Model records. Its calibration record puts the decision noise of the .noise
-estimate at the residual: it moves the final code by one step in 23 to 27 % of the calibrations,
-and 11 of the 10000 at ss_cold end above 10 mV (largest 12.54 mV, 6.16 mV with the noise off).
+The iip3 stretch row is missed by 4.8 to 7.4 dB on the model, and it is under the -18 dBm that
+release 4 set as its least at ss_cold by 1.4 dB. The mixer and the BB amp set the intercept
+together: the switches cut off once the RF current's amplitude passes the switched current, and
+the BB amp's output swing is bounded at 1.7 V. The model adds the stages' products in phase. A
+two-tone run of the whole channel on transistors at tt (`make two-tone`) gives -16.6 dBm against
+the model's -18.4 dBm. The analysis and three attempts are in Design failures, section Input IP3.
+The model's records of linearity, spectrum and 10000 calibrations a corner, and the transistor
+check of the decision noise, are in Model records.
 
 The LO leakage is the LO's fundamental at the RF pin in a run without mismatch, where the
-single-balanced core cancels most of it. With mismatch the cal bench prints up to -145.8 dBm
+single-balanced core cancels most of it. With mismatch the cal bench prints up to -144.7 dBm
 (`lo_pin_dbm`). Neither models substrate, package or bond-wire coupling. The design review's own
 bounds are checked by `tests/review_figures.py` (bias currents, switched current, LO ripple,
-saturation margins, and the noise estimate at the comparator, which misses its budget and is
-listed). The crossings are recorded in Crossings.
+saturation margins, the noise estimate at the comparator and the channel's noise figure, the last
+two listed misses). The crossings are recorded in Crossings: the gain spans 29.15 to 33.11 dB over
+the corners and crossings together.
 
 The pending list, `signoff/pending`, which CI prints, holds no row, cell or fault of the
 specification. Our own misses there:
-- The calibration-path noise estimate (calnoise, .noise) is 3.3 to 7.1 mV at 3 sigma at the
-  comparator input, against the plan's 1.5 mV term, with the model's calibration record above. It
-  rose from 2.4 to 3.9 mV with the rebuilt LNA bias, whose fast gate-bias node carries its driver's
-  noise at the LO frequency to the stand-in sink. Filtering that node brings the estimate back but
-  breaks the first strobe's settling; the attempts are in Design failures, section LNA.
-- The shift when the LNA is re-enabled (`lna_shift_mv` of the cal bench) is -0.29 to 1.11 mV over
-  the 21 samples whose final code lies two or more codes from the reset code, against the plan's
-  1.0 mV term (ss_cold sample 8).
+- The calibration-path noise estimate (calnoise, .noise from 1 MHz, with the latch's own noise)
+  is 1.53 to 1.87 mV at 3 sigma at the comparator input, against the plan's 1.5 mV term. It was
+  3.3 to 7.1 mV in release 3. With it the residual budget, restated at release 4's DAC step in
+  the design review (Q4), sums to 9.13 mV against 10 mV.
+- The channel's noise figure (DSB, .noise estimate, printed by the model bench) is 9.79, 8.53 and
+  11.76 dB at tt, ss_cold and ff_hot, against 10 dB. The attempts are in Design failures.
 - The BB amp's saturation margin with +-150 mV across the mixer outputs, a mis-stated case.
 
 ## Interface
@@ -124,7 +142,7 @@ specification. Our own misses there:
 |---|---|
 | RFG, RFS | LNA gate and source pads. On the board: 100 pF DC block, Lg 25 nH (Q 30) to RFG, Ls 2 nH (Q 20) from RFS to ground; 0.25 pF of pad and ESD at RFG. Source 50 ohm |
 | LO_P, LO_N | 910 MHz sine, 0.6 V peak differential from 2 x 50 ohm, AC-coupled inside |
-| BBOUT_P, BBOUT_N | differential baseband, common mode about 1.1 V, gain 10 from the mixer outputs. Load at most 1 pF a side to ground and at least 100 kohm across |
+| BBOUT_P, BBOUT_N | differential baseband, common mode VDD/2, gain 14 dB from the mixer outputs. Load at most 1 pF a side to ground and at least 100 kohm across |
 | CLK | 25 MHz, 0 to VDD, 200 ps edges, through 50 ohm |
 | CAL_EN | a rise starts one calibration; asynchronous to CLK |
 | RST_N | asynchronous reset, active low |
@@ -134,12 +152,17 @@ specification. Our own misses there:
 
 ## Calibration
 
-CAL_EN is synchronised by two flops on CLK. The second flop's output turns the LNA off and applies
-code 100000 with the half step at once. The comparator strobes on the next six rising edges, one bit
-each, MSB first. Each decision drives its bit through a mux straight away while the next bit is set,
-so the baseband has nearly a whole period to settle. The comparator clock is gated off after the
-sixth strobe. On the eighth edge after capture the last bit is registered, the half step moves to
-the P side, DONE rises and the LNA returns. CAL_EN to DONE is 320 to 360 ns.
+A calibration starts on a rise of CAL_EN that follows a low seen on two edges, so a level held
+high through reset starts nothing. The first synchroniser flop's output turns the LNA off (E0),
+and one edge later the second applies code 100000 with the half step (E1). The comparator strobes
+on the next six rising edges, one bit each, MSB first. Each decision drives its bit through a mux
+straight away while the next bit is set, so the baseband has nearly a whole period to settle. The
+comparator clock is gated off after the sixth strobe. On the eighth edge after capture the last bit
+is registered, the half step moves to the P side, DONE rises and the LNA returns. CAL_EN to DONE is
+320 to 360 ns. DONE stays high until CAL_EN has been seen low, and DONE and the LNA enable come from
+flops, so neither can pulse. RST_N is asynchronous and works at either clock level. A clock that
+stops during a search leaves the LNA off and DONE low until the clock runs on or RST_N is taken
+low, which restores the outputs without a clock.
 
 The DAC's differential current is (2 code - 63) units, so every code draws the same common-mode
 current. One step is two units. The half-step cell sits on the N side during the search and on the
@@ -150,8 +173,9 @@ P side after it, so the residual lies within half a step.
 | Block | Cell | Ports |
 |---|---|---|
 | Bias | `bias` | IBIAS I_LNA I_MIX I_LO I_BB I_DAC VDD VSS |
+| DAC reference | `dac_ref` | IBIAS OUT VDD VSS |
 | LNA | `lna` | G S OUT EN IBIAS VDD VSS |
-| Mixer core | `mixer_core` | RF SW LOP LON OUTP OUTN VDD VSS |
+| Mixer core | `mixer_core` | RF SW LOP LON XP XN OUTP OUTN REP GB DS KD KS VDD VSS |
 | Mixer | `mixer` | IN LOP LON DACP DACN OUTP OUTN IBIAS VDD VSS |
 | LO limiter | `lo_limiter` | INP INN OUTP OUTN IBIAS VDD VSS |
 | BB amp | `bbamp` | INP INN OUTP OUTN IBIAS VDD VSS |
@@ -163,7 +187,10 @@ P side after it, so the residual lies within half a step.
 | Top | `rx_i` | RFG RFS LO_P LO_N BBOUT_P BBOUT_N CLK CAL_EN RST_N DONE CODE5..CODE0 IBIAS VDD VSS |
 
 The mixer has two output pairs: DACP/DACN are the core's load nodes, where the offset DAC sinks its
-current ahead of the filter, and OUTP/OUTN are the filtered outputs to the BB amp. The search logic
+current ahead of the filter, and OUTP/OUTN are the filtered outputs to the BB amp. In the core, XP
+and XN are the switch drains, which reach the loads through the switch drain filter, REP is the
+load replica of the switched-current loop, and GB, DS, KD and KS are the constant-gm reference's
+diode gate, diode drain, K drain and K source, drawn in the Gm row. The search logic
 gates the comparator clock itself (`cmp_clk`, a latch-based gate), so the comparator cell takes a
 plain clock. The logic's outputs reach the analog blocks through bridges with 100 ps edges into
 transistor inverters, and every logic input and output pin has a `logic_buf`.
@@ -181,37 +208,47 @@ estimated wire loads in `rx_i` stay: they stand for the routes between blocks, w
 
 | Cell | Size | Configuration | Row on the block |
 |---|---|---|---|
-| `mixer_core` | 28.7 x 21.9 um | `signoff/mixer_core.toml` | core_gain, 5 MHz conversion gain from the Gm gate |
+| `mixer_core` | 26.7 x 29.5 um | `signoff/mixer_core.toml` | core_gain, 5 MHz conversion gain from the Gm gate |
 | `dac_array` | 113.7 x 66.1 um | `signoff/dac_array.toml` | step_error, worst step against the average step over 64 codes, mismatch run |
 
 ![mixer_core](doc/figures/mixer_core.png)
 
-In the mixer core the six Gm units are fingers of one diffusion with a dummy at each end. The
-switch pair and the PMOS loads are each split into halves and laid as cross-coupled quads, common
-centroid and mirror-symmetric about the vertical axis, with a dummy above and below every half. The
-halves keep the schematic's finger widths (at least 7 um), because the kit's models are binned by
-width and narrower fingers stop tracking the Gm bias replica. OUTP and OUTN run as a mirror pair on
-met2 either side of the axis and swap at each quad, so both have the same length and the same
-coupling to LOP and LON (0.28 and 0.25 fF to their own LO net, read from the extracted netlist
-of a `signoff run signoff/mixer_core.toml` made while the cell was drawn). Each Gm unit has three
-contact columns of its own on its source, because Magic's resistance extraction charged a single
-shared column 3.8 ohm for the six sources and took switched current and gain with it. The sign-off
-runs extract wiring capacitance only; a run with resistance as well (`parasitics = "rc"` in a
-scratch copy) gave core_gain 0.16 to 0.37 dB under the capacitance-only figures. Most of that
-comes from the bench's bias diode, which has no source resistance to match the units'. Design failures, section Layout, gives the figures and their runs.
+In the mixer core the five Gm units, the constant-gm reference's diode and its two K units are
+one row of equal 7/0.18 units with the same diffusion lengths and a dummy at each end. The Gm
+units and the three bias units have their centroids on the row's centre, and the diode sits one
+place from it. The diode and the K units each sit under their own small switch pair at the core
+switches' density. The switch pair is split into halves and laid as a cross-coupled quad, common
+centroid and mirror-symmetric about the vertical axis, with a dummy above and below every half.
+The loads are a row of poly strips, four a side, interleaved with the switched-current loop's
+three-strip replica on the axis. OUTP and OUTN run as a mirror pair on met2 either side of the axis
+and swap at each quad, so both have the same length. Their coupling to the LO nets, read from the
+extracted netlist of `signoff run signoff/mixer_core.toml` at commit c2691f7, is 0.018 fF from
+OUTP to LOP and 0.015 fF from OUTN to LON, and 0.066 fF on each cross term (OUTP to LON and OUTN
+to LOP). Each Gm unit has three contact columns of its own on its source, because Magic's
+resistance extraction charged a single shared column 3.8 ohm for the six sources of release 3 and
+took switched current and gain with it.
+
+The sign-off runs extract wiring capacitance only. A run with resistance as well, made by
+`sed 's/parasitics = "c"/parasitics = "rc"/' signoff/mixer_core.toml > /tmp/mixer_core_rc.toml`
+and `signoff run /tmp/mixer_core_rc.toml` from the project's root at commit c2691f7, passed with
+core_gain 4.81, 6.22 and 3.09 dB at tt, ss_cold and ff_hot, 0.39, 0.45 and 0.36 dB under the
+capacitance-only figures. The release 3 RC figures in Design failures, section Layout, came from a
+scratch copy of a working tree that was never committed, so they cannot be remade.
 
 ![dac_array](doc/figures/dac_array.png)
 
-The DAC array holds 72 unit places in a 9 by 8 core inside a ring of dummies. Every segment of two
-or more units, and the half-step cell's two units, is placed in pairs that are point-symmetric
-about the centre. The one-unit LSB sits in a place next to the centre with a dummy in its mirror
-place. One met2 track a row carries VB and eight more carry the segment nodes to vertical buses on
-the right, beside the switch pairs. `layout/centroid.py` extracts the drawn GDS, gives each unit to
-its segment through the switch that its node reaches, and fails unless every segment's centroid is
-within 0.01 um of the array's centre (the LSB within one place). CI runs it on the drawn array.
-A p-tap column beside the switch pairs, beyond the OUTN line, ties the switch bodies to VSS, so
-every point of a switch diffusion lies within 1.95 um of a tap. Neither DRC deck runs a latch-up
-rule, so that distance is not checked by a tool.
+The DAC array has 110 places in an 11 by 10 grid: the 63 units, the half-step cell's two units
+and 45 dummies, 38 of them in the outer ring and seven inside. Every segment of two or more units,
+and the half-step cell's two units, is placed in pairs that are point-symmetric about the centre.
+The one-unit LSB sits in a place next to the centre with a dummy in its mirror place. One met2
+track a row carries VB and eight more carry the segment nodes to vertical buses on the right,
+beside the switch pairs. `layout/centroid.py` extracts the drawn GDS, gives each unit to its
+segment through the switch that its node reaches, and fails unless every segment's centroid is
+within 0.01 um of the array's centre (the LSB within one place). It checks the mixer core's quads,
+load row and Gm row the same way. CI runs it on both drawn cells. A p-tap column beside the switch
+pairs, beyond the OUTN line, ties the switch bodies to VSS, so every point of a switch diffusion
+lies within 1.95 um of a tap. Neither DRC deck runs a latch-up rule, so that distance is not
+checked by a tool.
 
 The pictures are made by `make pictures` (`layout/picture.py`) from the GDS that `make gds` draws.
 
@@ -219,7 +256,7 @@ The pictures are made by `make pictures` (`layout/picture.py`) from the GDS that
 
 | Path | Contents |
 |---|---|
-| `cells/` | one block a file: bias, lna, mixer_core, mixer, lo_limiter, bbamp, comparator, dac_array, offset_dac, logic_buf, and rx_i, which only wires them |
+| `cells/` | one block a file: bias, lna, mixer_core, mixer, lo_limiter, bbamp, comparator, dac_array, dac_ref, offset_dac, logic_buf, and rx_i, which only wires them |
 | `rtl/sar_cal.sv` | the search logic |
 | `model/` | the channel's real-number model (`rx_i_model.sv`), its tone and calibration benches, the `model` bench that takes the parameters from the transistors (`characterise.py`, with its block decks in `model/decks/`), and the long records (`records.py`) |
 | `flow/` | the OpenROAD flow's configuration and constraints for the search logic, the timing script for its slow and fast corners, and the script that reads the slacks and routing violations |
@@ -253,20 +290,23 @@ The project needs these tools on the machine:
 | `make model-parameters` | the `model` bench at tt, ss_cold and ff_hot into `build/model_parameters` |
 | `make model-records` | the model's linearity, spectrum and calibration records from those parameters (or from another run's, with `MODEL_RUN`), outside CI |
 | `make crossings` | each block's shortest bench and the channel at the six crossings of `tb/crossings.toml`, outside CI |
+| `make two-tone` | the whole channel on transistors at tt with two tones at four levels, outside CI |
+| `make noisy-cal` | the cal bench at ss_cold with seeded noise at a mixer output beside the model's calibration, outside CI |
 
 `signoff sim signoff/nitpick_zero.toml BENCH --corner tt` runs one bench at one corner. The benches
-are `lna`, `mixer`, `bbamp`, `calnoise`, `settle`, `channel`, `cal` and `model`, the commands `sar`
-and `flow`, and the drawn cells' own `mixer_core` and `dac_array` in their configurations. The
-`mixer` and `calnoise` benches carry no row, so `signoff run` does not run them;
-`tests/review_figures.py` runs them for the design review's bounds. The `model` bench fails unless
+are `lna`, `mixer`, `bbamp`, `comparator`, `calnoise`, `settle`, `settle_late`, `channel`, `cal`,
+`gain`, `two_tone`, `stress`, `dac_ref`, `powerup` and `model`, the commands `sar` and `flow`, and
+the drawn cells' own `mixer_core` and `dac_array` in their configurations. The `calnoise` and
+`two_tone` benches carry no row, so `signoff run` does not run them. `tests/review_figures.py` runs
+calnoise for the design review's bounds, and `make two-tone` runs the other. The `model` bench fails unless
 the run's netlist holds the drawn cells as extracted, so it cannot run with `--schematic`.
 
 Four planted faults are checked by `signoff run`, each a patch that the run applies to a copy:
 - `tests/faults/bbamp_pair_length.patch`: an input pair of the BB amp at ten times its length,
   caught by bb_settle.
-- `tests/faults/lna_load_width.patch`: the LNA load at twice its width, which costs 5.9 dB of LNA
-  gain. The channel still meets conv_gain and the model follows the same cell, so the row of our
-  own on the LNA gain (lna_gain) catches it.
+- `tests/faults/lna_load_width.patch`: the LNA load at twice its width, which costs about 6 dB of
+  LNA gain. The model follows the same cell, so model_gain cannot see it, and the row of our own
+  on the LNA gain (lna_gain) catches it.
 - `tests/faults/sar_mux_polarity.patch`: the search logic drives the bit under decision from the
   inverted comparator output, caught by sar_bench.
 - `tests/faults/dac_unit_gate.patch`: DAC units whose gates the drawing script ties to VSS, caught

@@ -31,18 +31,25 @@ and temperature. EN pulls the cascode gate low and never moves the input bias. W
 off, a stand-in sink carries its current through the load, so the LNA output and the mixer's Gm
 gate stay put when EN toggles.
 
-The mixer is single-balanced and active. It is AC-coupled to the LNA, and its PMOS loads run in
-triode. Its Gm and bleed currents come from one replica held at the switch-source voltage, so the
-switched current follows the corners. The LO limiter, a differential pair with poly loads, sets the
-switch gates' swing and common mode from LO_P and LO_N. A filter of C1 at the mixer's load nodes,
-then R2 and C2, takes the LO ripple off the baseband amplifier's input.
+The mixer is single-balanced and active. It is AC-coupled to the LNA, and its loads are poly
+strips of about 380 ohm. Its Gm units are biased from a constant-gm reference against the same
+poly, so the Gm times the load is a ratio of like parts. A loop sets the switched current (Isw,
+0.45 mA at tt): it compares the drop across the loads with the drop of a poly replica carrying a
+copy of IBIAS and drives the gate of a PMOS bleed at the switch sources. The switches cut off once
+the RF current's amplitude passes Isw, so Isw sets the mixer's share of the intercept. The LO
+limiter, a differential pair with poly loads, sets the switch gates' swing and common mode from
+LO_P and LO_N. A pole at the switch drains, then C1 at the mixer's load nodes, then R2 and C2, take
+the LO ripple off the baseband amplifier's input.
 
-The baseband amplifier is one stage with a gain of 10. An NMOS input pair is folded into PMOS
-cascodes, and common-mode feedback holds the output near 1.1 V. A StrongARM comparator with a
-static preamplifier senses BBOUT. The offset DAC sinks current at the mixer's load nodes, ahead of
-the filter. Its differential current is (2 code - 63) units, so every code draws the same
-common-mode current, and one step is two units. A half-step cell sits on the N side during the
-search and on the P side after it, so the residual lies within half a step.
+The baseband amplifier is one stage with a gain of 14 dB. Each device of its NMOS input pair is
+held at a constant current by a local loop through its fold, so the degeneration resistor carries
+the signal and the gain is 20/9 times the load over the degeneration, both poly. Common-mode
+feedback holds the output at VDD/2. A StrongARM comparator with a static preamplifier senses
+BBOUT. The offset DAC sinks current at the mixer's load nodes, ahead of the filter. Its
+differential current is (2 code - 63) units, so every code draws the same common-mode current,
+and one step is two units. Its unit current comes from a tracking reference, so the step at BBOUT
+follows the gain from the mixer outputs. A half-step cell sits on the N side during the search and
+on the P side after it, so the residual lies within half a step.
 
 The bias cell takes the 20 uA pin current in one diode and gives each block a cascoded copy. The
 search logic is written in SystemVerilog, and in the transistor-level benches it runs in Icarus
@@ -67,15 +74,16 @@ Every device in the design is one of the kit's 1.8 V devices, so the channel run
   are therefore low-VT devices. With standard devices the bias cell's cascode had no room at
   ss_cold, the BB amp's cascode bias was near collapse, and the mixer's replica switch had no drain
   voltage.
-- The mixer's loads are triode PMOS devices near 400 ohm, which hold the mixer outputs about 40 mV
-  below VDD. A plain NMOS baseband pair would leave saturation there at ff_hot, so the BB amp folds
-  its NMOS pair into PMOS cascodes.
+- The mixer's loads drop about 90 mV at tt, so the mixer outputs sit near VDD. A plain NMOS
+  baseband pair would leave saturation there at ff_hot, so the BB amp folds its NMOS pair into
+  PMOS cascodes.
 - The LNA load is about 61 ohm and drops only 0.18 V.
-- The LO limiter's high level sets the mixer's switch-source voltage (SW), which must stay below the
-  replica's PMOS diode. A shared 80 ohm load places the high level near 1.69 V.
-- The BB amp's common-mode reference is 11/18 of VDD, so the PMOS stack above the outputs keeps
-  its share of the headroom at 1.7 V. The output stops near +-330 mV, which holds the DAC's full
-  range of about +-150 mV at the output.
+- The LO limiter's high level sets the mixer's switch-source voltage (SW), which must leave the Gm
+  units and the bleed their headroom. The switches are wide low-VT devices, so SW stays 0.68 V or
+  more at ss_cold with 0.45 mA.
+- The BB amp's common-mode reference is VDD/2 from matched poly, so the output swings
+  symmetrically at any supply. Its output devices carry 220 uA and keep about 40 uA at 0.35 V peak
+  a side, which holds the DAC's full range of about +-150 mV at the output.
 
 ### Single-ended LNA
 
@@ -89,8 +97,8 @@ are on the board.
 
 A single-ended LNA drives a single-balanced mixer, which the same section credits with less input
 noise than a double-balanced one at the same current but more LO feedthrough to the output. The
-filter between the mixer and the BB amp keeps that feedthrough at the comparator input to 0.10 to
-0.30 mV peak (cal bench, code frozen, release run of commit 3b2c13f).
+filter between the mixer and the BB amp keeps that feedthrough at the comparator input to 0.0005 to
+0.0072 mV peak (cal bench, code frozen, release 4 run).
 
 ### Offset search on chip
 
@@ -112,11 +120,11 @@ the RF pin. The cal bench prints the shift at BBOUT when the LNA is re-enabled.
 | RFG | input | RF | LNA gate pad, from the RF source through the DC block and Lg on the board |
 | RFS | passive | RF | LNA source pad, to ground through Ls on the board |
 | LO_P, LO_N | input | LO | differential LO, AC-coupled inside the limiter |
-| BBOUT_P, BBOUT_N | output | baseband | differential baseband output, common mode about 1.1 V |
+| BBOUT_P, BBOUT_N | output | baseband | differential baseband output, common mode VDD/2 |
 | CLK | input | CLK | calibration clock, CMOS levels |
-| CAL_EN | input | asynchronous | a rise starts one calibration, synchronised by two flops on CLK |
-| RST_N | input | asynchronous | reset, active low, asserted at once and released on the second CLK edge |
-| DONE | output | CLK | high when a calibration has finished, low from the start of the next |
+| CAL_EN | input | asynchronous | a rise that follows a low starts one calibration, synchronised on CLK |
+| RST_N | input | asynchronous | reset, active low, asserted at once at either clock level and released on the second CLK edge |
+| DONE | output | CLK | high when a calibration has finished, low once CAL_EN has been seen low |
 | CODE5..CODE0 | output | CLK | the DAC code, MSB first, final from DONE on |
 | IBIAS | input | bias | 20 uA into the pin from the chip's reference, pin near 0.5 V |
 | VDD | supply | | one supply for the analog blocks and the logic |
@@ -148,30 +156,59 @@ and capacitors high) and ff_hot (1.9 V, 85 C, resistors and capacitors low).
 ## Calibration
 
 After reset the DAC holds code 100000 with the half step on the P side, the LNA is on and DONE is
-low. A rise of CAL_EN is taken by the first synchroniser flop at the next rising CLK edge (E0). The
-second flop's output, at E1, turns the LNA off, lowers DONE and applies code 100000 with the half
-step on the N side, all without waiting for another edge. The comparator strobes on the next six
-rising edges, one bit each, MSB first, and its clock is gated off after the sixth. Each decision
-drives its bit through a mux straight away while the next bit is set, so the baseband has nearly a
-whole period to settle before the next strobe. On E8 the last bit is registered, the half step
-moves to the P side, DONE rises and the LNA returns.
+low. A calibration starts on a rise of CAL_EN after CAL_EN has been seen low at two CLK edges, so a
+level held high through reset starts nothing. The first synchroniser flop takes the rise at the
+next rising CLK edge (E0) and turns the LNA off at once. The second flop, at E1, applies code
+100000 with the half step on the N side. The comparator strobes on the next six rising edges, one
+bit each, MSB first, and its clock is gated off after the sixth. Each decision drives its bit
+through a mux straight away while the next bit is set, so the baseband has nearly a whole period
+to settle before the next strobe. On E8 the last bit is registered, the half step moves to the P
+side, DONE rises and the LNA returns. DONE stays high until CAL_EN has been seen low, which is
+before the LNA can turn off for the next calibration.
 
 | Edge | Time from E0 | Event |
 |---|---|---|
-| E0 | 0 ns | CAL_EN taken by the first synchroniser flop |
-| E1 | 40 ns | second flop: LNA off, code 100000, half step on the N side, DONE low |
+| E0 | 0 ns | CAL_EN taken by the first synchroniser flop, LNA off |
+| E1 | 40 ns | second flop: code 100000, half step on the N side |
 | E2 | 80 ns | first strobe, bit 5 decided and bit 4 set |
 | E3 to E6 | 120 to 240 ns | strobes for bits 4 to 1 |
 | E7 | 280 ns | last strobe, bit 0 decided, comparator clock gated off after it |
 | E8 | 320 ns | bit 0 registered, half step on the P side, DONE high, LNA on |
 
+The first flop can resolve late in its period. Only the second flop's stage samples the LNA
+enable, so the search still starts at E1, and the LNA is off by E1 at the latest. The settle
+bench holds the first strobe's error to 0.3 mV either way (rows first_strobe_settle and
+first_strobe_settle_late).
+
 CAL_EN can rise anywhere in a clock period, so CAL_EN to DONE is 320 to 360 ns at 25 MHz. The
 search logic's timing test in Icarus gives done at exactly E8 for CAL_EN 1 ps after an edge,
-mid-period and 1 ps before an edge (360, 340 and 320 ns). A new calibration starts only after
-CAL_EN has been seen low at a CLK edge and then rises again.
+mid-period and 1 ps before an edge (360, 340 and 320 ns).
+
+DONE and the LNA enable come from flops, so neither can pulse, whatever CAL_EN does. If CLK stops
+during a search, the LNA stays off and DONE low until the clock runs on. RST_N restores the
+reset state (LNA on, code 100000, DONE low) without a clock.
 
 The LNA's return at E8 gives a short transient at BBOUT. The benches read the residual offset from
 60 ns after DONE.
+
+### After power-up
+
+The powerup bench ramps the supply over 1 us and requests a calibration 1.14 us after the ramp
+starts. The calibration ends 360 ns later with a residual of 1.11 to 1.33 mV right after DONE and
+1.08 to 1.35 mV once every block has settled, as after any other calibration. A calibration can
+therefore be requested as soon as the supply is up, and it is valid from DONE, 1.5 us after the
+ramp starts. The slowest block is the LNA current, which reaches 1 % of its final value 3.96 to
+4.54 us after the ramp starts, while the board's 100 pF DC block charges through the gate-bias
+resistor. The gain reaches its final value with it.
+
+| Block | Within 1 % after the ramp starts | Unit |
+|---|---|---|
+| Bias cell | 1.00 to 1.01 | us |
+| DAC reference | 1.04 to 1.34 | us |
+| Gm reference | 1.51 to 1.54 | us |
+| Switched current | 1.65 to 1.69 | us |
+| BB amp common mode (within 1 mV) | 1.63 to 1.70 | us |
+| LNA current | 3.96 to 4.54 | us |
 
 ## Electrical characteristics
 
@@ -181,15 +218,14 @@ given twice where both were simulated: with the drawn mixer core and DAC array a
 (wiring capacitance) and with all blocks on their schematics. Blocks that are not drawn are on
 their schematics in both. The limit is the specification's, or a row of our own where marked.
 
-The runs behind the figures, all on 2026-12-23:
-- Release run: `signoff run signoff/nitpick_zero.toml --release` on a clone of commit 3b2c13f.
-  Its last line was SIGNOFF PASS.
+The runs behind the figures, all on 2026-12-23 at commit c2691f7:
+- Release 4 run: `signoff run signoff/nitpick_zero.toml`. Its last line was SIGNOFF PASS.
 - Schematic run: `signoff sim signoff/nitpick_zero.toml channel cal --schematic` and
-  `signoff sim signoff/nitpick_zero.toml lna bbamp settle --schematic` on another clone of the
-  same commit.
-- Cell runs: `signoff run signoff/mixer_core.toml` and `signoff run signoff/dac_array.toml` in the
-  release run's clone. Both ended SIGNOFF PASS.
-- Model records: `make model-records` on the release run's `model` parameters, in the same clone.
+  `signoff sim signoff/nitpick_zero.toml lna bbamp settle --schematic`.
+- Cell runs: `signoff run signoff/mixer_core.toml` and `signoff run signoff/dac_array.toml`. Both
+  ended SIGNOFF PASS.
+- Model records: `make model-records` on the parameters of `make model-parameters`, and
+  `make two-tone` (Model records).
 - Timing test: `make test-sar` (the search logic's timing test in Icarus).
 
 ### Channel
@@ -199,17 +235,24 @@ LO at 910 MHz.
 
 | Parameter | Netlist | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 915 MHz RF to 5 MHz differential baseband | extracted core | 34.11 | 38.89 | 43.37 | dB | at least 28 | release |
-| | schematic | 34.26 | 39.01 | 43.47 | dB | | schematic |
-| Residual output offset after one calibration | extracted core | 0.90 | 1.14 | 1.48 | mV | at most 10 | release |
-| | schematic | 1.02 | 1.34 | 1.79 | mV | | schematic |
-| Calibration time, CAL_EN to DONE, as benched | extracted core | 360.00 | 360.08 | 360.25 | ns | at most 400 | release |
-| | schematic | 360.00 | 360.08 | 360.25 | ns | | schematic |
+| Conversion gain, 915 MHz RF to 5 MHz differential baseband | extracted core | 30.07 | 31.82 | 32.49 | dB | at least 28 | release 4 |
+| | schematic | 30.21 | 31.92 | 32.55 | dB | | schematic |
+| Conversion gain over mismatch, reset code, 30 samples (gain bench) | extracted core | 29.54 | | 33.40 | dB | at least 28 (own) | release 4 |
+| Residual output offset after one calibration | extracted core | 1.09 | 1.23 | 1.35 | mV | at most 10 | release 4 |
+| | schematic | 1.10 | 1.25 | 1.36 | mV | | schematic |
+| Calibration time, CAL_EN to DONE, as benched | extracted core | 360.00 | 360.08 | 360.25 | ns | at most 400 | release 4 |
 | Calibration time over the CAL_EN phase | logic | 320 | | 360 | ns | at most 400 | timing test |
-| Supply power while receiving | extracted core | 12.05 | 13.00 | 14.12 | mW | at most 18 at tt | release |
-| | schematic | 12.05 | 13.00 | 14.12 | mW | | schematic |
-| LO leakage at the RF pin, no mismatch | extracted core | -170.4 | -169.7 | -166.8 | dBm | at most -60 (stretch) | release |
-| | schematic | -194.9 | -193.8 | -191.0 | dBm | | schematic |
+| Supply power while receiving | extracted core | 11.62 | 13.02 | 14.94 | mW | at most 18 at tt | release 4 |
+| | schematic | 11.62 | 13.02 | 14.94 | mW | | schematic |
+| LO leakage at the RF pin, no mismatch | extracted core | -178.5 | -175.1 | -172.1 | dBm | at most -60 (stretch) | release 4 |
+| Input third-order intercept, two tones, whole channel on transistors | extracted core | | -16.6 | | dBm | | `make two-tone` |
+| Input 1 dB compression, from that cubic (IIP3 less 9.6 dB) | extracted core | | -26.2 | | dBm | | `make two-tone` |
+| Noise figure, DSB, .noise estimate (model bench) | extracted core | 8.53 | 9.79 | 11.76 | dB | at most 10 (own, missed at ff_hot) | release 4 |
+| Power-up to a valid calibration, CAL_EN right after the ramp | extracted core | | 1.5 | | us | | release 4 |
+| Power-up to every self-biased block within 1 % | extracted core | 3.96 | 4.30 | 4.54 | us | at most 4.6 (own) | release 4 |
+
+The gain over the band is in Figures. The 1 dB compression point is the cubic's, since the channel
+is cubic up to there; the transistor sweep's levels are 6 dB apart and were not used for it.
 
 ### Calibration over mismatch
 
@@ -218,63 +261,81 @@ corner, 30 in all.
 
 | Parameter | Netlist | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Residual output offset, LNA re-enabled | extracted core | 0.09 | | 4.12 | mV | at most 10 | release |
-| | schematic | 0.11 | | 2.92 | mV | | schematic |
-| Final code's distance from either end of the range | extracted core | 25 | | 31 | codes | at least 1 | release |
-| | schematic | 26 | | 31 | codes | | schematic |
-| Output offset before calibration, LNA on, reset code | extracted core | 0.34 | | 42.7 | mV | printed | release |
-| | schematic | 0.40 | | 37.6 | mV | | schematic |
-| Output shift when the LNA is re-enabled, samples ending two or more codes from the reset code | extracted core (21) | -0.29 | | 1.11 | mV | at most 1.0 (own, missed) | release |
-| | schematic (19) | -0.07 | | 0.57 | mV | | schematic |
-| LO ripple at the comparator input, peak, code frozen | extracted core | 0.10 | | 0.30 | mV | | release |
-| | schematic | 0.12 | | 0.28 | mV | | schematic |
-| LO at the RF pin with mismatch | extracted core | | | -145.8 | dBm | | release |
-| | schematic | | | -144.3 | dBm | | schematic |
+| Residual output offset, LNA re-enabled | extracted core | 0.02 | | 4.07 | mV | at most 10 | release 4 |
+| | schematic | 0.10 | | 3.01 | mV | | schematic |
+| Final code's distance from either end of the range | extracted core | 22 | | 31 | codes | at least 1 | release 4 |
+| | schematic | 24 | | 31 | codes | | schematic |
+| Output offset before calibration, LNA on, reset code | extracted core | 0.67 | | 42.9 | mV | printed | release 4 |
+| | schematic | 0.50 | | 31.2 | mV | | schematic |
+| Output shift when the LNA is re-enabled, samples ending two or more codes from the reset code | extracted core (21) | -0.115 | | 0.167 | mV | | release 4 |
+| LO ripple at the comparator input, peak, code frozen | extracted core | 0.0005 | | 0.0072 | mV | | release 4 |
+| LO at the RF pin with mismatch | extracted core | | | -144.7 | dBm | | release 4 |
+| Switched current, LO running | extracted core | 375 | | 444 | uA | | release 4 |
+| Comparator offset, staircase | schematic comparator | 0.05 | | 1.48 | mV | at most 3 (own) | release 4 |
+
+The switched current's sigma over the ten samples of a corner is 3.9 to 4.9 % of its mean.
 
 ### LNA
 
-LNA bench: the LNA on its schematic with the board's coils and pad, and the mixer as its load,
-whose core is extracted in the release run.
+LNA bench: the LNA on its schematic with the board's coils and pad, wire loads, and the mixer as
+its load, whose core is extracted in the release 4 run.
 
 | Parameter | Netlist | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| S11, worst over 902 to 928 MHz | extracted core load | -18.1 | -18.1 | -12.7 | dB | at most -8 | release |
-| | schematic | -18.1 | -18.1 | -12.7 | dB | | schematic |
-| Noise figure at 915 MHz, .noise estimate | extracted core load | 1.75 | 2.16 | 2.75 | dB | at most 4.5 | release |
-| | schematic | 1.74 | 2.16 | 2.74 | dB | | schematic |
-| Gain at 915 MHz, available source voltage to the Gm gate | extracted core load | 11.36 | 12.73 | 13.64 | dB | 10.5 to 15 (own) | release |
-| | schematic | 11.47 | 12.83 | 13.73 | dB | | schematic |
-| Current through the signal cascode | both | 2.95 | 3.00 | 3.13 | mA | 2.55 to 3.45 (own) | release, schematic |
-| Current at 1.7 and 1.9 V, -40 and 85 C, each process corner | both | 2.95 | | 3.15 | mA | 2.55 to 3.45 (own) | release, schematic |
-| Current over mismatch, 30 samples | both | 2.59 | | 3.37 | mA | printed (own) | release, schematic |
-| Gate-bias loop phase margin | both | 82.6 | 82.7 | 86.8 | deg | at least 45 (own) | release, schematic |
-| Settling after EN rises, current to 1 % and Gm gate to 1 mV | extracted core load | 5.6 | 6.9 | 10.4 | ns | | release |
+| S11, worst over 902 to 928 MHz | extracted core load | -19.9 | -19.9 | -13.8 | dB | at most -8 | release 4 |
+| Noise figure at 915 MHz, .noise estimate | extracted core load | 1.90 | 2.41 | 3.18 | dB | at most 4.5 | release 4 |
+| | schematic | 1.91 | 2.43 | 3.20 | dB | | schematic |
+| Gain at 915 MHz, available source voltage to the Gm gate | extracted core load | 11.46 | 12.82 | 13.71 | dB | 10.5 to 15 (own) | release 4 |
+| | schematic | 11.61 | 12.95 | 13.82 | dB | | schematic |
+| Current through the signal cascode | both | 2.95 | 3.00 | 3.13 | mA | 2.55 to 3.45 (own) | release 4, schematic |
+| Current at 1.7 and 1.9 V, -40 and 85 C, each process corner | extracted core load | 2.95 | | 3.15 | mA | 2.55 to 3.45 (own) | release 4 |
+| Current over mismatch, 30 samples | extracted core load | 2.59 | | 3.37 | mA | printed (own) | release 4 |
+| Gate-bias loop phase margin | both | 89.4 | 89.4 | 93.8 | deg | at least 45 (own) | release 4, schematic |
+| Settling after EN rises, current to 1 % and Gm gate to 1 mV | extracted core load | 3.8 | 4.0 | 7.8 | ns | | release 4 |
+
+### Mixer
+
+Mixer bench: the mixer with the LO limiter, its bias and the offset DAC, on the extracted core.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Run |
+|---|---|---|---|---|---|---|
+| Switched current | 440.6 | 448.5 | 460.7 | uA | 405 to 495 (design review) | release 4 |
+| Switched current with the Gm row at its drawn SA and SB (stress deck, schematic) | 440.5 | 448.5 | 460.6 | uA | 403.6 to 493.4 (own) | release 4 |
+| Load resistance | 337 | 380 | 419 | ohm | | release 4 |
+| Gm gate swing at which the switches cut off | 52.8 | 56.9 | 62.7 | mV | | release 4 |
+| The same at the RF pin | -28.2 | -27.6 | -26.8 | dBm | | release 4 |
+| Switched-current loop phase margin | 60.0 | 60.6 | 68.6 | deg | at least 45 (own) | release 4 |
+| Gain, Gm gate to the filtered outputs at 5 MHz | 4.71 | 5.15 | 5.15 | dB | | release 4 (model bench) |
+| Supply current, mixer and its bias | | 1.15 | | mA | | release 4 |
 
 ### Baseband amplifier and comparator input
 
 BB amp bench (with the DAC, the mixer loads, the comparator and the output load) and settle bench
-(the first strobe of a calibration). Both hold the drawn cells as extracted in the release run.
+(the first strobe of a calibration). Both hold the drawn cells as extracted in the release 4 run.
 
 | Parameter | Netlist | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Gain, filtered mixer outputs to BBOUT | extracted cells | 17.57 | 19.70 | 21.67 | dB | | release |
-| | schematic | 17.57 | 19.70 | 21.67 | dB | | schematic |
-| Bandwidth, -3 dB | extracted cells | 50.0 | 58.3 | 70.6 | MHz | | release |
-| Settling to half a DAC step after a step of half the range | extracted cells | 22.5 | 28.0 | 34.6 | ns | at most 40 | release |
-| | schematic | 22.5 | 28.0 | 34.5 | ns | | schematic |
-| Common-mode loop phase margin | extracted cells | 68.1 | 68.1 | 68.7 | deg | at least 45 | release |
-| | schematic | 68.1 | 68.1 | 68.7 | deg | | schematic |
-| Output common mode | both | 1.02 | 1.10 | 1.17 | V | | release, schematic |
-| Supply current | both | 0.80 | 0.83 | 0.85 | mA | | release, schematic |
-| Saturation margin at the DAC's full range | both | 68.7 | 100.9 | 118.0 | mV | | release, schematic |
-| First strobe's settling error, start code, LNA off | extracted cells | 0.15 | 0.19 | 0.27 | mV | at most 0.3 (own) | release |
-| | schematic | 0.15 | 0.20 | 0.28 | mV | | schematic |
+| Gain, filtered mixer outputs to BBOUT | extracted cells | 13.77 | 13.94 | 13.97 | dB | | release 4 |
+| | schematic | 13.77 | 13.94 | 13.97 | dB | | schematic |
+| Bandwidth, -3 dB | extracted cells | 45.0 | 49.5 | 50.5 | MHz | | release 4 |
+| Input noise density at 5 MHz, .noise estimate | extracted cells | 9.83 | 10.98 | 12.03 | nV/rtHz | | release 4 |
+| Settling to half a DAC step after a step of half the range | extracted cells | 20.1 | 23.0 | 27.6 | ns | at most 40 | release 4 |
+| | schematic | 20.1 | 23.0 | 27.6 | ns | | schematic |
+| Common-mode loop phase margin | extracted cells | 62.7 | 63.3 | 68.9 | deg | at least 45 | release 4 |
+| Input-pair loops, differential and common-mode phase margin | extracted cells | 61.4, 50.5 | 68.3, 54.6 | 74.4, 56.4 | deg | at least 45 (own) | release 4 |
+| Output common mode | both | 0.87 | 0.88 | 0.91 | V | | release 4, schematic |
+| Supply current | both | 0.81 | 0.83 | 0.84 | mA | | release 4, schematic |
+| Saturation margin at the DAC's full range | both | 87.8 | 139.6 | 159.2 | mV | | release 4, schematic |
+| First strobe's settling error, start code, LNA off from E0 | extracted cells | 0.007 | 0.011 | 0.011 | mV | at most 0.3 (own) | release 4 |
+| | schematic | 0.001 | 0.007 | 0.009 | mV | | schematic |
+| The same with the LNA off from E1 | extracted cells | 0.001 | 0.001 | 0.092 | mV | at most 0.3 (own) | release 4 |
 
 ### Drawn cells
 
 | Parameter | Netlist | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Mixer core conversion gain, 915 MHz at the Gm gate to 5 MHz across the outputs | extracted | 5.38 | 6.50 | 7.55 | dB | at least 4.4 (own) | cell runs |
+| Mixer core conversion gain, 915 MHz at the Gm gate to 5 MHz across the outputs | extracted | 3.46 | 5.20 | 6.67 | dB | at least 2.4 (own) | cell runs |
+| | extracted with resistance | 3.09 | 4.81 | 6.22 | dB | | README, Layout |
 | DAC worst step against the average step, over 64 codes, 30 samples | extracted | 0.06 | | 0.23 | steps | at most 0.5 (own) | cell runs |
 
 ### Model
@@ -285,104 +346,118 @@ schematic, because the bench fails unless the drawn cells are extracted.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|
-| Model conversion gain against the transistors, magnitude | 0.09 | 0.11 | 0.16 | dB | at most 1 | release |
-| Input third-order intercept, two tones | -30.75 | -26.57 | -23.36 | dBm | at least -12 (stretch, missed) | release |
-| Input 1 dB compression point | -40 | -35 | -32.5 | dBm | | model records |
-| Input-referred noise density at the source EMF, estimate | 2.45 | 2.88 | 3.69 | nV/rtHz | | release |
-| DAC step at BBOUT | 3.75 | 4.98 | 6.69 | mV | | release |
-| Half step at BBOUT | 1.77 | 2.38 | 3.23 | mV | | release |
-| DAC segment error against the average step, no mismatch | -0.11 | | 0.01 | % | | release |
-| Comparator offset, no mismatch | | -0.05 | | mV | | release |
-| Comparator noise, rms, estimate | 0.16 | 0.20 | 0.24 | mV | | release |
-| Calibration-path noise at the comparator input, rms, estimate | 1.08 | 1.60 | 2.37 | mV | | release |
-| Largest residual in 10000 calibrations a corner, noise on | 6.73 | 8.31 | 12.54 | mV | at most 10 (missed at ss_cold) | model records |
+| Model conversion gain against the transistors, magnitude | 0.07 | 0.10 | 0.12 | dB | at most 1 | release 4 |
+| Input third-order intercept, cascade of two-tone fits | -19.43 | -18.43 | -16.77 | dBm | at least -12 (stretch, missed) | release 4 |
+| Input 1 dB compression point, from the cubic | -29.0 | -28.0 | -26.4 | dBm | | model records |
+| Input-referred noise density at the source EMF, estimate | 3.13 | 3.70 | 4.73 | nV/rtHz | | release 4 |
+| DAC step at BBOUT | 4.03 | 4.53 | 4.92 | mV | | release 4 |
+| Half step at BBOUT | 1.97 | 2.21 | 2.41 | mV | | release 4 |
+| DAC segment error against the average step, no mismatch | -0.09 | | 0.01 | % | | release 4 |
+| Comparator offset, no mismatch | | -0.05 | | mV | | release 4 |
+| Comparator noise, rms, estimate | 0.12 | 0.15 | 0.19 | mV | | release 4 |
+| Calibration-path noise at the comparator input, rms, estimate | 0.53 | 0.59 | 0.61 | mV | | release 4 |
+| Largest residual in 10000 calibrations a corner, noise on | 4.95 | 5.48 | 5.85 | mV | at most 10 | model records |
 
 ### Search logic
 
 | Parameter | Value | Limit | Run |
 |---|---|---|---|
-| Self-checking bench, Icarus: failures in 587 calibrations and 28151 checks | 0 | 0 | release |
-| The same bench in Verilator | 0 | 0 | release |
-| Unknown outputs after reset, 3000 samples | 0 | 0 | release |
-| Setup slack, worst of slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate | 16.99 ns (slow) | at least 0 | release |
-| Hold slack, the same | 0.126 ns (fast) | at least 0 | release |
-| Violations after detailed routing | 0 | 0 | release |
-| Standard cells after the flow, with taps, buffers and clock tree | 179 cells, 1256 um2 | | release |
+| Self-checking bench, Icarus: failures in 636 calibrations and 93093 checks | 0 | 0 | release 4 |
+| The same bench in Verilator | 0 | 0 | release 4 |
+| Unknown outputs after reset, 6000 samples, clock low and high | 0 | 0 | release 4 |
+| Setup slack, worst of slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate | 1.395 ns (slow, comparator to code) | at least 0 | release 4 |
+| Hold slack, the same, from the flow's report | 0.112 ns | at least 0 | release 4 |
+| Violations after detailed routing | 0 | 0 | release 4 |
+| Standard cells after the flow, with taps, buffers and clock tree, fill excluded | 169 cells, 1095 um2 | | release 4 |
 
 The bench runs the search logic with the real-number model, whose noise, offsets and segment
 errors are set to zero so that the ideal code is known. The offsets step in eighths of a DAC step
-from 36 steps below the centre to 36 above, and CAL_EN rises at 82 phases of the clock period. At
-each edge of a calibration the bench checks the LNA enable, the half step, the comparator clock
-enable and DONE and when they changed; it also checks the six strobe times, the final code against
-the ideal code, and the residual. Further cases reset the logic in the middle of a search. The
-flow is the stock OpenROAD flow on the kit's high-density cells, with a 25 MHz clock.
+over the range, and CAL_EN rises at many phases of the clock period. At each edge of a calibration
+the bench checks the LNA enable, the half step, the comparator clock enable and DONE against its
+own reference and when they changed, and it counts pulses shorter than a period. It also checks
+the six strobe times, the final code against the ideal code, and the residual. Further cases reset
+the logic in the middle of a search at both clock levels, release the reset with CAL_EN held high,
+drop CAL_EN for one or more edges and raise it again near the end of a search, and stop the clock
+in a search at either level. The flow is the stock OpenROAD flow on the kit's high-density cells,
+with a 25 MHz clock. The comparator input is timed with a 10 ns maximum and a 0.5 ns minimum input
+delay, and the path from it to the code is held to 13 ns.
 
 ## Figures
 
-Every plot is made by `make plots` (`doc/plots.py`) from a sign-off run's folder and, for the
-schematic side, from the schematic run's folder. The plots below were made with `make plots
-PLOTS_RUN=... PLOTS_SCHEMATIC=...` pointed at the release run and the schematic run named under
-Electrical characteristics.
+Every plot is made by `make plots` (`doc/plots.py`) from a sign-off run's folder, the schematic
+run's folder, the model records and the gain-over-band run. The plots below were made with
+`make plots` pointed at the release 4 run and the schematic run named under Electrical
+characteristics.
 
 ![S11 and noise figure over the band](figures/lna_band.png)
 
 S11 and the LNA noise figure (.noise estimate) over 902 to 928 MHz at each corner, with the LNA
-on its schematic and the extracted mixer core as its load. From the release run.
+on its schematic and the extracted mixer core as its load. From the release 4 run.
+
+![Conversion gain over the band](figures/gain_over_band.png)
+
+GAIN_BAND_CAPTION
 
 ![Conversion gain over baseband frequency](figures/gain_over_baseband.png)
 
 The conversion gain over baseband frequency at each corner: the whole channel on transistors
 (points, four tones at 2.5 to 20 MHz in one run, no calibration, code 32) and the real-number
-model (lines). The model stays within 0.23 dB of the transistors at every point. From the `model`
-bench of the release run.
+model (lines). The model is within 0.13 dB of the transistors at 5 MHz and up to 1.6 dB high at
+20 MHz. From the `model` bench of the release 4 run.
 
 ![Two-tone test of the model](figures/two_tone.png)
 
 The model's two-tone test at tt: the fundamental and the third-order product over the input
 power of each tone, with lines of slope 1 and 3 through the lowest two levels, extrapolated to
-their intercept at -26.6 dBm. From the `model` bench of the release run.
+their intercept at -18.4 dBm. From the `model` bench of the release 4 run. The whole channel on
+transistors gives -16.6 dBm (`make two-tone`, Model records).
 
 ![One calibration at tt](figures/calibration.png)
 
 One calibration in the channel bench at tt, the extracted core against the schematic: the
 differential output, the code on the CODE pins and DONE. The code pins do not all switch at the
-same instant, so a change can show a brief intermediate code. From the release run (extracted
+same instant, so a change can show a brief intermediate code. From the release 4 run (extracted
 core) and the schematic run.
 
 ![Residual offset over the mismatch run](figures/residual.png)
 
 The residual offset after calibration (cal bench, LNA re-enabled, no tone) for each of the ten
 mismatch samples at each corner, schematic and extracted core side by side, against the
-specification's 10 mV limit. From the release run and the schematic run.
+specification's 10 mV limit. From the release 4 run and the schematic run.
+
+![Residual offset over the model's calibrations](figures/residual_histogram.png)
+
+RESIDUAL_HISTOGRAM_CAPTION
 
 ![mixer_core](figures/mixer_core.png)
 
-The mixer core as drawn, 28.7 x 21.9 um. Made by `make pictures` from the GDS that `make gds`
-draws, as committed with 514c576 (2026-12-23).
+The mixer core as drawn, 26.7 x 29.5 um. Made by `make pictures` from the GDS that `make gds`
+draws.
 
 ![dac_array](figures/dac_array.png)
 
-The DAC array as drawn, 113.7 x 66.1 um, 72 unit places in a 9 by 8 core inside a ring of dummies.
-Made by `make pictures`, as committed with 514c576.
+The DAC array as drawn, 113.7 x 66.1 um: 63 units and the half-step pair among 45 dummies.
+Made by `make pictures`.
 
 ## Known misses
 
-These stand on the pending list, with figures from the release run and the model records:
-- The calibration-path noise estimate (.noise) is 3.3 to 7.1 mV at 3 sigma at the comparator
-  input, against a 1.5 mV term in the residual budget. In the model's records of 10000
-  calibrations a corner, this decision noise moves the final code by one step in 23 to 27 % of
-  them, and 11 residuals at ss_cold exceed the specification's 10 mV (largest 12.54 mV). The
-  transistor runs have silent devices and cannot show it.
-- The shift at BBOUT when the LNA is re-enabled is -0.29 to 1.11 mV over the 21 samples whose
-  final code lies two or more codes from the reset code, against a 1.0 mV term (ss_cold sample 8).
-- With +-150 mV across the mixer outputs the BB amp's input pair leaves saturation, because a gain
-  of 10 limits there. The DAC's full range puts only +-15 mV across them.
+These stand on the pending list, with figures from the release 4 run and the model records:
+- The calibration-path noise estimate (.noise from 1 MHz, with the latch's own noise) is 1.53 to
+  1.87 mV at 3 sigma at the comparator input, against a 1.5 mV term in the residual budget. The
+  budget restated at this release's DAC step sums to 9.13 mV with it. In the model's records of
+  10000 calibrations a corner this decision noise moves the final code by one step in 10 to 11 %
+  of them, and the largest residual is 5.85 mV.
+- The channel's noise figure (DSB, .noise estimate) is 11.76 dB at ff_hot against 10 dB. It is
+  9.79 dB at tt and 8.53 dB at ss_cold.
+- With +-150 mV across the mixer outputs the BB amp's input pair leaves saturation, because the
+  stage limits there. The DAC's full range puts only +-15 mV across them.
 
-The stretch row iip3 is missed: the model gives -23.4 to -30.7 dBm against -12 dBm. The BB amp
-sets the intercept. Its own IIP3 is near 0.15 V peak at its input at tt, and the 19 dB of LNA and
-mixer gain ahead of it bring that to -21 to -30 dBm at the pin. The LNA alone is at +1.8 to
-+3.3 dBm and the mixer alone at -18.9 to -21.2 dBm.
+The stretch row iip3 is missed: the model gives -16.8 to -19.4 dBm against -12 dBm. The mixer's
+switches and the BB amp share the intercept (-14.6 to -15.4 and -12.6 to -17.2 dBm at the pin),
+and the LNA alone is at +1.0 to +1.8 dBm. The whole channel on transistors gives -16.6 dBm at tt,
+1.8 dB above the model. The analysis and three attempts are in the design failure notes.
 
 Not characterised: substrate, package and bond-wire coupling of the LO to the RF pin; the routes
-between blocks, which are not drawn and stand as estimated wire loads; and the blocks other than
-the mixer core and the DAC array, which are simulated from their schematics.
+between blocks, which are not drawn and stand as estimated wire loads; the blocks other than the
+mixer core and the DAC array, which are simulated from their schematics; and wire resistance in
+the sign-off runs (the mixer core's RC extraction loses 0.36 to 0.45 dB of core gain).

@@ -270,4 +270,7 @@ ss_cold and ff_hot on the schematic core, each with two -38 dBm tones.
 | 3 | LNA load length 3 to 2.4 um, 1.2 dB less LNA gain | -15.6 / -15.8 / -15.0 dBm | conversion gain 28.8 dB at ff_hot, lna_gain 10.3 dB at ff_hot (under 10.5), noise figure 0.5 dB worse |
 
 None reached -12 dBm, and attempts 2 and 3 broke a row of their own, so the built design stays.
-The -18 dBm floor is met at every corner.
+On transistors the -18 dBm least is met at every corner. The stretch row judges the model, whose
+cascade adds the stages' products in phase: -18.43, -19.43 and -16.77 dBm at tt, ss_cold and
+ff_hot in the release 4 run, so the model misses the least at ss_cold by 1.4 dB. At tt the whole
+channel on transistors gives -16.6 dBm (`make two-tone`), 1.8 dB above the model.

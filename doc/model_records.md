@@ -4,10 +4,10 @@ The real-number model of the channel (`model/rx_i_model.sv`) is written as its e
 source's EMF envelope (rf_i, rf_q) passes a compressive cubic written with the input IP3,
 Y = X (1 - |X|^2 / A_ip3^2), and the conversion gain of the LNA, the mixer and the BB amp. The
 offset, the LNA re-enable shift and the DAC term are added at the mixer outputs, and the sum passes
-the output filter's two real poles and the BB amp's two. The comparator adds its offset and two
-noise draws to BBOUT at each rising edge of its clock. The model steps every 0.25 ns and runs in
-Icarus 13 and Verilator 5.046 with `-Wall` clean, apart from one named lint waiver for the noise
-seed.
+the output filter's two real poles and the BB amp's second-order section. The comparator adds its
+offset and two noise draws to BBOUT at each rising edge of its clock. The model steps every
+0.25 ns and runs in Icarus 13 and Verilator 5.046 with `-Wall` clean, apart from one named lint
+waiver for the noise seed.
 
 The `model` bench (`python3 model/characterise.py`) takes every parameter from short block benches
 on transistors at the run's corner, simulates the whole channel on one tone run, and compares the
@@ -19,31 +19,34 @@ long for CI.
 Each block bench loads its block with its next stage, as the existing benches do. The netlist is
 the run's own, with the mixer core and the DAC array as extracted.
 
-The figures of this section and the next are from the `model` bench of the release run
-(`signoff run signoff/nitpick_zero.toml --release` on a clone of commit 3b2c13f, 2026-12-23).
+The figures of this section and the next are from the `model` bench of the release 4 run
+(`signoff run signoff/nitpick_zero.toml` at commit c2691f7, 2026-12-23, SIGNOFF PASS).
+`make model-parameters` at the same commit gave the same parameter files.
 
 | Parameter | Source bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lna_gain_db | LNA with board and bias, mixer as load: .ac at 915 MHz, EMF/2 to the Gm gate | 12.73 | 13.63 | 11.35 |
-| mixer_gain_db | mixer bench circuit: transient, LO running, Gm gate at 915 MHz to the filtered outputs at 5 MHz, referred to DC by the filter's .ac response | 6.39 | 8.08 | 5.01 |
-| bb_gain_db | DAC, mixer loads, BB amp, comparator, output load: .ac at 100 kHz | 19.83 | 21.85 | 17.70 |
-| filter_pole1_mhz, filter_pole2_mhz | same: .ac, current at the mixer outputs to the filtered outputs, two-pole fit to 300 MHz | 30.1, 116.5 | 24.3, 92.9 | 37.0, 147.2 |
-| bb_pole_mhz, bb_pole2_mhz | same: .ac, filtered outputs to BBOUT, two-pole fit to 500 MHz | 60.2, 566 | 54.2, 678 | 68.6, 503 |
-| iip3_dbm | cubic fits of the LNA (3 levels), mixer (3 levels) and BB amp (4 levels) compression, cascaded to the pin | -26.57 | -30.75 | -23.35 |
-| noise_nv (nV/rtHz, .noise estimate) | LNA .noise at 915 MHz and the calibration-noise bench's BBOUT density at 5 MHz, both sidebands, referred to the EMF | 2.88 | 2.45 | 3.69 |
-| offset_mv | DAC and BB amp bench: transient, LO running, LNA output held, code 32 | -0.29 | -0.46 | -0.19 |
-| lna_shift_mv | channel tone run at the reset code, LNA on, less offset_mv | -0.04 | -0.15 | -0.01 |
-| dac_step_mv | DAC currents at eight codes times the .ac transimpedance | 4.98 | 6.69 | 3.75 |
-| half_step_mv | same, half-step cell moved at code 32 | 2.38 | 3.23 | 1.77 |
-| dac_error_0 to dac_error_5 | same, each segment against the average step | -0.06 to 0.01 % | -0.11 to 0.01 % | -0.04 to 0.01 % |
-| cmp_offset_mv | comparator behind a 1.8 kohm stand-in of the BB amp: rising staircase of 0.1 mV steps, so known to 0.05 mV | -0.05 | -0.05 | -0.05 |
-| cmp_noise_mv (.noise estimate) | same: preamplifier .noise, 1 kHz to 3 GHz, referred to its input | 0.20 | 0.16 | 0.24 |
-| cal_noise_mv (.noise estimate) | the calibration-noise bench as it stands, BBOUT noise with the LNA off | 1.60 | 2.37 | 1.08 |
+| lna_gain_db | LNA with board and bias, mixer as load: .ac at 915 MHz, EMF/2 to the Gm gate | 12.83 | 13.72 | 11.46 |
+| mixer_gain_db | mixer bench circuit: transient, LO running, Gm gate at 915 MHz to the filtered outputs at 5 MHz, referred to DC by the filter's .ac response | 5.15 | 5.10 | 4.71 |
+| bb_gain_db | DAC, mixer loads, BB amp, comparator, output load: .ac at 100 kHz | 13.99 | 13.81 | 14.06 |
+| filter_pole1_mhz, filter_pole2_mhz | same: .ac, current at the mixer outputs to the filtered outputs, two-pole fit | 48.6, 177.0 | 41.0, 142.8 | 59.2, 228.6 |
+| bb_f0_mhz, bb_q | same: .ac, filtered outputs to BBOUT, second-order section fitted to the response | 76.3, 0.77 | 87.4, 0.75 | 68.7, 0.77 |
+| iip3_dbm | two tones 1 MHz apart at each stage (about 10 mV at the Gm gate, 15 mV at the BB amp's input, 1 us window), each stage's cubic term from its IM3, cascaded to the pin | -18.43 | -19.42 | -16.77 |
+| noise_nv (nV/rtHz, .noise estimate) | LNA .noise at 915 MHz and the calibration-noise bench's BBOUT density at 5 MHz, both sidebands, referred to the EMF | 3.70 | 3.13 | 4.73 |
+| offset_mv | DAC and BB amp bench: transient, LO running, LNA output held, code 32 | -0.24 | -0.21 | -0.26 |
+| dac_step_mv | DAC currents at eight codes times the .ac transimpedance | 4.53 | 4.03 | 4.92 |
+| half_step_mv | same, half-step cell moved at code 32 | 2.21 | 1.97 | 2.41 |
+| dac_error_0 to dac_error_5 | same, each segment against the average step | -0.05 to 0.01 % | -0.09 to 0.01 % | -0.03 to 0.01 % |
+| cmp_offset_mv | comparator behind a stand-in of the BB amp: rising staircase of 0.1 mV steps, so known to 0.05 mV | -0.05 | -0.05 | -0.05 |
+| cmp_noise_mv (.noise estimate) | same: preamplifier .noise from 1 MHz, referred to its input | 0.15 | 0.12 | 0.19 |
+| cal_noise_mv (.noise estimate) | the calibration-noise bench: BBOUT noise with the LNA off from 1 MHz, the folded switch current and the latch | 0.59 | 0.53 | 0.61 |
+| channel_nf_db (printed) | noise_nv against the 50 ohm source, DSB | 9.79 | 8.53 | 11.76 |
 
-The LNA gain from a short transient at the same bench reads 0.30 to 0.36 dB under the .ac figure
-(12.39 dB at tt). The .ac figure is the one used, and with it the model agrees with the channel
-within 0.16 dB. The DAC step is taken from the DAC's currents because BBOUT at codes 0 and 63
-lies where the BB amp compresses by about 1.5 %. The end-to-end step of BBOUT is 4.90 mV at tt.
+Each stage's share of the intercept at the pin is +1.8, +1.0 and +1.1 dBm for the LNA, -15.3,
+-15.4 and -14.6 dBm for the mixer and -15.5, -17.2 and -12.6 dBm for the BB amp (tt, ss_cold,
+ff_hot). The mixer and the BB amp set it together. The model's lna_shift_mv is 0: the model bench
+reads -0.004 to 0.003 mV, and the calibration record draws it from the cal bench's samples. The
+DAC step is taken from the DAC's currents because BBOUT at codes 0 and 63 lies where the BB amp
+starts to compress. The end-to-end step of BBOUT is 4.52 mV at tt.
 
 ## Model against transistors
 
@@ -52,28 +55,43 @@ code 32) with four -60 dBm tones at 2.5, 5, 10 and 20 MHz above the 910 MHz LO. 
 the channel bench reads gain_db, over the last two 5 MHz periods. The model runs in Icarus with
 the same tones, noise off.
 
-| Corner | Transistors, 5 MHz | Model, 5 MHz | gain_err_db | iip3_dbm (model, two tones) | Bench time |
-|---|---|---|---|---|---|
-| tt | 38.87 dB | 38.76 dB | 0.11 | -26.57 | 124 s |
-| ss_cold | 43.32 dB | 43.22 dB | 0.09 | -30.75 | 125 s |
-| ff_hot | 34.10 dB | 33.94 dB | 0.16 | -23.36 | 118 s |
+| Corner | Transistors, 2.5 / 5 / 10 / 20 MHz | Model, 2.5 / 5 / 10 / 20 MHz | gain_err_db (5 MHz) |
+|---|---|---|---|
+| tt | 31.93 / 31.82 / 31.43 / 30.04 dB | 31.95 / 31.92 / 31.79 / 31.31 dB | 0.096 |
+| ss_cold | 32.64 / 32.49 / 31.95 / 30.09 dB | 32.61 / 32.56 / 32.36 / 31.66 dB | 0.071 |
+| ff_hot | 30.15 / 30.07 / 29.79 / 28.77 dB | 30.22 / 30.20 / 30.12 / 29.81 dB | 0.125 |
 
-The bench time is wall time in the release run, where the three corners ran at once beside the
-other benches. About two thirds of it is the channel tone run.
+The model_gain row holds the 5 MHz figure within 1 dB. Above 10 MHz the model is up to 1.6 dB
+high (ss_cold, 20 MHz), because the block benches fit each section alone and miss a pole that
+only the whole channel shows. The records below use 5 and 6 MHz tones and an 8 to 20 MHz noise
+band, so their noise floor reads up to that much high at the band's top.
 
-Over baseband frequency the model stays within 0.23 dB of the transistors from 2.5 to 20 MHz at
-every corner (largest at ss_cold, 20 MHz, 40.48 dB against 40.25 dB). The iip3 row's -12 dBm is
-missed by 11 to 19 dB. The BB amp sets the intercept. Its own IIP3 is about 0.15 V peak at its
-input at tt, and the 19 dB of LNA and mixer gain ahead of it bring that to -21 to -30 dBm at the
-pin over the corners. The LNA alone is at +1.8 to +3.3 dBm and the mixer alone at -18.9 to -21.2 dBm.
+### Two tones on transistors
+
+`make two-tone` runs the whole channel at tt with two tones at 915 and 916 MHz against the 910 MHz
+LO, at four levels a tone, and reads IM3 at 4 and 7 MHz.
+
+The run: `make two-tone` on 2026-12-23 from 19:05 to 19:10 UTC at commit c2691f7.
+
+| Level a tone | Gain | IM3 | IIP3 |
+|---|---|---|---|
+| -38 dBm | 31.61 dB | -42.83 dBc | -16.58 dBm |
+| -44 dBm | 31.73 dB | -54.79 dBc | -16.61 dBm |
+| -50 dBm | 31.76 dB | -77.00 dBc | (-11.50 dBm, on the floor) |
+| -56 dBm | 31.76 dB | -77.51 dBc | (-17.24 dBm, on the floor) |
+
+Where IM3 follows the cubic (-38 and -44 dBm, 3 dB a dB), the channel's IIP3 is -16.6 dBm,
+1.8 dB above the model's -18.4 dBm. The model's cascade adds each stage's IM3 in phase, which is
+the bound for stages whose cubic terms share a sign. At -50 and -56 dBm the product sits on a
+floor near -77 dBc (the simulator's and the window's), so those levels give no intercept.
 
 ## Records
 
-All were run on 2026-12-23 at 06:20 with `make model-records MODEL_RUN=build/signoff/nitpick_zero`
-in the clone of commit 3b2c13f that made the release run, so they read that run's `model`
-parameters. Together they took 103 s. The records use Verilator and write under
-`build/model_records`. Without MODEL_RUN they read the parameters that `make model-parameters`
-writes (the `model` bench at tt, ss_cold and ff_hot, into `build/model_parameters`).
+All were run on 2026-12-23 from 18:47 to 18:49 UTC with `make model-records` at commit c2691f7.
+They read the parameters that `make model-parameters` wrote into `build/model_parameters` at the
+same commit, and the comparator-offset and LNA-shift sigmas from the release 4 run's mismatch
+samples (`MISMATCH_RUN`, by default `build/signoff/nitpick_zero`). The records use Verilator and
+write under `build/model_records`.
 
 ### Linearity
 
@@ -81,14 +99,13 @@ One tone at 5 MHz from -80 to -15 dBm in 2.5 dB steps, and two tones at 5 and 6 
 -25 dBm each in 5 dB steps, noise off. Powers are available power at the pin; the output tones
 are referred back to it through the model's small-signal gain at their own frequency.
 
-| Corner | IIP3, two lowest levels | IIP3 at -40 dBm | Input 1 dB compression | Gain change at -30 dBm |
+| Corner | IIP3, two lowest levels | IIP3 at -40 dBm | Input 1 dB compression (2.5 dB steps) | Gain change at -30 dBm |
 |---|---|---|---|---|
-| tt | -26.57 dBm | -27.20 dBm | -35 dBm | -4.9 dB |
-| ss_cold | -30.75 dBm | -32.18 dBm | -40 dBm | -9.0 dB |
-| ff_hot | -23.36 dBm | -23.65 dBm | -32.5 dBm | -2.1 dB |
+| tt | -18.44 dBm | -18.52 dBm | -27.5 dBm | -0.63 dB |
+| ss_cold | -19.43 dBm | -19.54 dBm | -27.5 dBm | -0.80 dB |
+| ff_hot | -16.77 dBm | -16.84 dBm | -25 dBm | -0.42 dB |
 
-IM3 rises 3 dB a dB up to -45 dBm at every corner. Past the cubic's peak, 4.8 dB under the
-intercept, the model holds its output, so it says nothing about blocking above -28 to -36 dBm.
+From the cubic, the 1 dB compression point is the IIP3 less 9.6 dB: -28.0, -29.0 and -26.4 dBm.
 
 ### Output spectrum
 
@@ -97,13 +114,13 @@ settling, Blackman window.
 
 | Corner | Tones at BBOUT | IM3 at 4 and 7 MHz | Floor, 8 to 20 MHz | Expected floor |
 |---|---|---|---|---|
-| tt | 139, 134 mV | -36.2, -36.8 dBc | 103 nV/rtHz | 112 nV/rtHz |
-| ss_cold | 217, 208 mV | -27.2, -27.8 dBc | 129 nV/rtHz | 153 nV/rtHz |
-| ff_hot | 81, 79 mV | -42.8, -43.4 dBc | 80 nV/rtHz | 85 nV/rtHz |
+| tt | 65.3, 63.3 mV | -52.7, -53.3 dBc | 68.0 nV/rtHz | 70.4 nV/rtHz |
+| ss_cold | 70.2, 67.9 mV | -50.8, -51.3 dBc | 60.8 nV/rtHz | 63.2 nV/rtHz |
+| ff_hot | 53.7, 52.1 mV | -55.9, -56.5 dBc | 72.5 nV/rtHz | 75.0 nV/rtHz |
 
-The expected floor is noise_nv through the small-signal gain and poles. The measured floor is 0.5
-to 1.5 dB lower because the two tones hold the cubic's slope under its small-signal value, by most
-at ss_cold where they sit 14 dB under the intercept.
+The expected floor is noise_nv through the small-signal gain and the fitted sections. The measured
+floor is about 0.3 dB lower, because the two tones hold the cubic's slope under its small-signal
+value.
 
 ### Calibrations
 
@@ -112,8 +129,11 @@ with the noise on and again with it off. The draws (numpy default_rng, seed 1000
 - DAC segment k error normal with sigma 1.38 % / sqrt(2^k), re-referred so the average step stays
   dac_step_mv, and the half step normal with sigma 0.98 %. 1.38 % is a unit sigma for which the
   release 2 DAC array row's worst of 30 samples, 0.23 steps, is 2.1 sigma of the mid-scale step.
-- comparator offset normal, sigma 0.7 mV (the input pair's VT sigma), added to cmp_offset_mv;
-- LNA shift normal, sigma 0.5 mV, added to lna_shift_mv;
+- comparator offset normal, added to cmp_offset_mv, with the sigma of the release 4 run's
+  comparator staircase over its ten samples at the corner: 0.77, 0.68 and 0.82 mV (tt, ss_cold,
+  ff_hot);
+- LNA shift normal, added to lna_shift_mv, with the sigma of the cal bench's lna_shift_mv over the
+  run's samples at the corner: 0.070, 0.061 and 0.098 mV;
 - the model's noise seed equal to the draw number;
 - each calibration's offset uniform over +-120 mV (Verilog $dist_uniform, seed the draw number).
 
@@ -121,25 +141,53 @@ The residual is BBOUT averaged over 200 ns from 60 ns after done, with the LNA o
 
 | Corner | Calibrations | Largest residual, noise on | 99.9 % | Largest, noise off | Over 10 mV | Codes moved by noise | Noise term, 3 sigma | Noise term, largest |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10000 | 8.31 mV | 7.57 mV | 4.78 mV | 0 | 2590 | 7.63 mV | 9.16 mV |
-| ss_cold | 10000 | 12.54 mV | 10.06 mV | 6.16 mV | 11 | 2744 | 10.58 mV | 13.84 mV |
-| ff_hot | 10000 | 6.73 mV | 5.96 mV | 4.12 mV | 0 | 2268 | 5.38 mV | 4.67 mV |
+| tt | 10000 | 5.48 mV | 4.83 mV | 4.18 mV | 0 | 1101 | 4.53 mV | 5.48 mV |
+| ss_cold | 10000 | 4.95 mV | 4.34 mV | 3.70 mV | 0 | 1070 | 3.97 mV | 4.88 mV |
+| ff_hot | 10000 | 5.85 mV | 5.25 mV | 4.55 mV | 0 | 1024 | 4.74 mV | 5.96 mV |
 
 The noise term is the residual with the noise on less the residual of the same calibration with
-it off. Decision noise moves the final code by one step in 23 to 27 % of the calibrations and by
-two steps in 2 of 30000. This is the design review's F8 term, which the transient runs lack. Its
-.noise estimate at the comparator input is 3.3 to 7.1 mV (3 sigma, 1.1 to 2.4 mV rms), and at the
-residual it shows as a whole step moved: 5.4 to 10.6 mV at 3 sigma, against the 1.5 mV term of the
-residual budget.
+it off. Decision noise moves the final code by one step in 10 to 11 % of the calibrations and
+never by two. At the residual it shows as a whole step moved, so its 3 sigma is near one step,
+while the residual stays within half a step and the noise. Release 3's record gave 8.31, 12.54
+and 6.73 mV at the same corners, with 11 calibrations over 10 mV at ss_cold.
+
+![Residual offset over the model's calibrations](figures/residual_histogram.png)
+
+### Decision noise on transistors
+
+`make noisy-cal` (run as `python3 tb/noisy_cal.py --parameters
+build/model_parameters/spec/model/ss_cold/model_parameters.txt` on 2026-12-23 from 18:52 to
+18:57 UTC, at commit c2691f7 with the one-row reader of the next commit) runs the cal bench at ss_cold, no mismatch, with a seeded noise current into one mixer
+output. The current is white to 2 GHz (0.25 ns samples, linearly interpolated) at 50.14 pA/rtHz,
+which gives the calibration-noise bench's BBOUT noise of 0.525 mV rms. The model calibrates from
+the same pretrim offset with the ss_cold parameters and the same seeds. The seeds drive different
+generators, so the comparison is statistical, not draw by draw.
+
+| Seed | Transistors: code | Transistors: residual | Model: code | Model: residual |
+|---|---|---|---|---|
+| 1 | 31 | 1.019 mV | 31 | 0.865 mV |
+| 2 | 31 | 1.205 mV | 31 | 0.896 mV |
+| 3 | 31 | 0.987 mV | 31 | 0.977 mV |
+| 4 | 31 | 0.898 mV | 31 | 1.011 mV |
+| 5 | 31 | 1.041 mV | 31 | 0.933 mV |
+| 6 | 31 | 1.146 mV | 31 | 1.012 mV |
+| 7 | 31 | 0.987 mV | 31 | 0.999 mV |
+| 8 | 31 | 1.264 mV | 31 | 0.922 mV |
+
+Without the noise the transistors end at code 31 with 1.07 mV. No seed moved the code on either
+side: the offset lies about 0.9 mV, 1.8 sigma of the decision noise, from the nearest threshold.
+The residual spreads by 0.37 mV over the eight seeds on transistors and by 0.15 mV in the model.
+The injected current runs on through the residual window, and we have not split the spread
+between the decisions and the window.
 
 ## Misses
 
-- The residual exceeds the specification's 10 mV in 11 of 10000 calibrations at ss_cold (largest
-  12.54 mV, six of the ten draws), with decision noise from the .noise estimate. With the noise
-  off the largest is 6.16 mV. The transistor runs cannot show this, since their devices are silent.
-- The model's IIP3 is -23.4 to -30.7 dBm against the -12 dBm stretch row.
+- The model's IIP3 is -16.8 to -19.4 dBm against the -12 dBm stretch row, and 1.4 dB under the
+  -18 dBm least at ss_cold. On transistors the intercept is higher (two tones, above).
+- The channel's noise figure is 11.76 dB at ff_hot against 10 dB (design review R15).
 - The noise parameters are .noise estimates with the LO stopped (the switched current's white noise
   folded from the LO frequency is in cal_noise_mv, not in noise_nv). The mixer's noise with the LO
   running is not in noise_nv.
-- The model has no LO ripple, no settling of the LNA enable and no kickback; each decision's noise
+- The model has no LO ripple, no settling of the LNA enable and no kickback. Each decision's noise
   is drawn independently, which holds because the baseband poles lie above the 25 MHz strobe rate.
+- Above 10 MHz the model's gain is up to 1.6 dB high (above).
