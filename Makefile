@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all gds pictures crossings two-tone noisy-cal sim test test-sar flow signoff clean
+.PHONY: all gds pictures crossings two-tone gain-band noisy-cal sim test test-sar flow signoff clean
 
 all: $(BUILD)/sar.vvp $(BUILD)/sar_late.vvp gds
 
@@ -44,6 +44,16 @@ two-tone: all
 	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --at tone_dbm=$(TWO_TONE_LEVELS) -j 4 \
 	  --out $(BUILD)/two_tone 2>&1 | tee $(BUILD)/two_tone.log
 
+# GAIN OVER THE BAND
+# The gain bench at the band's edges and centre and at three corners, with the LO 5 MHz below the
+# tone. With --samples 0 signoff leaves out the mismatch row gain_mismatch and runs the bench once
+# a corner without mismatch, so these are nominal figures. The edges need five 5 MHz periods to
+# hold whole RF periods, so every run lasts 1.1 us. Run outside CI; make plots draws the result.
+GAIN_BAND_RF := 902e6,915e6,928e6
+gain-band: all
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt,ss_cold,ff_hot --samples 0 --at f_rf=$(GAIN_BAND_RF) \
+	  --at t_stop=1.1e-6 -j 3 --out $(BUILD)/gain_band 2>&1 | tee $(BUILD)/gain_band.log
+
 # DECISION NOISE ON TRANSISTORS
 # The cal bench at ss_cold with a seeded noise current at a mixer output, sized from the .noise
 # estimate, beside the model's calibration with the same seeds. Outside CI, recorded in
@@ -56,13 +66,17 @@ sim: all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 # DATASHEET
-# The datasheet's plots in doc/figures, from a sign-off run and a schematic run of the channel and
-# cal benches (signoff sim $(CONFIG) channel cal --schematic --out build/schematic).
+# The datasheet's plots in doc/figures, from a sign-off run, a schematic run of the channel and
+# cal benches (signoff sim $(CONFIG) channel cal --schematic --out build/schematic), the gain-band
+# run and the model's calibration record.
 .PHONY: plots
 PLOTS_RUN ?= $(BUILD)/signoff/nitpick_zero
 PLOTS_SCHEMATIC ?= $(BUILD)/schematic
+PLOTS_GAIN_BAND ?= $(BUILD)/gain_band
+PLOTS_RECORDS ?= $(BUILD)/model_records
 plots:
-	python3 doc/plots.py --run $(PLOTS_RUN) --schematic $(PLOTS_SCHEMATIC) --out doc/figures
+	python3 doc/plots.py --run $(PLOTS_RUN) --schematic $(PLOTS_SCHEMATIC) --gain-band $(PLOTS_GAIN_BAND) \
+	  --records $(PLOTS_RECORDS) --out doc/figures
 
 # SEARCH LOGIC TESTS
 $(BUILD)/tests/%.vvp: tests/%.sv rtl/sar_cal.sv

@@ -85,15 +85,43 @@ def view(folder):
     return "extracted " + " and ".join(name.replace("_", " ") for name in extracted)
 
 
-def supply(folder):
+def deck_parameter(folder, name):
+    """A parameter of the deck that a run simulated, from its last .param line, as ngspice takes it."""
     path = os.path.join(folder, "run.sp")
     if not os.path.isfile(path):
         raise PlotError(f"no deck {path}")
     with open(path) as handle:
-        match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", handle.read(), re.MULTILINE)
-    if not match:
-        raise PlotError(f"{path} sets no vdd")
-    return float(match.group(1))
+        found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", handle.read(), re.MULTILINE)
+    if not found:
+        raise PlotError(f"{path} sets no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise PlotError(f"{path}: {name} = {found[-1]} is not a plain number")
+
+
+def supply(folder):
+    return deck_parameter(folder, "vdd")
+
+
+def post_figure(folder, name):
+    """A figure that the bench's script printed as a line 'name = number' in post.log."""
+    path = os.path.join(folder, "post.log")
+    if not os.path.isfile(path):
+        raise PlotError(f"no file {path}")
+    with open(path) as handle:
+        found = [(number, line.strip()) for number, line in enumerate(handle, start=1)
+                 if line.split("=")[0].strip() == name]
+    if len(found) != 1:
+        raise PlotError(f"{path}: {len(found)} lines give {name}, not one")
+    number, line = found[0]
+    try:
+        value = float(line.split("=", 1)[1])
+    except ValueError:
+        raise PlotError(f"{path}:{number}: {line[:60]!r} holds no number")
+    if not np.isfinite(value):
+        raise PlotError(f"{path}:{number}: {name} is not a finite number")
+    return value
 
 
 # LNA OVER THE BAND
@@ -156,6 +184,73 @@ def intercept(table):
     input_intercept = (fundamental_offset - im3_offset) / 2
     return {"input_dbm": input_intercept, "output_dbm": input_intercept + fundamental_offset,
             "fundamental_offset_db": fundamental_offset, "im3_offset_db": im3_offset, "points": count}
+
+
+# GAIN OVER THE BAND
+# A signoff sim run of the gain bench with the RF swept by --at f_rf, one folder a corner and tone.
+
+def gain_band(folder):
+    runs = os.path.join(folder, "spec", "gain")
+    if not os.path.isdir(runs):
+        raise PlotError(f"no run folder {runs}")
+    found = {}
+    for name in sorted(os.listdir(runs)):
+        corner = next((corner for corner in CORNERS if name == corner or name.startswith(corner + "_")), None)
+        if corner is None:
+            raise PlotError(f"{os.path.join(runs, name)} is not a run at {', '.join(CORNERS)}")
+        run = os.path.join(runs, name)
+        frequency = deck_parameter(run, "f_rf")
+        if frequency in found.setdefault(corner, {}):
+            raise PlotError(f"{runs}: two runs at {corner} and {frequency / 1e6:g} MHz")
+        found[corner][frequency] = (post_figure(run, "gain_db"), view(run))
+    short = [corner for corner in CORNERS if len(found.get(corner, {})) < 2]
+    if short:
+        raise PlotError(f"{runs}: fewer than two frequencies at {', '.join(short)}")
+    curves = {}
+    for corner in CORNERS:
+        frequencies = sorted(found[corner])
+        curves[corner] = {"frequency": np.array(frequencies),
+                          "gain_db": np.array([found[corner][frequency][0] for frequency in frequencies]),
+                          "views": {found[corner][frequency][1] for frequency in frequencies}}
+    return curves
+
+
+# MODEL'S CALIBRATION RECORD
+# The noisy calibrations that make model-records writes: one row a calibration, the corner first.
+
+CALIBRATION_COLUMNS = ("corner", "draw", "offset_mv", "code", "code_quiet", "residual_mv", "residual_quiet_mv")
+
+
+def calibration_record(folder):
+    """Each corner's residuals with the noise on, in mV, signed."""
+    path = os.path.join(folder, "calibrations.txt")
+    if not os.path.isfile(path):
+        raise PlotError(f"no file {path}")
+    residual = CALIBRATION_COLUMNS.index("residual_mv")
+    found = {}
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != list(CALIBRATION_COLUMNS):
+            raise PlotError(f"{path}: header {' '.join(header)!r}, not {' '.join(CALIBRATION_COLUMNS)!r}")
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise PlotError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            if fields[0] not in CORNERS:
+                raise PlotError(f"{path}:{number}: corner {fields[0]!r} is not one of {', '.join(CORNERS)}")
+            try:
+                values = [float(field) for field in fields[1:]]
+            except ValueError:
+                raise PlotError(f"{path}:{number}: not a number in {line.strip()[:60]}")
+            if not all(np.isfinite(values)):
+                raise PlotError(f"{path}:{number}: a value that is not a finite number")
+            found.setdefault(fields[0], []).append(values[residual - 1])
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise PlotError(f"{path}: no calibration at {', '.join(missing)}")
+    return {corner: np.array(found[corner]) for corner in CORNERS}
 
 
 # CALIBRATION RECORD
@@ -374,12 +469,60 @@ def draw_residual(options, path):
     return [os.path.join(run, "spec", "values.csv") for run in (options.schematic, options.run)]
 
 
+def draw_gain_over_band(options, path):
+    if not options.gain_band:
+        raise PlotError("needs --gain-band FOLDER, a run of make gain-band")
+    curves = gain_band(options.gain_band)
+    views = set().union(*(table["views"] for table in curves.values()))
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE_INCHES, layout="constrained")
+    for corner, table in curves.items():
+        axes.plot(table["frequency"] / 1e6, table["gain_db"], "o-", color=CORNER_COLOURS[corner], label=corner)
+    axes.axhline(limit("channel.gain_db", "min"), color="black", linestyle=":", label="limit")
+    axes.set_xticks(sorted({frequency / 1e6 for table in curves.values() for frequency in table["frequency"]}))
+    lowest = min(table["gain_db"].min() for table in curves.values())
+    axes.set_ylim(bottom=min(limit("channel.gain_db", "min"), lowest) - 1)
+    axes.set(xlabel="RF frequency (MHz)", ylabel="Conversion gain (dB)",
+             title="Conversion gain over the band, 5 MHz baseband, -60 dBm, no mismatch, "
+                   + " and ".join(sorted(views)))
+    axes.legend(ncol=4, loc="lower center")
+    save(figure, path)
+    plt.close(figure)
+    return [os.path.join(options.gain_band, "spec", "gain")]
+
+
+def draw_residual_histogram(options, path):
+    if not options.records:
+        raise PlotError("needs --records FOLDER, the folder of make model-records")
+    record = calibration_record(options.records)
+    bound = limit("cal.residual_mv", "max")
+    largest = max(np.max(np.abs(residuals)) for residuals in record.values())
+    edges = np.arange(0, max(bound * 1.2, largest) + 0.25, 0.25)
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE_INCHES, layout="constrained")
+    for corner, residuals in record.items():
+        magnitude = np.abs(residuals)
+        axes.hist(magnitude, bins=edges, histtype="step", color=CORNER_COLOURS[corner],
+                  label=f"{corner}, {len(magnitude)} calibrations, largest {magnitude.max():.2f} mV")
+    axes.axvline(bound, color="black", linestyle=":", label=f"limit, {bound:g} mV")
+    axes.set_yscale("log")
+    axes.set_xlim(0, edges[-1])
+    axes.set(xlabel="|Residual offset| after calibration (mV), 0.25 mV bins", ylabel="Calibrations",
+             title="Residual offset magnitude, model with decision noise, mismatch draws")
+    axes.legend(loc="upper right")
+    save(figure, path)
+    plt.close(figure)
+    return [os.path.join(options.records, "calibrations.txt")]
+
+
 PLOTS = {
     "lna_band": draw_lna_band,
     "gain_over_baseband": draw_gain_over_baseband,
     "calibration": draw_calibration,
     "residual": draw_residual,
     "two_tone": draw_two_tone,
+    "gain_over_band": draw_gain_over_band,
+    "residual_histogram": draw_residual_histogram,
 }
 
 
@@ -388,6 +531,8 @@ def main(arguments=None):
     parser.add_argument("--run", default="build/signoff/nitpick_zero", help="folder of a signoff run")
     parser.add_argument("--schematic",
                         help="folder of a signoff sim --schematic run of the channel and cal benches")
+    parser.add_argument("--gain-band", help="folder of a make gain-band run")
+    parser.add_argument("--records", help="folder of make model-records, with calibrations.txt")
     parser.add_argument("--out", default="doc/figures", help="folder for the PNGs")
     parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="these plots alone")
     options = parser.parse_args(arguments)

@@ -6,6 +6,7 @@ SETTLED_BEFORE_EDGE = 3e-9
 
 
 def main():
+    measure.fixed_frequencies()
     waves, time, vdd = measure.run_record("cal.dat")
     output = measure.baseband(waves)
     rf_pin = measure.vector(waves, "v(rfpin)")

@@ -11,6 +11,7 @@ BIAS_INPUTS = {"lna": "xlna.xmb", "mixer": "xmix.xna", "lo": "xlo.xdio", "bbamp"
 
 
 def main():
+    measure.fixed_frequencies()
     waves, time, vdd = measure.run_record("channel.dat")
     output = measure.baseband(waves)
     rf_pin = measure.vector(waves, "v(rfpin)")

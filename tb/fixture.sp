@@ -1,6 +1,6 @@
 * The channel with its sources, board and loads. The deck that includes it defines the
-* parameters t_cal, t_tone, rf_emf and rf_emf_2 (a second tone at 916 MHz, for the two-tone run),
-* and the clock's EMF at node clk_emf.
+* parameters t_cal, t_tone, rf_emf and rf_emf_2 (a second tone 1 MHz above the first, for the
+* two-tone run), and the clock's EMF at node clk_emf.
 .include ../cells/rx_i.sp
 .include board.sp
 
@@ -9,15 +9,21 @@ VDD vdd 0 {vdd}
 IREF vdd ibias 20u
 RREF ibias 0 1Meg
 
+* FREQUENCIES
+* The LO follows the tone, so a deck or signoff's --at can move the tone alone and keep the 5 MHz
+* baseband. The board's losses stay those at 915 MHz.
+.param f_rf=915e6
+.param f_lo={f_rf - 5e6} f_rf_2={f_rf + 1e6}
+
 * RF SOURCE AND BOARD
-VRF rf_emf rf_tone_2 dc 0 sin(0 {rf_emf} 915e6 {t_tone})
-VRF2 rf_tone_2 0 dc 0 sin(0 {rf_emf_2} 916e6 {t_tone})
+VRF rf_emf rf_tone_2 dc 0 sin(0 {rf_emf} {f_rf} {t_tone})
+VRF2 rf_tone_2 0 dc 0 sin(0 {rf_emf_2} {f_rf_2} {t_tone})
 RRF rf_emf rfpin 50
 XBOARD rfpin rfg rfs board
 
 * LO, 0.6 V PEAK DIFFERENTIAL
-VLOP lo_emf_p 0 dc 0 sin(0 0.3 910e6)
-VLON lo_emf_n 0 dc 0 sin(0 -0.3 910e6)
+VLOP lo_emf_p 0 dc 0 sin(0 0.3 {f_lo})
+VLON lo_emf_n 0 dc 0 sin(0 -0.3 {f_lo})
 RLOP lo_emf_p lo_p 50
 RLON lo_emf_n lo_n 50
 

@@ -3,15 +3,16 @@ import math
 import measure
 
 
-BASEBAND_HZ = 5e6
-RF_HZ = 915e6
-WINDOW = (100e-9, 300e-9)
+WINDOW_START = 100e-9
 
 
 def main():
     waves, time, _ = measure.run_record("gain.dat")
-    baseband = measure.tone(time, measure.baseband(waves), BASEBAND_HZ, *WINDOW)
-    available = measure.tone(time, measure.vector(waves, "v(rf_emf)"), RF_HZ, *WINDOW) / 2
+    rf_hz, lo_hz = measure.run_frequencies(waves)
+    baseband_hz = rf_hz - lo_hz
+    window = measure.whole_window(time, WINDOW_START, (baseband_hz, rf_hz))
+    baseband = measure.tone(time, measure.baseband(waves), baseband_hz, *window)
+    available = measure.tone(time, measure.vector(waves, "v(rf_emf)"), rf_hz, *window) / 2
     measure.report({"gain_db": 20 * math.log10(baseband / available),
                     "extracted_cells": len(measure.extracted_cells(measure.environment("SIGNOFF_DIR")))})
 

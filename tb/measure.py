@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 
-LO_HZ = 910e6
+LO_HZ = 910e6   # the fixture's LO, which benches other than gain and two_tone assume
 CLOCK_PERIOD = 40e-9
 
 
@@ -80,6 +80,25 @@ def extracted_cells(folder):
         if match:
             names.append(match.group(1))
     return names
+
+
+def run_frequencies(waves, names=("freq_rf", "freq_lo")):
+    """Frequencies in hertz from columns of a record that hold one value in megahertz each."""
+    found = []
+    for name in names:
+        values = vector(waves, name)
+        if np.ptp(values) != 0 or not values[0] > 0:
+            raise MeasureError(f"{name} is not one positive frequency over the run")
+        found.append(float(values[0]) * 1e6)
+    return found
+
+
+def fixed_frequencies():
+    """A bench that reads its tones at the fixture's 915 and 910 MHz refuses a run that moved them."""
+    moved = [name for name in ("f_rf", "f_lo", "f_rf_2") if f"SIGNOFF_{name.upper()}" in os.environ]
+    if moved:
+        raise MeasureError(f"this bench is read at 915 MHz against a 910 MHz LO, and the run sets "
+                           f"{', '.join(moved)}")
 
 
 def baseband(waves):
@@ -194,6 +213,20 @@ def tone(time, value, frequency, start, stop):
     real = np.trapezoid(samples * np.cos(phase), grid)
     imaginary = np.trapezoid(samples * np.sin(phase), grid)
     return 2 * math.hypot(real, imaginary) / (stop - start)
+
+
+def whole_window(time, start, frequencies, tolerance=1e-3):
+    """The longest window from start to the end of the run that holds whole periods of every
+    frequency, in whole periods of the first. The end is rounded to the picosecond, so a window
+    that ends with the run ends on its last point."""
+    first = frequencies[0]
+    for periods in range(math.floor((time[-1] - start) * first + 1e-9), 0, -1):
+        length = periods / first
+        if all(abs(length * other - round(length * other)) <= tolerance for other in frequencies[1:]):
+            return start, round((start + length) * 1e12) / 1e12
+    listed = ", ".join(f"{frequency / 1e6:g}" for frequency in frequencies)
+    raise MeasureError(f"no window from {start:g} s to the end of the run at {time[-1]:g} s holds whole "
+                       f"periods of {listed} MHz")
 
 
 def dbm(peak_volts, resistance=50.0):

@@ -13,6 +13,7 @@ def main(arguments):
     if len(arguments) != 1 or arguments[0] not in ("E0", "E1"):
         raise measure.MeasureError("usage: settle_post.py E0|E1, the edge at which the LNA turns off")
     lna_edge = int(arguments[0][1])
+    measure.fixed_frequencies()
     waves, time, vdd = measure.run_record("settle.dat")
     output = measure.baseband(waves)
     clock = measure.vector(waves, "v(clk)")

@@ -4,20 +4,21 @@ import measure
 
 
 WINDOW = (100e-9, 1100e-9)
-LO_HZ = 910e6
 
 
 def main():
     waves, time, _ = measure.run_record("two_tone.dat")
+    tones = measure.run_frequencies(waves, ("freq_rf", "freq_rf_2"))
+    lo_hz, = measure.run_frequencies(waves, ("freq_lo",))
     output = measure.baseband(waves)
     second = measure.vector(waves, "v(rf_tone_2)")
     first = measure.vector(waves, "v(rf_emf)") - second
 
     # Each tone's available power, and the output at its baseband and at the two IM3 products,
     # referred to the input through each tone's own conversion gain.
-    available = [measure.tone(time, wave, frequency, *WINDOW) / 2 for wave, frequency in ((first, 915e6), (second, 916e6))]
-    fundamental = [measure.tone(time, output, frequency - LO_HZ, *WINDOW) for frequency in (915e6, 916e6)]
-    products = [measure.tone(time, output, frequency, *WINDOW) for frequency in (4e6, 7e6)]
+    available = [measure.tone(time, wave, frequency, *WINDOW) / 2 for wave, frequency in zip((first, second), tones)]
+    fundamental = [measure.tone(time, output, frequency - lo_hz, *WINDOW) for frequency in tones]
+    products = [measure.tone(time, output, abs(2 * tones[k] - tones[1 - k] - lo_hz), *WINDOW) for k in range(2)]
     input_dbm = measure.dbm(available[0])
     gain = min(fundamental[k] / available[k] for k in range(2))
     fundamental_dbm = min(measure.dbm(fundamental[k] / gain) for k in range(2))

@@ -3,6 +3,7 @@ import os
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -37,6 +38,41 @@ class ToneTest(unittest.TestCase):
         time = uneven_time(400e-9, 4000)
         with self.assertRaises(measure.MeasureError):
             measure.tone(time, time, 5e6, 200e-9, 600e-9)
+
+
+class FrequencyTest(unittest.TestCase):
+    def test_window_of_the_default_tone_is_one_period(self):
+        time = np.linspace(0, 300e-9, 12001)
+        self.assertEqual(measure.whole_window(time, 100e-9, (5e6, 915e6)), (100e-9, 300e-9))
+
+    def test_window_at_the_band_edges_is_five_periods(self):
+        time = np.linspace(0, 1100e-9, 44001)
+        for rf_hz in (902e6, 915e6, 928e6):
+            with self.subTest(rf_hz=rf_hz):
+                self.assertEqual(measure.whole_window(time, 100e-9, (5e6, rf_hz)), (100e-9, 1100e-9))
+
+    def test_run_too_short_for_the_band_edge_fails(self):
+        time = np.linspace(0, 300e-9, 12001)
+        with self.assertRaisesRegex(measure.MeasureError, "902"):
+            measure.whole_window(time, 100e-9, (5e6, 902e6))
+
+    def test_frequencies_carried_in_megahertz(self):
+        waves = {"freq_rf": np.full(4, 902.0), "freq_lo": np.full(4, 897.0)}
+        self.assertEqual(measure.run_frequencies(waves), [902e6, 897e6])
+
+    def test_changing_or_missing_frequency_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "one positive frequency"):
+            measure.run_frequencies({"freq_rf": np.array([915.0, 0.0]), "freq_lo": np.full(2, 910.0)})
+        with self.assertRaisesRegex(measure.MeasureError, "no vector freq_lo"):
+            measure.run_frequencies({"freq_rf": np.full(2, 915.0)})
+
+    def test_moved_tone_refused_where_fixed(self):
+        kept = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_F_")}
+        with mock.patch.dict(os.environ, kept, clear=True):
+            measure.fixed_frequencies()
+            os.environ["SIGNOFF_F_RF"] = "902000000.0"
+            with self.assertRaisesRegex(measure.MeasureError, "f_rf"):
+                measure.fixed_frequencies()
 
 
 class TimeDomainTest(unittest.TestCase):

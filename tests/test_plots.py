@@ -314,6 +314,137 @@ class ResidualTest(unittest.TestCase):
             plots.residual_view(run.root, samples)
 
 
+class GainBandTest(unittest.TestCase):
+    GAINS = {"tt": (31.9342, 31.8214, 31.6941), "ss_cold": (32.6497, 32.4874, 32.3174),
+             "ff_hot": (30.1321, 30.0742, 29.9986)}
+    FREQUENCIES = (902e6, 915e6, 928e6)
+
+    def run_with(self, gains=GAINS):
+        """A make gain-band run with one folder a corner and tone, named as signoff names them."""
+        run = RunFolder()
+        for corner, values in gains.items():
+            for frequency, gain in zip(self.FREQUENCIES, values):
+                folder = run.add("gain", self.folder_name(corner, frequency),
+                                 {"cells.spice": "plots_cells_extracted.spice"})
+                shutil.copy(edited_copy("plots_gain_band_run.sp", "f_rf=902000000.0", f"f_rf={frequency}"),
+                            os.path.join(folder, "run.sp"))
+                shutil.copy(edited_copy("plots_gain_band_post.log", "31.9342", f"{gain}"),
+                            os.path.join(folder, "post.log"))
+        return run
+
+    @staticmethod
+    def folder_name(corner, frequency):
+        return f"{corner}_f_rf_{frequency}_t_stop_1.1e-06"
+
+    def test_three_corners_over_the_band(self):
+        curves = plots.gain_band(self.run_with().root)
+        self.assertEqual(sorted(curves), sorted(plots.CORNERS))
+        for corner, gains in self.GAINS.items():
+            self.assertEqual(list(curves[corner]["frequency"]), list(self.FREQUENCIES))
+            self.assertEqual(list(curves[corner]["gain_db"]), list(gains))
+            self.assertEqual(curves[corner]["views"], {"extracted core"})
+
+    def test_last_parameter_line_of_the_deck(self):
+        folder = RunFolder().add("gain", "tt", {"run.sp": "plots_gain_band_run.sp"})
+        self.assertEqual(plots.deck_parameter(folder, "f_rf"), 902e6)
+        self.assertEqual(plots.supply(folder), 1.8)
+        with self.assertRaisesRegex(plots.PlotError, "sets no f_lo"):
+            plots.deck_parameter(folder, "f_lo")
+
+    def test_garbled_gain_fails(self):
+        run = self.run_with()
+        run.add("gain", self.folder_name("ff_hot", 928e6), {"post.log": "plots_gain_band_post_garbled.log"})
+        with self.assertRaisesRegex(plots.PlotError, "post.log:1: .* holds no number"):
+            plots.gain_band(run.root)
+
+    def test_missing_gain_fails(self):
+        run = self.run_with()
+        os.remove(os.path.join(run.root, "spec", "gain", self.folder_name("ss_cold", 915e6), "post.log"))
+        with self.assertRaisesRegex(plots.PlotError, "no file .*post.log"):
+            plots.gain_band(run.root)
+
+    def test_deck_frequency_not_a_number_fails(self):
+        run = self.run_with()
+        shutil.copy(edited_copy("plots_gain_band_run.sp", "f_rf=902000000.0", "f_rf=902meg"),
+                    os.path.join(run.root, "spec", "gain", self.folder_name("tt", 902e6), "run.sp"))
+        with self.assertRaisesRegex(plots.PlotError, "not a plain number"):
+            plots.gain_band(run.root)
+
+    def test_corner_with_one_tone_fails(self):
+        gains = dict(self.GAINS)
+        gains["ff_hot"] = gains["ff_hot"][:1]
+        with self.assertRaisesRegex(plots.PlotError, "fewer than two frequencies at ff_hot"):
+            plots.gain_band(self.run_with(gains).root)
+
+    def test_two_runs_at_one_tone_fail(self):
+        run = self.run_with()
+        run.add("gain", self.folder_name("tt", 928e6), {"run.sp": "plots_gain_band_run.sp"})
+        with self.assertRaisesRegex(plots.PlotError, "two runs at tt and 902 MHz"):
+            plots.gain_band(run.root)
+
+    def test_other_corner_and_missing_folder_fail(self):
+        run = self.run_with()
+        run.add("gain", "ss_hot_f_rf_902000000.0", {})
+        with self.assertRaisesRegex(plots.PlotError, "ss_hot_f_rf_902000000.0 is not a run at"):
+            plots.gain_band(run.root)
+        with self.assertRaisesRegex(plots.PlotError, "no run folder"):
+            plots.gain_band(RunFolder().root)
+
+
+class CalibrationRecordTest(unittest.TestCase):
+    def folder_with(self, source):
+        folder = scratch_folder()
+        shutil.copy(source if os.path.isabs(source) else case(source), os.path.join(folder, "calibrations.txt"))
+        return folder
+
+    def test_signed_residuals_of_each_corner(self):
+        record = plots.calibration_record(self.folder_with("plots_calibrations.txt"))
+        self.assertEqual(list(record["tt"]), [3.2035, 2.2078, -0.138])
+        self.assertEqual(list(record["ss_cold"]), [0.967, -4.9465])
+        self.assertEqual(list(record["ff_hot"]), [5.8506, -0.05])
+
+    def test_garbled_record_fails(self):
+        with self.assertRaisesRegex(plots.PlotError, ":6: not a number"):
+            plots.calibration_record(self.folder_with("plots_calibrations_garbled.txt"))
+
+    def test_cut_row_fails(self):
+        path = edited_copy("plots_calibrations.txt", "-0.0500 -0.0500\n", "-0.05")
+        with self.assertRaisesRegex(plots.PlotError, ":8: 6 fields"):
+            plots.calibration_record(self.folder_with(path))
+
+    def test_other_header_fails(self):
+        path = edited_copy("plots_calibrations.txt", "residual_mv residual_quiet_mv",
+                           "residual_quiet_mv residual_mv")
+        with self.assertRaisesRegex(plots.PlotError, "header"):
+            plots.calibration_record(self.folder_with(path))
+
+    def test_other_or_missing_corner_fails(self):
+        path = edited_copy("plots_calibrations.txt", "ss_cold 1", "ss_hot 1")
+        with self.assertRaisesRegex(plots.PlotError, ":5: corner 'ss_hot'"):
+            plots.calibration_record(self.folder_with(path))
+        with open(case("plots_calibrations.txt")) as source:
+            kept = "".join(line for line in source if not line.startswith("ff_hot"))
+        path = os.path.join(scratch_folder(), "calibrations.txt")
+        with open(path, "w") as handle:
+            handle.write(kept)
+        with self.assertRaisesRegex(plots.PlotError, "no calibration at ff_hot"):
+            plots.calibration_record(self.folder_with(path))
+
+    def test_missing_file_fails(self):
+        with self.assertRaisesRegex(plots.PlotError, "no file"):
+            plots.calibration_record(scratch_folder())
+
+
+class MainTest(unittest.TestCase):
+    def test_new_plots_without_their_folders_fail(self):
+        for name, message in (("gain_over_band", "--gain-band"), ("residual_histogram", "--records")):
+            with self.subTest(name=name):
+                command = [sys.executable, "doc/plots.py", "--only", name, "--out", scratch_folder()]
+                result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+                self.assertEqual(result.returncode, 1)
+                self.assertIn(message, result.stderr)
+
+
 class ImportTest(unittest.TestCase):
     def test_readers_import_no_matplotlib(self):
         command = "import sys; sys.path.insert(0, 'doc'); import plots; print('matplotlib' in sys.modules)"
