@@ -251,7 +251,7 @@ LO at 910 MHz.
 | Power-up to a valid calibration, CAL_EN right after the ramp | extracted core | | 1.5 | | us | | release 4 |
 | Power-up to every self-biased block within 1 % | extracted core | 3.96 | 4.30 | 4.54 | us | at most 4.6 (own) | release 4 |
 
-The gain over the band is in Figures. The 1 dB compression point is the cubic's, since the channel
+The gain over the band is in Figures: 30.00 to 32.65 dB over 902 to 928 MHz and the three corners. The 1 dB compression point is the cubic's, since the channel
 is cubic up to there; the transistor sweep's levels are 6 dB apart and were not used for it.
 
 ### Calibration over mismatch
@@ -396,7 +396,11 @@ on its schematic and the extracted mixer core as its load. From the release 4 ru
 
 ![Conversion gain over the band](figures/gain_over_band.png)
 
-GAIN_BAND_CAPTION
+The conversion gain at 902, 915 and 928 MHz with the LO 5 MHz below the tone, at each corner:
+the gain bench (the whole channel at the reset code, -60 dBm, no mismatch, extracted core). It
+falls by 0.13 to 0.33 dB across the band: 31.93, 31.82 and 31.69 dB at tt, 32.65, 32.49 and
+32.32 dB at ss_cold, 30.13, 30.07 and 30.00 dB at ff_hot. From `make gain-band` on 2026-12-23 at
+the circuits of commit c2691f7.
 
 ![Conversion gain over baseband frequency](figures/gain_over_baseband.png)
 
@@ -427,7 +431,10 @@ specification's 10 mV limit. From the release 4 run and the schematic run.
 
 ![Residual offset over the model's calibrations](figures/residual_histogram.png)
 
-RESIDUAL_HISTOGRAM_CAPTION
+The magnitude of the residual offset in the model's record of 10000 noisy calibrations a corner
+(ten mismatch draws of 1000, noise on), in 0.25 mV bins, against the specification's 10 mV. The
+largest are 5.48, 4.95 and 5.85 mV at tt, ss_cold and ff_hot. From `make model-records`, Model
+records.
 
 ![mixer_core](figures/mixer_core.png)
 
