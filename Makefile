@@ -29,7 +29,7 @@ pictures: gds
 
 # CROSSINGS
 # Each block's shortest bench, and the whole channel, at the crossings of tb/crossings.toml.
-# Run outside CI; the results are recorded in doc/crossings.md.
+# Run outside CI; the results are recorded in Crossings.
 CROSSINGS := ss_hot,ss_cold_1v9,ff_hot_1v7,ff_cold,ss_rc_low,ff_rc_high
 crossings: all
 	$(SIGNOFF) sim tb/crossings.toml lna mixer mixer_core bbamp dac_array settle channel \
@@ -38,7 +38,7 @@ crossings: all
 # TWO TONES
 # The whole channel on transistors with two tones at tt, against the model's intercept. The IM3
 # product follows the cubic's 3 dB a dB only at the lower levels, so the run sweeps the level.
-# Run outside CI; the result is recorded in doc/model_records.md.
+# Run outside CI; the result is recorded in Model records.
 TWO_TONE_LEVELS := -38,-44,-50,-56
 two-tone: all
 	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --at tone_dbm=$(TWO_TONE_LEVELS) -j 4 \
@@ -57,7 +57,7 @@ gain-band: all
 # DECISION NOISE ON TRANSISTORS
 # The cal bench at ss_cold with a seeded noise current at a mixer output, sized from the .noise
 # estimate, beside the model's calibration with the same seeds. Outside CI, recorded in
-# doc/model_records.md; the model's parameters come from make model-parameters.
+# Model records; the model's parameters come from make model-parameters.
 noisy-cal: all
 	python3 tb/noisy_cal.py --parameters $(MODEL_RUN)/spec/model/ss_cold/model_parameters.txt 2>&1 | tee $(BUILD)/noisy_cal.log
 

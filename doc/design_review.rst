@@ -100,7 +100,7 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
        7a234d2 it gives 3 sigma of 3.3 to 7.1 mV at the comparator input over the corners
        (ss_cold worst), against the 1.5 mV term, a listed miss in ``tests/review_figures.py``
        and on the pending list. It was 2.4 to 3.9 mV before the LNA bias was rebuilt (R4); the
-       cause and the attempts to bring it back are in the design failure notes. The model's
+       cause and the attempts to bring it back are in Design failures. The model's
        calibration record (``make model-records``, 10 mismatch draws of 1000 calibrations a
        corner, noise from the .noise estimates) puts the term at the residual at 5.4 to 10.6 mV
        (3 sigma): the noise moves the final code by one step in 23 to 27 % of the calibrations,
@@ -320,13 +320,13 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
        -18 dBm at the worst corner at least. The model's iip3 was the cascade of single-tone fits.
      - moderate
      - The model's cubic terms come from two tones 1 MHz apart at each stage, so the bias loops
-       see the beat as the channel does. Three attempts at a larger intercept are recorded in the
-       design failure notes, section Input IP3.
+       see the beat as the channel does. Three attempts at a larger intercept are recorded in
+       Design failures, section Input IP3.
      - Row iip3 (the model): -18.43 (tt), -19.43 (ss_cold) and -16.77 dBm (ff_hot), missed.
        ``make two-tone`` (the whole channel on transistors at tt, four levels): IIP3 -16.6 dBm
        where IM3 follows the cubic, 1.8 dB above the model, whose cascade adds each stage's
        product in phase. On transistors the least of -18 dBm is met at the three corners
-       (design failure notes); on the model it is missed at ss_cold by 1.4 dB.
+       (Design failures, section Input IP3); on the model it is missed at ss_cold by 1.4 dB.
    * - R14
      - Dropping the 2 in ip3_emf (6 dB of IIP3) or doubling the noise sigma passed every model
        test.
@@ -344,7 +344,7 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
        against the source.
      - ``channel_nf_db`` in the release 4 run: 9.79 (tt), 8.53 (ss_cold) and 11.76 dB (ff_hot)
        against 10 dB, a listed miss (channel-nf) in ``tests/review_figures.py``. The attempts are
-       in the design failure notes. The specification's lna_nf row is met (3.18 dB at worst).
+       in Design failures. The specification's lna_nf row is met (3.18 dB at worst).
    * - R16
      - The DAC's unit current was fixed while the gain moved, so the step at BBOUT spanned 3.75
        to 6.69 mV.

@@ -20,7 +20,7 @@ calibrations a corner ends at 5.85 mV at most, against 12.54 mV before. Each sta
 ratio of like parts where it can be, so the conversion gain spans 30.1 to 32.5 dB over the corners
 instead of 34.1 to 43.4 dB, and the input IP3 rose from -30.7 to -19.4 dBm at the worst corner.
 A loop sets the mixer's switched current, and the search logic holds under any sequence of its
-inputs. The design review (`doc/design_review.rst`, cases R7 onwards) lists each change.
+inputs. The design review, cases R7 onwards, lists each change.
 
 The release 4 sign-off run, `signoff run signoff/nitpick_zero.toml` at commit c2691f7 (2026-12-23,
 17 minutes on this machine's 8 cores beside other runs), ended with this line:

@@ -462,7 +462,7 @@ These stand on the pending list, with figures from the release 4 run and the mod
 The stretch row iip3 is missed: the model gives -16.8 to -19.4 dBm against -12 dBm. The mixer's
 switches and the BB amp share the intercept (-14.6 to -15.4 and -12.6 to -17.2 dBm at the pin),
 and the LNA alone is at +1.0 to +1.8 dBm. The whole channel on transistors gives -16.6 dBm at tt,
-1.8 dB above the model. The analysis and three attempts are in the design failure notes.
+1.8 dB above the model. The analysis and three attempts are in Design failures.
 
 Not characterised: substrate, package and bond-wire coupling of the LO to the RF pin; the routes
 between blocks, which are not drawn and stand as estimated wire loads; the blocks other than the
