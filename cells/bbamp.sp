@@ -31,19 +31,23 @@ xcasc_diode vcp vcp fold_ref VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 a
 * INPUT PAIR
 * Each input device is held at a constant current by a loop through its fold, cascode and feedback
 * device, so its source follows the gate and the degeneration resistor carries vin/(n Rs). The
-* feedback current is copied 20:9 to the output, and the gain is 20/9 x RL/Rs x 1/n with n = 1.15
+* feedback current is copied 20:18 to the output, and the gain is 20/18 x RL/Rs x 1/n with n = 1.15
 * from the body effect, which moves by 0.2 % over the corners. The sense resistors, the
-* output devices, the loop's finite gain and the specified 100 kohm load take the remaining 13 %.
-xin_p fold_p INP src_p VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=400.58 ps=400.58  $ 68 uA in weak inversion, gm 1.5 mS for its noise
-xin_n fold_n INN src_n VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=58 as=58 pd=400.58 ps=400.58  $ 68 uA in weak inversion, gm 1.5 mS for its noise
+* output devices, the loop's finite gain and the specified 100 kohm load take the remaining 9 %.
+* Rs is two load units in parallel because one unit's noise set the channel's noise figure at
+* ff_hot, so the feedback device has twice the fingers to keep the ratio.
+xin_p fold_p INP src_p VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=25 ad=72.5 as=72.5 pd=500.58 ps=500.58  $ 68 uA deep in weak inversion, gm 1.64 mS for its noise
+xin_n fold_n INN src_n VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 nf=25 ad=72.5 as=72.5 pd=500.58 ps=500.58  $ 68 uA deep in weak inversion, gm 1.64 mS for its noise
 xdegen_p src_p tail VSS sky130_fd_pr__res_high_po w=2.85 l=4.88  $ 700 ohm, one load unit
+xdegen_p2 src_p tail VSS sky130_fd_pr__res_high_po w=2.85 l=4.88  $ 350 ohm with xdegen_p
 xdegen_n src_n tail VSS sky130_fd_pr__res_high_po w=2.85 l=4.88  $ 700 ohm, one load unit
-xtail tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=4 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 323 uA, input device plus feedback current of both sides
+xdegen_n2 src_n tail VSS sky130_fd_pr__res_high_po w=2.85 l=4.88  $ 350 ohm with xdegen_n
+xtail tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=1 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 522 uA, input device plus feedback current of both sides
 
 * The common-mode part of each loop sees the tail's high impedance in place of Rs, which left it
-* 36 deg of margin at ss_cold. 16 pF makes the tail look like the differential loop's ground near
-* crossover.
-xtail_cap tail VSS sky130_fd_pr__cap_mim_m3_1 w=89 l=89  $ 16 pF
+* 36 deg of margin at ss_cold with one unit of Rs. 32 pF makes the tail look like the differential
+* loop's ground near crossover, 47 deg at ss_cold with the halved Rs.
+xtail_cap tail VSS sky130_fd_pr__cap_mim_m3_1 w=126 l=126  $ 32 pF
 
 * FOLD
 * A poly top is quieter than a PMOS source at the 0.41 V available above the fold node.
@@ -59,15 +63,15 @@ xdrive_deg_n1 drive_deg_n drive_deg_n1 VSS sky130_fd_pr__res_high_po w=0.69 l=30
 xdrive_deg_n2 drive_deg_n1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30.9
 
 * FEEDBACK AND OUTPUT DEVICES
-* Nine and twenty fingers of one 1.225/0.75 device. Low VT and a VSG of 0.92 V at tt keep the
+* Eighteen and twenty fingers of one 1.225/0.75 device. Low VT and a VSG of 0.92 V at tt keep the
 * drive sink 0.14 V out of triode at ss_cold and the cascode 0.28 V at ff_hot.
-xfeed_p feed_p drive_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.025 l=0.75 nf=9 ad=3.2 as=3.2 pd=22.63 ps=22.63  $ 98 uA, gm 0.45 mS
-xfeed_n feed_n drive_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11.025 l=0.75 nf=9 ad=3.2 as=3.2 pd=22.63 ps=22.63  $ 98 uA, gm 0.45 mS
+xfeed_p feed_p drive_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22.05 l=0.75 nf=18 ad=6.4 as=6.4 pd=44.68 ps=44.68  $ 208 uA, gm 0.92 mS
+xfeed_n feed_n drive_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22.05 l=0.75 nf=18 ad=6.4 as=6.4 pd=44.68 ps=44.68  $ 208 uA, gm 0.92 mS
 * The testbench opens the degeneration loops across these resistors for their loop-gain probe
 xloop_probe_p feed_p src_p sky130_fd_pr__res_generic_po w=2 l=0.5  $ 12 ohm, 1 mV at the feedback current
 xloop_probe_n feed_n src_n sky130_fd_pr__res_generic_po w=2 l=0.5  $ 12 ohm, 1 mV at the feedback current
-xout_p OUTP drive_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.5 l=0.75 nf=20 ad=7.11 as=7.11 pd=49.58 ps=49.58  $ 220 uA, leaves about 40 uA at 0.35 V peak a side
-xout_n OUTN drive_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.5 l=0.75 nf=20 ad=7.11 as=7.11 pd=49.58 ps=49.58  $ 220 uA, leaves about 40 uA at 0.35 V peak a side
+xout_p OUTP drive_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.5 l=0.75 nf=20 ad=7.11 as=7.11 pd=49.58 ps=49.58  $ 236 uA, leaves about 70 uA at 0.35 V peak a side
+xout_n OUTN drive_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.5 l=0.75 nf=20 ad=7.11 as=7.11 pd=49.58 ps=49.58  $ 236 uA, leaves about 70 uA at 0.35 V peak a side
 
 * LOAD
 * Three degeneration units a side, 2.1 kohm, which puts the -3 dB point near 48 MHz with 1 pF and

@@ -86,10 +86,10 @@ xrxn XN DACN VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 xc1 DACP DACN sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 1.94 pF across, 4.3 pF a side with xc1p for 98 MHz against RL
 xc1p DACP VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF
 xc1n DACN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xr2p DACP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=3.2  $ 1.01 kohm, low for its noise at the BB input
-xr2n DACN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-xc2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.59 pF across, 1.5 pF a side with the BB input for 106 MHz
-xc2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.21 pF
-xc2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xr2p DACP OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=4.7  $ 333 ohm, low for its noise at the BB input
+xr2n DACN OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xc2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4  $ 1.76 pF across, about 4.4 pF a side with xc2p and the BB input, near 110 MHz
+xc2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3  $ 0.61 pF
+xc2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 .ends

@@ -209,16 +209,16 @@ end
 delete all
 noise v(outp, outn) iac lin 1 5meg 5meg 1
 let own = 0
-foreach device xin_p xin_n xtail xdrive_sink_p xdrive_sink_n xdrive_ref xreturn_fixed xreturn_steered xcm_diode xbias_diode xbias_casc xbias_cmfb xbias_pref
+foreach device xtail xdrive_sink_p xdrive_sink_n xdrive_ref xreturn_fixed xreturn_steered xcm_diode xbias_diode xbias_casc xbias_cmfb xbias_pref
   let own = own + "onoise.m.xbb.{$device}.msky130_fd_pr__nfet_01v8"^2
 end
-foreach device xcm_sense xcm_ref
+foreach device xin_p xin_n xcm_sense xcm_ref
   let own = own + "onoise.m.xbb.{$device}.msky130_fd_pr__nfet_01v8_lvt"^2
 end
 foreach device xfeed_p xfeed_n xout_p xout_n xpref_diode xdrive_ref_source xcasc_p xcasc_n xcasc_diode xcm_load xcm_ref_load xcm_mirror
   let own = own + "onoise.m.xbb.{$device}.msky130_fd_pr__pfet_01v8_lvt"^2
 end
-foreach device xdegen_p xdegen_n xtop_p xtop_n xload_p1 xload_p2 xload_p3 xload_n1 xload_n2 xload_n3 xsense_p xsense_n xdrive_deg_p1 xdrive_deg_p2 xdrive_deg_n1 xdrive_deg_n2 xdrive_ref_deg1 xdrive_ref_deg2 xfold_drop1 xfold_drop2 xfold_drop3 xfold_drop4 xfold_drop5 xfold_drop6 xfold_drop7 xfold_drop8 xref_top1 xref_top2 xref_top3 xref_top4 xref_top5 xref_bot1 xref_bot2 xref_bot3 xref_bot4 xref_bot5
+foreach device xdegen_p xdegen_n xdegen_p2 xdegen_n2 xtop_p xtop_n xload_p1 xload_p2 xload_p3 xload_n1 xload_n2 xload_n3 xsense_p xsense_n xdrive_deg_p1 xdrive_deg_p2 xdrive_deg_n1 xdrive_deg_n2 xdrive_ref_deg1 xdrive_ref_deg2 xfold_drop1 xfold_drop2 xfold_drop3 xfold_drop4 xfold_drop5 xfold_drop6 xfold_drop7 xfold_drop8 xref_top1 xref_top2 xref_top3 xref_top4 xref_top5 xref_bot1 xref_bot2 xref_bot3 xref_bot4 xref_bot5
   let own = own + "onoise_r.xbb.{$device}.rbody"^2 + "onoise_r.xbb.{$device}.rhead"^2
 end
 let bb_noise = sqrt(own)/$gain_5m_value*1e9
@@ -279,14 +279,14 @@ foreach target 30m -30m 150m -150m
   alter voffset_n dc = $&shift
   op
   let worst = 10
-  foreach device xin_p xin_n xtail xdrive_sink_p xdrive_sink_n xreturn_fixed xreturn_steered xcm_diode xbias_diode xbias_casc xbias_cmfb xbias_pref xdrive_ref
+  foreach device xtail xdrive_sink_p xdrive_sink_n xreturn_fixed xreturn_steered xcm_diode xbias_diode xbias_casc xbias_cmfb xbias_pref xdrive_ref
     let margin = @m.xbb.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xbb.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
     if margin < worst
       let worst = margin
       set worst_device = $device
     end
   end
-  foreach device xcm_sense xcm_ref
+  foreach device xin_p xin_n xcm_sense xcm_ref
     let margin = @m.xbb.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbb.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     if margin < worst
       let worst = margin

@@ -79,11 +79,11 @@ xrxn XN DACN VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
 xc1 DACP DACN sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xc1p DACP VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc1n DACN VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xr2p DACP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-xr2n DACN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=3.2
-xc2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xc2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xc2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xr2p DACP OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xr2n DACN OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=4.7
+xc2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xc2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+xc2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 .ends
 
 * SUPPLIES
