@@ -8,8 +8,10 @@ Figures name the run that made them. "Sign-off run" means ``signoff run signoff/
 at tt, ss_cold and ff_hot. Cases R3 to R6 and P1 to P5 come from a review of the first cut, which
 read its netlists and waveforms and worked each case with a simulation or an ngspice probe. Cases
 R7 onwards come from a review of release 3 that read its netlists and ran probes, and Q2 to Q4 from
-the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of commit c2691f7
-(2026-12-23, SIGNOFF PASS), with ``tests/review_figures.py`` run on its folder.
+the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of commit e858a70
+(2026-12-23), with ``tests/review_figures.py`` run on its folder. Every row of that run was met; its
+faults check failed because the BB amp fault's patch no longer applied, and the remade patch was
+run with ``--only faults``.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +91,7 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
      - The mixer bench prints the switched current at each corner. The cal bench prints the
        910 MHz peak at the comparator input with the code frozen, in the pause between the
        last strobe and done (``lo_ripple_mv``), at every corner and sample: 0.09 to 0.30 mV in
-       the sign-off run of commit 7a234d2, and 0.0005 to 0.0072 mV in the release 4 run, whose
+       the sign-off run of commit 7a234d2, and 0.0010 to 0.0083 mV in the release 4 run, whose
        switch drain filter adds a pole that the DAC's step does not pass.
    * - F8
      - The residual budget had no term for noise at the comparator's decisions.
@@ -105,8 +107,9 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
        corner, noise from the .noise estimates) puts the term at the residual at 5.4 to 10.6 mV
        (3 sigma): the noise moves the final code by one step in 23 to 27 % of the calibrations,
        and 11 of the 10000 at ss_cold end above 10 mV (largest 12.5 mV). See the model records.
-       Release 4 took the noise back under the budget's reach (R7, R9, Q4): 1.53 to 1.87 mV in
-       the release 4 run, still over the 1.5 mV term and listed as noise-budget.
+       Release 4 took the noise back under the budget's reach (R7, R9, Q4): 1.32 to 1.69 mV in
+       the release 4 run, still over the 1.5 mV term at tt and ff_hot and listed as
+       noise-budget.
    * - F9
      - With the LNA on, LO at the RF pin of -60 dBm makes up to 20 mV of DC that the search, run
        with the LNA off, never sees.
@@ -118,7 +121,7 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
        7a234d2 the shift was -0.37 to 1.11 mV in the 21 samples whose final code lay two or more
        codes from the reset code (the others cannot give the step). The largest, at ss_cold
        sample 8, is over the 1 mV term and is listed (lna-shift). The LO at the pin stayed below
-       -145 dBm. In the release 4 run the shift is -0.115 to 0.167 mV over the 21 such samples,
+       -145 dBm. In the release 4 run the shift is -0.200 to 0.285 mV over the 13 such samples,
        so lna-shift left the pending list.
    * - R1
      - BBOUT had no specified load. A 2 pF load a side slows the output pole to about 11 ns, and a
@@ -229,9 +232,9 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
        output drives lna_en, so the LNA turns off at E0 and the filtered node has two periods to
        settle before the first strobe. The bleed gate is filtered too (21 kohm and 0.52 pF), since
        the Isw loop's amplifier would otherwise put its own noise at SW.
-     - calnoise in the release 4 run: 1.75 (tt), 1.53 (ss_cold) and 1.87 mV (ff_hot) at 3 sigma,
+     - calnoise in the release 4 run: 1.54 (tt), 1.32 (ss_cold) and 1.69 mV (ff_hot) at 3 sigma,
        a listed miss against 1.5 mV (noise-budget, restated in Q4). Row first_strobe_settle,
-       0.007 to 0.011 mV. ``tests/sar_timing_test.sv`` checks that lna_en falls at E0 and the
+       0.001 to 0.012 mV. ``tests/sar_timing_test.sv`` checks that lna_en falls at E0 and the
        start code is applied at E1; the datasheet's calibration table gives the edges.
    * - R8
      - The first flop can resolve late in its period, so the LNA may turn off as late as E1, with
@@ -241,21 +244,21 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
        new calibration needs CAL_EN seen low first, and that low clears DONE, so DONE is low
        before the next rise can turn the LNA off.
      - Row first_strobe_settle_late (the settle bench with logic whose first flop resolves a period
-       late, ``tb/settle_late.sv``): 0.001 to 0.092 mV against 0.3 mV in the release 4 run.
+       late, ``tb/settle_late.sv``): 0.014 to 0.249 mV against 0.3 mV in the release 4 run.
        sar_bench checks DONE and lna_en against its own reference throughout.
    * - Q4
      - With 3.85 mV in place of the 1.5 mV noise term the residual budget summed to 11.05 mV
        (11.16 mV with the 1.11 mV re-enable shift) at release 3's gains.
      - moderate
      - Budget restated at release 4's gains and DAC step, 3 sigma terms and worst corner each:
-       half a step 2.46 mV (step 4.03 to 4.92 mV at BBOUT, ff_hot largest), comparator offset
-       3.0 mV (measured 3 sigma 2.05 to 2.45 mV), noise 1.87 mV (measured, ff_hot), LO ripple
-       0.5 mV (measured 0.007 mV), settling 0.3 mV (measured 0.092 mV with the late flop),
-       re-enable shift 1.0 mV (measured 0.167 mV). The sum is 9.13 mV against 10 mV, and 7.05 mV
+       half a step 2.67 mV (step 4.23 to 5.35 mV at BBOUT, ff_hot largest), comparator offset
+       3.0 mV (measured 3 sigma 2.05 to 2.45 mV), noise 1.69 mV (measured, ff_hot), LO ripple
+       0.5 mV (measured 0.008 mV), settling 0.3 mV (measured 0.249 mV with the late flop),
+       re-enable shift 1.0 mV (measured 0.285 mV). The sum is 9.16 mV against 10 mV, and 7.35 mV
        with every measured figure in place of its term.
-     - The model's record of 10000 noisy calibrations a corner (R11): largest residual 5.48
-       (tt), 4.95 (ss_cold) and 5.85 mV (ff_hot), none above 10 mV. The noise term stays listed
-       as noise-budget, since 1.87 mV is over the 1.5 mV term that the plan set.
+     - The model's record of 10000 noisy calibrations a corner (R11): largest residual 5.50
+       (tt), 4.81 (ss_cold) and 5.87 mV (ff_hot), none above 10 mV. The noise term stays listed
+       as noise-budget, since 1.69 mV is over the 1.5 mV term that the plan set.
    * - R9
      - calnoise integrated from 1 kHz. Below about 1 MHz the noise is a fixed offset over one
        calibration that the search trims out, yet the model drew it afresh at every decision
@@ -267,8 +270,8 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
        nodes' reset noise) and added. The held run's switch noise is the white current at SW near
        910 MHz, folded by the switches with the square wave's weights, which sum to 1 over every
        odd harmonic and both sidebands, so the density at 910 MHz stands for all of them.
-     - calnoise prints each part: in the release 4 run the balanced path is 0.53 to 0.61 mV rms,
-       the folded switch current 0.26 to 0.30 mV and the latch 0.049 to 0.079 mV. The model
+     - calnoise prints each part: in the release 4 run the balanced path is 0.45 to 0.55 mV rms,
+       the folded switch current 0.26 to 0.31 mV and the latch 0.049 to 0.079 mV. The model
        takes ``cal_noise_mv`` from this bench.
    * - R10
      - The model's comparator offset sigma (0.7 mV) and LNA-shift sigma (0.5 mV) were typed into
@@ -277,17 +280,19 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
      - ``make model-records`` reads both from a sign-off run's mismatch samples: the comparator
        bench's staircase and the cal bench's LNA shift.
      - From the release 4 run: comparator offset sigma 0.77, 0.68 and 0.82 mV, LNA shift sigma
-       0.070, 0.061 and 0.098 mV (tt, ss_cold, ff_hot). ``tests/test_model.py`` holds the reader
-       to known samples and fails on a missing or garbled log.
+       0.160, 0.083 and 0.160 mV (tt, ss_cold, ff_hot). tt and ff_hot kept four shift samples
+       each, so they take the 13 samples of all three corners together. ``tests/test_model.py``
+       holds the reader to known samples, checks the pooling and fails on a missing or garbled
+       log.
    * - R11
      - The record of 10000 noisy calibrations at release 3 left 11 residuals above 10 mV at
        ss_cold (largest 12.54 mV).
      - serious
      - R7, R9 and R10 in the model, and the gains of R12.
-     - ``make model-records`` on the release 4 parameters (``make model-parameters``) and the
-       release 4 run's mismatch samples: largest residual 5.48, 4.95 and 5.85 mV and 99.9 % points
-       4.83, 4.34 and 5.25 mV (tt, ss_cold, ff_hot). The noise moves the final code by a step in
-       10 to 11 % of the calibrations. On transistors, ``make noisy-cal`` runs the cal bench at
+     - ``make model-records`` on the release 4 run's parameters and mismatch samples: largest
+       residual 5.50, 4.81 and 5.87 mV and 99.9 % points 4.87, 4.18 and 5.43 mV (tt, ss_cold,
+       ff_hot). The noise moves the final code by a step in 8.6 to 9.1 % of the
+       calibrations. On transistors, ``make noisy-cal`` runs the cal bench at
        ss_cold with a seeded noise current at a mixer output, sized from calnoise, beside the
        model's calibration with the same seeds; see the model records.
    * - R12
@@ -297,11 +302,12 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
        comment "gain 10" was wrong.
      - serious
      - The BB amp is a degenerated pair held at constant current by a local loop, with a gain of
-       20/9 x RL/Rs/n, both poly. The mixer's Gm comes from a constant-gm reference against the
-       load's poly, and its loads are poly strips. The LNA's gain is unchanged.
-     - Row conv_gain: 30.07 to 32.49 dB in the release 4 run. Row gain_mismatch: 29.54 to
-       33.40 dB over 30 samples. ``make crossings``: 29.15 to 33.11 dB. The spread over the
-       corners and crossings is 3.96 dB (Crossings). The BB amp bench prints 13.77 to 13.97 dB.
+       20/18 x RL/Rs/n, both poly (20/9 over twice the Rs until the noise fix of R15). The
+       mixer's Gm comes from a constant-gm reference against the load's poly, and its loads are
+       poly strips. The LNA's gain is unchanged.
+     - Row conv_gain: 30.78 to 32.84 dB in the release 4 run. Row gain_mismatch: 30.22 to
+       33.83 dB over 30 samples. ``make crossings``: 29.83 to 33.47 dB. The spread over the
+       corners and crossings is 3.64 dB (Crossings). The BB amp bench prints 14.19 to 14.68 dB.
    * - Q2
      - The switches carry only Isw plus the RF current, so they cut off when the RF current's
        amplitude passes Isw: 16.7 mV on the Gm gate, -38.3 dBm at the pin, at release 3's
@@ -310,11 +316,11 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
      - serious
      - Isw is 0.45 mA (three times release 3's), set by the Isw loop, with a drain filter for the
        larger ripple. The BB amp's output common mode is VDD/2 and its output devices carry
-       220 uA, so +-0.35 V a side still leaves them current.
+       236 uA, so +-0.35 V a side still leaves them current.
      - The mixer bench prints Isw and the gate swing at which the switches cut off: 440.6 to
        460.7 uA and 52.8 to 62.7 mV, -28.2 to -26.8 dBm at the pin, in the release 4 run. The
-       model's cascade puts the mixer's share at -15.3 to -14.6 dBm and the BB amp's at -17.2 to
-       -12.6 dBm at the pin.
+       model's cascade puts the mixer's share at -15.4 to -14.6 dBm and the BB amp's at -17.4 to
+       -13.1 dBm at the pin.
    * - R13
      - The stretch row's input IP3 was -23.4 to -30.7 dBm, against -12 dBm at every corner and
        -18 dBm at the worst corner at least. The model's iip3 was the cascade of single-tone fits.
@@ -322,11 +328,11 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
      - The model's cubic terms come from two tones 1 MHz apart at each stage, so the bias loops
        see the beat as the channel does. Three attempts at a larger intercept are recorded in
        Design failures, section Input IP3.
-     - Row iip3 (the model): -18.43 (tt), -19.43 (ss_cold) and -16.77 dBm (ff_hot), missed.
-       ``make two-tone`` (the whole channel on transistors at tt, four levels): IIP3 -16.6 dBm
-       where IM3 follows the cubic, 1.8 dB above the model, whose cascade adds each stage's
+     - Row iip3 (the model): -18.60 (tt), -19.53 (ss_cold) and -16.98 dBm (ff_hot), missed.
+       ``make two-tone`` (the whole channel on transistors at tt, four levels): IIP3 -16.7 dBm
+       where IM3 follows the cubic, 1.9 dB above the model, whose cascade adds each stage's
        product in phase. On transistors the least of -18 dBm is met at the three corners
-       (Design failures, section Input IP3); on the model it is missed at ss_cold by 1.4 dB.
+       (Design failures, section Input IP3); on the model it is missed at ss_cold by 1.5 dB.
    * - R14
      - Dropping the 2 in ip3_emf (6 dB of IIP3) or doubling the noise sigma passed every model
        test.
@@ -341,18 +347,20 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
        showed it.
      - moderate
      - The model bench prints the channel's DSB noise figure from its input-referred density
-       against the source.
-     - ``channel_nf_db`` in the release 4 run: 9.79 (tt), 8.53 (ss_cold) and 11.76 dB (ff_hot)
-       against 10 dB, a listed miss (channel-nf) in ``tests/review_figures.py``. The attempts are
-       in Design failures. The specification's lna_nf row is met (3.18 dB at worst).
+       against the source. The first figure, 11.76 dB at ff_hot, missed 10 dB, so the BB amp's
+       input pair became a 250 um low-VT pair over half the degeneration, and R2 fell to 333 ohm
+       (Design failures, section BB amp and comparator).
+     - ``channel_nf_db`` in the release 4 run: 8.15 (tt), 7.02 (ss_cold) and 9.94 dB (ff_hot)
+       against 10 dB, a bound in ``tests/review_figures.py``. The specification's lna_nf row is
+       met (3.18 dB at worst).
    * - R16
      - The DAC's unit current was fixed while the gain moved, so the step at BBOUT spanned 3.75
        to 6.69 mV.
      - moderate
      - The DAC's reference tracks the step it must make (``dac_ref``), so its unit current
        follows the gain from the mixer outputs to BBOUT.
-     - The model bench's step at BBOUT: 4.03 to 4.92 mV in the release 4 run. Row trim_range:
-       22 codes or more to spare over 30 samples. Row dac_reference_pm: 57.3 deg at least.
+     - The model bench's step at BBOUT: 4.23 to 5.35 mV in the release 4 run. Row trim_range:
+       26 codes or more to spare over 30 samples. Row dac_reference_pm: 57.3 deg at least.
    * - R17
      - The rows of our own lna_gain and core_gain followed the release 3 design.
      - minor
@@ -369,7 +377,7 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
      - A loop sets Isw: it compares the load drop with a 12 RL poly replica carrying a copy of
        IBIAS and drives the bleed gate, so a 1 mV offset on about 90 mV of drop is about 1 %. A
        start-up circuit pulls the Gm reference gently until it nears its working level.
-     - Row isw_loop_pm: 59.96 deg at least (59.5 over the crossings). Isw over the cal bench's 30
+     - Row isw_loop_pm: 59.78 deg at least (59.3 over the crossings). Isw over the cal bench's 30
        samples: 375 to 444 uA, sigma 3.9 to 4.9 % of the mean at each corner. Rows startup_time
        and startup_residual (R26) show the loop starting.
    * - R18
@@ -448,7 +456,7 @@ the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of c
        the bias cell, the LNA's bias loop, the Gm reference, the Isw loop, the DAC reference and
        the CMFB starting, and requests a calibration right after power-up.
      - Rows startup_time (every block within 1 % by 3.96 to 4.54 us, at most 4.6 us) and
-       startup_residual (1.08 to 1.35 mV) in the release 4 run. The datasheet gives the time from
+       startup_residual (1.11 to 1.43 mV) in the release 4 run. The datasheet gives the time from
        power-up to a valid calibration.
    * - R27
      - ``tb/lna.sp``, which carries s11 and lna_nf, and ``tb/calnoise.sp`` had no wire loads,

@@ -57,10 +57,17 @@ def mismatch_sigmas(run_folder, corners):
     sigmas = {}
     for bench, figure in MISMATCH_FIGURES.items():
         values = sample_figures(run_folder, bench, figure)
+        pooled = [value for corner in sorted(values) for value in values[corner]]
         for corner in corners:
             chosen = values.get(corner, [])
+            # The cal bench leaves the shift out near the reset code, so a corner can keep only a
+            # few samples. Such a corner takes the samples of every corner, since the spread is
+            # set by mismatch.
             if len(chosen) < LEAST_SAMPLES:
-                raise MeasureError(f"{len(chosen)} samples of {bench}.{figure} at {corner}, fewer than {LEAST_SAMPLES}")
+                chosen = pooled
+            if len(chosen) < LEAST_SAMPLES:
+                raise MeasureError(f"{len(chosen)} samples of {bench}.{figure} at {corner} and over every corner, "
+                                   f"fewer than {LEAST_SAMPLES}")
             sigmas.setdefault(corner, {})[figure] = float(np.std(chosen, ddof=1))
     return sigmas
 

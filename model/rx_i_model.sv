@@ -19,27 +19,27 @@ module rx_i_model (
   // PARAMETERS
   // Typical values, from the model bench at tt; every one can be set by a plusarg of its name.
   real lna_gain_db      = 12.83;    // EMF/2 to the Gm gate, 915 MHz
-  real mixer_gain_db    = 5.15;     // Gm gate to the filtered mixer outputs, referred to DC
-  real bb_gain_db       = 13.99;    // filtered mixer outputs to BBOUT, DC
-  real filter_pole1_mhz = 48.6;     // mixer output filter, two real poles
-  real filter_pole2_mhz = 177.0;
-  real bb_f0_mhz        = 76.3;     // BB amp with its load, a second-order section
-  real bb_q             = 0.77;
-  real iip3_dbm         = -18.4;    // available power at the RF pin
-  real noise_nv         = 3.70;     // input-referred density at the source EMF, nV/rtHz
-  real offset_mv        = -0.24;    // BBOUT with the LNA off and the DAC term removed
+  real mixer_gain_db    = 5.13;     // Gm gate to the filtered mixer outputs, referred to DC
+  real bb_gain_db       = 14.50;    // filtered mixer outputs to BBOUT, DC
+  real filter_pole1_mhz = 35.9;     // mixer output filter, two real poles
+  real filter_pole2_mhz = 277.0;
+  real bb_f0_mhz        = 78.7;     // BB amp with its load, a second-order section
+  real bb_q             = 0.80;
+  real iip3_dbm         = -18.6;    // available power at the RF pin
+  real noise_nv         = 2.98;     // input-referred density at the source EMF, nV/rtHz
+  real offset_mv        = -0.25;    // BBOUT with the LNA off and the DAC term removed
   real lna_shift_mv     = 0.0;      // BBOUT change when the LNA is enabled
-  real dac_step_mv      = 4.53;     // BBOUT change for one code, average over the range
+  real dac_step_mv      = 4.80;     // BBOUT change for one code, average over the range
   real dac_error_0      = 0.0;      // segment k weighs 2^k (1 + dac_error_k)
   real dac_error_1      = 0.0;
   real dac_error_2      = 0.0;
   real dac_error_3      = 0.0;
   real dac_error_4      = 0.0;
   real dac_error_5      = 0.0;
-  real half_step_mv     = 2.21;     // BBOUT change when the half-step cell changes sides
+  real half_step_mv     = 2.35;     // BBOUT change when the half-step cell changes sides
   real cmp_offset_mv    = -0.05;    // added to BBOUT at the decision
   real cmp_noise_mv     = 0.15;     // comparator's own noise, rms at its input
-  real cal_noise_mv     = 0.59;     // BBOUT noise with the LNA off, rms, one draw a decision
+  real cal_noise_mv     = 0.51;     // BBOUT noise with the LNA off, rms, one draw a decision
   // The lint waiver is needed because $dist_normal's seed argument is not counted as a read.
   /* verilator lint_off UNUSEDSIGNAL */
   integer seed          = 1;

@@ -165,7 +165,9 @@ let loop_phase = cph(loop)*180/pi
 meas ac cm_ugf when loop_db=0 fall=1
 meas ac cm_phase find loop_phase when loop_db=0 fall=1
 meas ac cm_dc_db find loop_db at=100k
-let pm = 180 + cm_phase
+* The continuous phase can pass a notch upwards and end a turn high, so the angle at crossover is
+* taken in (-360, 0] before the margin is read from it.
+let pm = 180 + cm_phase - 360*ceil(cm_phase/360)
 echo "cmfb_pm_deg = $&pm"
 alter @iprobe[acmag]=0
 
@@ -191,7 +193,7 @@ foreach sign -1 1
   meas ac degen_ugf when loop_db=0 fall=1
   meas ac degen_phase find loop_phase when loop_db=0 fall=1
   meas ac degen_dc_db find loop_db at=100k
-  let degen_pm = 180 + degen_phase
+  let degen_pm = 180 + degen_phase - 360*ceil(degen_phase/360)
   if $sign < 0
     echo "degen_pm_deg = $&degen_pm"
     echo "degen_loop_db = $&degen_dc_db"

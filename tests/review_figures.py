@@ -24,7 +24,7 @@ BOUNDS = [
     ("F7", "mixer", "isw_ua", 405, 495, None),
     ("F7", "cal", "lo_ripple_mv", None, 0.5, None),
     ("F8", "calnoise", "cal_noise_3sigma_mv", None, 1.5, "noise-budget"),
-    ("R15", "model", "channel_nf_db", None, 10.0, "channel-nf"),
+    ("R15", "model", "channel_nf_db", None, 10.0, None),
 ]
 
 # Benches that the sign-off run simulates leave their logs in its folder; the others run here.

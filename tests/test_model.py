@@ -484,6 +484,22 @@ class RecordTest(unittest.TestCase):
         self.assertAlmostEqual(sigmas["cmp_offset_mv"], float(np.std(offsets, ddof=1)), delta=1e-12)
         self.assertAlmostEqual(sigmas["lna_shift_mv"], float(np.std(shifts[:6], ddof=1)), delta=1e-12)
 
+    def test_mismatch_sigmas_pool_the_corners_when_a_corner_has_few(self):
+        offsets = [0.3, -0.9, 1.2, 0.1, -0.4, 0.7]
+        shifts_tt = [0.2, 0.5, -0.1, 0.9]
+        shifts_hot = [0.0, -0.6, 0.4]
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_samples(folder, "comparator", "cmp_offset_mv", offsets)
+            self.write_samples(folder, "comparator", "cmp_offset_mv", offsets, corner="ff_hot")
+            self.write_samples(folder, "cal", "lna_shift_mv", shifts_tt)
+            self.write_samples(folder, "cal", "lna_shift_mv", shifts_hot, corner="ff_hot")
+            sigmas = records.mismatch_sigmas(folder, ["tt", "ff_hot"])
+        pooled = float(np.std(shifts_hot + shifts_tt, ddof=1))
+        self.assertAlmostEqual(sigmas["tt"]["lna_shift_mv"], pooled, delta=1e-12)
+        self.assertAlmostEqual(sigmas["ff_hot"]["lna_shift_mv"], pooled, delta=1e-12)
+        self.assertNotAlmostEqual(pooled, float(np.std(shifts_tt, ddof=1)), delta=1e-3)
+        self.assertAlmostEqual(sigmas["tt"]["cmp_offset_mv"], float(np.std(offsets, ddof=1)), delta=1e-12)
+
     def test_mismatch_sigmas_fail_without_samples(self):
         with tempfile.TemporaryDirectory() as folder:
             self.write_samples(folder, "comparator", "cmp_offset_mv", [0.1, 0.2, 0.3, 0.4, 0.5])

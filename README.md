@@ -16,21 +16,20 @@ parameters from the extracted core. The datasheet gives the figures in full.
 
 Release 3 met its rows only in noiseless transients and at more gain than the channel needs. In
 release 4 the calibration holds under its own noise: the model's record of 10000 noisy
-calibrations a corner ends at 5.85 mV at most, against 12.54 mV before. Each stage's gain is a
-ratio of like parts where it can be, so the conversion gain spans 30.1 to 32.5 dB over the corners
-instead of 34.1 to 43.4 dB, and the input IP3 rose from -30.7 to -19.4 dBm at the worst corner.
+calibrations a corner ends at 5.87 mV at most, against 12.54 mV before. Each stage's gain is a
+ratio of like parts where it can be, so the conversion gain spans 30.8 to 32.8 dB over the corners
+instead of 34.1 to 43.4 dB, and the input IP3 rose from -30.7 to -19.5 dBm at the worst corner.
+The channel's noise figure stays at 9.94 dB or less.
 A loop sets the mixer's switched current, and the search logic holds under any sequence of its
 inputs. The design review, cases R7 onwards, lists each change.
 
-The release 4 sign-off run, `signoff run signoff/nitpick_zero.toml` at commit c2691f7 (2026-12-23,
-17 minutes on this machine's 8 cores beside other runs), ended with this line:
-
-```
-SIGNOFF PASS nitpick_zero: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
-
-`signoff run signoff/mixer_core.toml` and `signoff run signoff/dac_array.toml` at the same commit
-ended SIGNOFF PASS too.
+The release 4 sign-off run is `signoff run signoff/nitpick_zero.toml` at commit e858a70
+(2026-12-23, 25 minutes on this machine's 8 cores). Every row passed (spec, 35 of 35 items), but
+the run ended SIGNOFF FAIL on its faults check. The patch of the planted fault bbamp_pair_length
+no longer applied to the BB amp of that commit. The patch was remade on the new input pair, and
+`signoff run signoff/nitpick_zero.toml --only faults` then ran the three faults on their own.
+The figures below are from the full run. `signoff run signoff/mixer_core.toml` and `signoff run
+signoff/dac_array.toml` ended SIGNOFF PASS at commit c2691f7, and neither cell has changed since.
 
 ## Block diagram
 
@@ -56,31 +55,31 @@ cal benches print `extracted_cells`, which rows of our own hold at 2).
 
 | Figure | Limit | Worst | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
-| Residual offset after one calibration, whole channel (function_tt) | at most 10 mV | 1.23 mV | tt | extracted core | release 4 | met |
-| Residual offset after one calibration, whole channel (function) | at most 10 mV | 1.35 mV | ff_hot | extracted core | release 4 | met |
-| Conversion gain, 915 MHz to 5 MHz (conv_gain) | at least 28 dB | 30.07 dB (30.07 to 32.49) | ff_hot | extracted core | release 4 | met |
+| Residual offset after one calibration, whole channel (function_tt) | at most 10 mV | 1.31 mV | tt | extracted core | release 4 | met |
+| Residual offset after one calibration, whole channel (function) | at most 10 mV | 1.47 mV | ff_hot | extracted core | release 4 | met |
+| Conversion gain, 915 MHz to 5 MHz (conv_gain) | at least 28 dB | 30.78 dB (30.78 to 32.84) | ff_hot | extracted core | release 4 | met |
 | S11, 902 to 928 MHz (s11) | at most -8 dB | -13.8 dB | ff_hot | LNA schematic, extracted core as its load | release 4 | met |
 | LNA noise figure at 915 MHz (lna_nf) | at most 4.5 dB | 3.18 dB | ff_hot | as s11, .noise estimate | release 4 | met |
-| Residual offset, LNA re-enabled, 30 mismatch samples (residual) | at most 10 mV | 4.07 mV | tt sample 2 | extracted core | release 4 | met |
-| Final code's distance from either end (trim_range) | at least 1 code | 22 codes | ss_cold sample 2 | extracted core | release 4 | met |
-| Offset before calibration, LNA on at the reset code (pretrim, printed) | none | 42.9 mV (0.67 to 42.9) | ss_cold sample 2 | extracted core | release 4 | printed |
+| Residual offset, LNA re-enabled, 30 mismatch samples (residual) | at most 10 mV | 3.10 mV | ff_hot sample 2 | extracted core | release 4 | met |
+| Final code's distance from either end (trim_range) | at least 1 code | 26 codes | ss_cold sample 2 | extracted core | release 4 | met |
+| Offset before calibration, LNA on at the reset code (pretrim, printed) | none | 24.1 mV (0.88 to 24.1) | ff_hot sample 9 | extracted core | release 4 | printed |
 | Calibration time (cal_time) | at most 400 ns | 360.3 ns | ss_cold | extracted core, logic in Icarus | release 4 | met |
-| Supply power while receiving (power) | at most 18 mW | 13.0 mW | tt | extracted core | release 4 | met |
-| BB settling to half a step (bb_settle) | at most 40 ns | 27.6 ns | ss_cold | extracted core and DAC | release 4 | met |
-| CMFB phase margin (cmfb_pm) | at least 45 deg | 62.7 deg | ff_hot | BB amp schematic, extracted core and DAC | release 4 | met |
-| Model gain against transistors (model_gain) | at most 1 dB | 0.12 dB | ff_hot | model, parameters from the extracted core | release 4 | met |
-| Search logic bench, Icarus (sar_bench) | 0 failures | 0 of 93093 checks | | logic and model | release 4 | met |
-| Search logic bench, Verilator (sar_verilator) | 0 failures | 0 of 93087 checks | | logic and model | release 4 | met |
+| Supply power while receiving (power) | at most 18 mW | 13.4 mW | tt | extracted core | release 4 | met |
+| BB settling to half a step (bb_settle) | at most 40 ns | 32.1 ns | ss_cold | extracted core and DAC | release 4 | met |
+| CMFB phase margin (cmfb_pm) | at least 45 deg | 65.8 deg | ff_hot | BB amp schematic, extracted core and DAC | release 4 | met |
+| Model gain against transistors (model_gain) | at most 1 dB | 0.11 dB | ff_hot | model, parameters from the extracted core | release 4 | met |
+| Search logic bench, Icarus (sar_bench) | 0 failures | 0 of 93094 checks | | logic and model | release 4 | met |
+| Search logic bench, Verilator (sar_verilator) | 0 failures | 0 of 93088 checks | | logic and model | release 4 | met |
 | Unknown outputs after reset, both clock levels (sar_reset) | 0 | 0 in 6000 samples | | logic | release 4 | met |
 | Setup slack (flow_setup) | at least 0 ns | 1.395 ns | flow's slow corner | routed logic | release 4 | met |
 | Hold slack (flow_hold) | at least 0 ns | 0.112 ns | flow's fast corner | routed logic | release 4 | met |
 | Violations after detailed routing (flow_route) | 0 | 0 | | routed logic | release 4 | met |
-| Input third-order intercept (iip3, stretch) | at least -12 dBm | -19.4 dBm (-19.4 to -16.8) | ss_cold | model | release 4 | missed |
-| LO leakage at the RF pin (lo_leak, stretch) | at most -60 dBm | -172.1 dBm | ff_hot | extracted core, no mismatch | release 4 | met |
+| Input third-order intercept (iip3, stretch) | at least -12 dBm | -19.5 dBm (-19.5 to -17.0) | ss_cold | model | release 4 | missed |
+| LO leakage at the RF pin (lo_leak, stretch) | at most -60 dBm | -172.2 dBm | ff_hot | extracted core, no mismatch | release 4 | met |
 
 The run table's "Where" column gives tt for the sar and flow rows, because these commands run once
 and have no process corner. The pretrim row's "Where" in the run table names tt sample 1, whose
-value is 7.76 mV; the largest value is the one above. The setup slack is the path from the
+value is 2.18 mV; the largest value is the one above. The setup slack is the path from the
 comparator's decision to the code, which release 4 constrains (design review R24).
 
 Rows of our own, from the same run:
@@ -90,50 +89,49 @@ Rows of our own, from the same run:
 | LNA current (lna_current) | 2.55 to 3.45 mA | 2.95 to 3.13 mA | ss_cold, ff_hot | schematic LNA | release 4 | met |
 | LNA current at 1.7 and 1.9 V, -40 and 85 C (lna_current_crossings) | 2.55 to 3.45 mA | 2.95 to 3.15 mA | ff_hot at 1.9 V, -40 C | schematic LNA | release 4 | met |
 | LNA current over mismatch (lna_current_spread, printed) | 2.55 to 3.45 mA | 2.59 to 3.37 mA | ss_cold sample 2 | schematic LNA | release 4 | printed |
-| LNA gain at 915 MHz (lna_gain) | 10.5 to 15 dB | 11.45 to 13.71 dB | ff_hot | schematic LNA, extracted core as its load | release 4 | met |
-| First strobe's settling error, LNA off at E0 (first_strobe_settle) | at most 0.3 mV | 0.011 mV | tt | extracted core and DAC | release 4 | met |
-| The same, first flop resolving a period late (first_strobe_settle_late) | at most 0.3 mV | 0.092 mV | ss_cold | extracted core and DAC | release 4 | met |
+| LNA gain at 915 MHz (lna_gain) | 10.5 to 15 dB | 11.46 to 13.71 dB | ff_hot | schematic LNA, extracted core as its load | release 4 | met |
+| First strobe's settling error, LNA off at E0 (first_strobe_settle) | at most 0.3 mV | 0.012 mV | ff_hot | extracted core and DAC | release 4 | met |
+| The same, first flop resolving a period late (first_strobe_settle_late) | at most 0.3 mV | 0.249 mV | ss_cold | extracted core and DAC | release 4 | met |
 | Comparator offset, 30 mismatch samples (cmp_offset) | at most 3 mV | 1.48 mV | tt sample 1 | schematic comparator | release 4 | met |
 | Switched current with the drawn SA and SB (isw_stress) | 403.6 to 493.4 uA | 440.5 to 460.6 uA | ss_cold, ff_hot | schematic mixer, stress deck | release 4 | met |
-| Switched-current loop phase margin (isw_loop_pm) | at least 45 deg | 60.0 deg | ff_hot | schematic mixer | release 4 | met |
-| BB amp input-pair loops, differential and common mode (bb_degeneration_pm, bb_degeneration_cm_pm) | at least 45 deg | 61.4 and 50.5 deg | ss_cold | BB amp schematic | release 4 | met |
+| Switched-current loop phase margin (isw_loop_pm) | at least 45 deg | 59.8 deg | ff_hot | schematic mixer | release 4 | met |
+| BB amp input-pair loops, differential and common mode (bb_degeneration_pm, bb_degeneration_cm_pm) | at least 45 deg | 57.7 and 47.1 deg | ss_cold | BB amp schematic | release 4 | met |
 | DAC reference loop phase margin (dac_reference_pm) | at least 45 deg | 57.3 deg | ss_cold | schematic | release 4 | met |
 | LNA gate-bias loop phase margin (lna_bias_pm) | at least 45 deg | 89.4 deg | tt | schematic LNA | release 4 | met |
-| Conversion gain over mismatch, reset code (gain_mismatch) | at least 28 dB | 29.54 dB (29.54 to 33.40) | ff_hot sample 7 | extracted core | release 4 | met |
+| Conversion gain over mismatch, reset code (gain_mismatch) | at least 28 dB | 30.22 dB (30.22 to 33.83) | ff_hot sample 7 | extracted core | release 4 | met |
 | Power-up to every self-biased block within 1 % (startup_time) | at most 4.6 us | 4.54 us | ss_cold | extracted core | release 4 | met |
-| Residual of a calibration requested right after power-up (startup_residual) | at most 10 mV | 1.35 mV | ff_hot | extracted core | release 4 | met |
+| Residual of a calibration requested right after power-up (startup_residual) | at most 10 mV | 1.43 mV | ff_hot | extracted core | release 4 | met |
 | Drawn cells simulated from extraction, channel and cal (channel_extracted, cal_extracted) | exactly 2 | 2 | every run | extracted core | release 4 | met |
 | Mixer core conversion gain, gate to outputs (mixer_core configuration, core_gain) | at least 2.4 dB | 3.46 dB (3.46 to 6.67) | ff_hot | extracted | `signoff run signoff/mixer_core.toml` | met |
 | DAC step error against the average step, 30 mismatch samples (dac_array configuration, step_error) | at most 0.5 steps | 0.23 steps | ss_cold sample 4 | extracted | `signoff run signoff/dac_array.toml` | met |
 
 The last two rows are from `signoff run signoff/mixer_core.toml` and `signoff run
-signoff/dac_array.toml` at commit c2691f7.
+signoff/dac_array.toml` at commit c2691f7, whose cells and benches are unchanged in e858a70.
 
-The iip3 stretch row is missed by 4.8 to 7.4 dB on the model, and it is under the -18 dBm that
-release 4 set as its least at ss_cold by 1.4 dB. The mixer and the BB amp set the intercept
+The iip3 stretch row is missed by 5.0 to 7.5 dB on the model, and it is under the -18 dBm that
+release 4 set as its least at ss_cold by 1.5 dB. The mixer and the BB amp set the intercept
 together: the switches cut off once the RF current's amplitude passes the switched current, and
 the BB amp's output swing is bounded at 1.7 V. The model adds the stages' products in phase. A
-two-tone run of the whole channel on transistors at tt (`make two-tone`) gives -16.6 dBm against
-the model's -18.4 dBm. The analysis and three attempts are in Design failures, section Input IP3.
+two-tone run of the whole channel on transistors at tt (`make two-tone`) gives -16.7 dBm against
+the model's -18.6 dBm. The analysis and three attempts are in Design failures, section Input IP3.
 The model's records of linearity, spectrum and 10000 calibrations a corner, and the transistor
 check of the decision noise, are in Model records.
 
 The LO leakage is the LO's fundamental at the RF pin in a run without mismatch, where the
-single-balanced core cancels most of it. With mismatch the cal bench prints up to -144.7 dBm
+single-balanced core cancels most of it. With mismatch the cal bench prints up to -144.5 dBm
 (`lo_pin_dbm`). Neither models substrate, package or bond-wire coupling. The design review's own
 bounds are checked by `tests/review_figures.py` (bias currents, switched current, LO ripple,
-saturation margins, the noise estimate at the comparator and the channel's noise figure, the last
-two listed misses). The crossings are recorded in Crossings: the gain spans 29.15 to 33.11 dB over
-the corners and crossings together.
+saturation margins, the noise estimate at the comparator and the channel's noise figure). The noise
+estimate and the saturation margin at +-150 mV are listed misses. The crossings are recorded in
+Crossings: the gain spans 29.83 to 33.47 dB over the corners and crossings together.
 
 The pending list, `signoff/pending`, which CI prints, holds no row, cell or fault of the
 specification. Our own misses there:
 - The calibration-path noise estimate (calnoise, .noise from 1 MHz, with the latch's own noise)
-  is 1.53 to 1.87 mV at 3 sigma at the comparator input, against the plan's 1.5 mV term. It was
-  3.3 to 7.1 mV in release 3. With it the residual budget, restated at release 4's DAC step in
-  the design review (Q4), sums to 9.13 mV against 10 mV.
-- The channel's noise figure (DSB, .noise estimate, printed by the model bench) is 9.79, 8.53 and
-  11.76 dB at tt, ss_cold and ff_hot, against 10 dB. The attempts are in Design failures.
+  is 1.32 to 1.69 mV at 3 sigma at the comparator input, against the plan's 1.5 mV term, which it
+  meets only at ss_cold (1.54 mV at tt). It was 3.3 to 7.1 mV in release 3. With it the residual
+  budget, restated at release 4's DAC step in the design review (Q4), sums to 9.16 mV against
+  10 mV.
 - The BB amp's saturation margin with +-150 mV across the mixer outputs, a mis-stated case.
 
 ## Interface

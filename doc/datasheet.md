@@ -41,9 +41,9 @@ limiter, a differential pair with poly loads, sets the switch gates' swing and c
 LO_P and LO_N. A pole at the switch drains, then C1 at the mixer's load nodes, then R2 and C2, take
 the LO ripple off the baseband amplifier's input.
 
-The baseband amplifier is one stage with a gain of 14 dB. Each device of its NMOS input pair is
-held at a constant current by a local loop through its fold, so the degeneration resistor carries
-the signal and the gain is 20/9 times the load over the degeneration, both poly. Common-mode
+The baseband amplifier is one stage with a gain of 14 dB. Each device of its low-VT NMOS input
+pair is held at a constant current by a local loop through its fold, so the degeneration resistor
+carries the signal and the gain is 20/18 times the load over the degeneration, both poly. Common-mode
 feedback holds the output at VDD/2. A StrongARM comparator with a static preamplifier senses
 BBOUT. The offset DAC sinks current at the mixer's load nodes, ahead of the filter. Its
 differential current is (2 code - 63) units, so every code draws the same common-mode current,
@@ -82,7 +82,7 @@ Every device in the design is one of the kit's 1.8 V devices, so the channel run
   units and the bleed their headroom. The switches are wide low-VT devices, so SW stays 0.68 V or
   more at ss_cold with 0.45 mA.
 - The BB amp's common-mode reference is VDD/2 from matched poly, so the output swings
-  symmetrically at any supply. Its output devices carry 220 uA and keep about 40 uA at 0.35 V peak
+  symmetrically at any supply. Its output devices carry 236 uA and keep about 70 uA at 0.35 V peak
   a side, which holds the DAC's full range of about +-150 mV at the output.
 
 ### Single-ended LNA
@@ -97,8 +97,8 @@ are on the board.
 
 A single-ended LNA drives a single-balanced mixer, which the same section credits with less input
 noise than a double-balanced one at the same current but more LO feedthrough to the output. The
-filter between the mixer and the BB amp keeps that feedthrough at the comparator input to 0.0005 to
-0.0072 mV peak (cal bench, code frozen, release 4 run).
+filter between the mixer and the BB amp keeps that feedthrough at the comparator input to 0.0010 to
+0.0083 mV peak (cal bench, code frozen, release 4 run).
 
 ### Offset search on chip
 
@@ -194,8 +194,8 @@ The LNA's return at E8 gives a short transient at BBOUT. The benches read the re
 ### After power-up
 
 The powerup bench ramps the supply over 1 us and requests a calibration 1.14 us after the ramp
-starts. The calibration ends 360 ns later with a residual of 1.11 to 1.33 mV right after DONE and
-1.08 to 1.35 mV once every block has settled, as after any other calibration. A calibration can
+starts. The calibration ends 360 ns later with a residual of 1.18 to 1.44 mV right after DONE and
+1.11 to 1.43 mV once every block has settled, as after any other calibration. A calibration can
 therefore be requested as soon as the supply is up, and it is valid from DONE, 1.5 us after the
 ramp starts. The slowest block is the LNA current, which reaches 1 % of its final value 3.96 to
 4.54 us after the ramp starts, while the board's 100 pF DC block charges through the gate-bias
@@ -207,7 +207,7 @@ resistor. The gain reaches its final value with it.
 | DAC reference | 1.04 to 1.34 | us |
 | Gm reference | 1.51 to 1.54 | us |
 | Switched current | 1.65 to 1.69 | us |
-| BB amp common mode (within 1 mV) | 1.63 to 1.70 | us |
+| BB amp common mode (within 1 mV) | 1.63 to 1.71 | us |
 | LNA current | 3.96 to 4.54 | us |
 
 ## Electrical characteristics
@@ -218,13 +218,15 @@ given twice where both were simulated: with the drawn mixer core and DAC array a
 (wiring capacitance) and with all blocks on their schematics. Blocks that are not drawn are on
 their schematics in both. The limit is the specification's, or a row of our own where marked.
 
-The runs behind the figures, all on 2026-12-23 at commit c2691f7:
-- Release 4 run: `signoff run signoff/nitpick_zero.toml`. Its last line was SIGNOFF PASS.
-- Schematic run: `signoff sim signoff/nitpick_zero.toml channel cal --schematic` and
-  `signoff sim signoff/nitpick_zero.toml lna bbamp settle --schematic`.
-- Cell runs: `signoff run signoff/mixer_core.toml` and `signoff run signoff/dac_array.toml`. Both
-  ended SIGNOFF PASS.
-- Model records: `make model-records` on the parameters of `make model-parameters`, and
+The runs behind the figures, all on 2026-12-23:
+- Release 4 run: `signoff run signoff/nitpick_zero.toml` at commit e858a70. Every row was met.
+  Its faults check failed because the BB amp fault's patch no longer applied; README, section
+  Results, says how that was closed.
+- Schematic run, at the same commit: `signoff sim signoff/nitpick_zero.toml channel cal
+  --schematic` and `signoff sim signoff/nitpick_zero.toml lna bbamp settle --schematic`.
+- Cell runs: `signoff run signoff/mixer_core.toml` and `signoff run signoff/dac_array.toml` at
+  commit c2691f7, whose cells are unchanged. Both ended SIGNOFF PASS.
+- Model records: `make model-records` on the parameters of the release 4 run, and
   `make two-tone` (Model records).
 - Timing test: `make test-sar` (the search logic's timing test in Icarus).
 
@@ -235,23 +237,23 @@ LO at 910 MHz.
 
 | Parameter | Netlist | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 915 MHz RF to 5 MHz differential baseband | extracted core | 30.07 | 31.82 | 32.49 | dB | at least 28 | release 4 |
-| | schematic | 30.21 | 31.92 | 32.55 | dB | | schematic |
-| Conversion gain over mismatch, reset code, 30 samples (gain bench) | extracted core | 29.54 | | 33.40 | dB | at least 28 (own) | release 4 |
-| Residual output offset after one calibration | extracted core | 1.09 | 1.23 | 1.35 | mV | at most 10 | release 4 |
-| | schematic | 1.10 | 1.25 | 1.36 | mV | | schematic |
+| Conversion gain, 915 MHz RF to 5 MHz differential baseband | extracted core | 30.78 | 32.30 | 32.84 | dB | at least 28 | release 4 |
+| | schematic | 30.92 | 32.41 | 32.92 | dB | | schematic |
+| Conversion gain over mismatch, reset code, 30 samples (gain bench) | extracted core | 30.22 | | 33.83 | dB | at least 28 (own) | release 4 |
+| Residual output offset after one calibration | extracted core | 1.15 | 1.31 | 1.47 | mV | at most 10 | release 4 |
+| | schematic | 1.15 | 1.32 | 1.48 | mV | | schematic |
 | Calibration time, CAL_EN to DONE, as benched | extracted core | 360.00 | 360.08 | 360.25 | ns | at most 400 | release 4 |
 | Calibration time over the CAL_EN phase | logic | 320 | | 360 | ns | at most 400 | timing test |
-| Supply power while receiving | extracted core | 11.62 | 13.02 | 14.94 | mW | at most 18 at tt | release 4 |
-| | schematic | 11.62 | 13.02 | 14.94 | mW | | schematic |
-| LO leakage at the RF pin, no mismatch | extracted core | -178.5 | -175.1 | -172.1 | dBm | at most -60 (stretch) | release 4 |
-| Input third-order intercept, two tones, whole channel on transistors | extracted core | | -16.6 | | dBm | | `make two-tone` |
-| Input 1 dB compression, from that cubic (IIP3 less 9.6 dB) | extracted core | | -26.2 | | dBm | | `make two-tone` |
-| Noise figure, DSB, .noise estimate (model bench) | extracted core | 8.53 | 9.79 | 11.76 | dB | at most 10 (own, missed at ff_hot) | release 4 |
+| Supply power while receiving | extracted core | 11.99 | 13.42 | 15.39 | mW | at most 18 at tt | release 4 |
+| | schematic | 11.99 | 13.42 | 15.39 | mW | | schematic |
+| LO leakage at the RF pin, no mismatch | extracted core | -178.6 | -175.1 | -172.2 | dBm | at most -60 (stretch) | release 4 |
+| Input third-order intercept, two tones, whole channel on transistors | extracted core | | -16.7 | | dBm | | `make two-tone` |
+| Input 1 dB compression, from that cubic (IIP3 less 9.6 dB) | extracted core | | -26.3 | | dBm | | `make two-tone` |
+| Noise figure, DSB, .noise estimate (model bench) | extracted core | 7.02 | 8.15 | 9.94 | dB | at most 10 (own) | release 4 |
 | Power-up to a valid calibration, CAL_EN right after the ramp | extracted core | | 1.5 | | us | | release 4 |
 | Power-up to every self-biased block within 1 % | extracted core | 3.96 | 4.30 | 4.54 | us | at most 4.6 (own) | release 4 |
 
-The gain over the band is in Figures: 30.00 to 32.65 dB over 902 to 928 MHz and the three corners. The 1 dB compression point is the cubic's, since the channel
+The gain over the band is in Figures: 30.70 to 33.01 dB over 902 to 928 MHz and the three corners. The 1 dB compression point is the cubic's, since the channel
 is cubic up to there; the transistor sweep's levels are 6 dB apart and were not used for it.
 
 ### Calibration over mismatch
@@ -261,15 +263,15 @@ corner, 30 in all.
 
 | Parameter | Netlist | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Residual output offset, LNA re-enabled | extracted core | 0.02 | | 4.07 | mV | at most 10 | release 4 |
-| | schematic | 0.10 | | 3.01 | mV | | schematic |
-| Final code's distance from either end of the range | extracted core | 22 | | 31 | codes | at least 1 | release 4 |
+| Residual output offset, LNA re-enabled | extracted core | 0.00 | | 3.10 | mV | at most 10 | release 4 |
+| | schematic | 0.08 | | 3.00 | mV | | schematic |
+| Final code's distance from either end of the range | extracted core | 26 | | 31 | codes | at least 1 | release 4 |
 | | schematic | 24 | | 31 | codes | | schematic |
-| Output offset before calibration, LNA on, reset code | extracted core | 0.67 | | 42.9 | mV | printed | release 4 |
-| | schematic | 0.50 | | 31.2 | mV | | schematic |
-| Output shift when the LNA is re-enabled, samples ending two or more codes from the reset code | extracted core (21) | -0.115 | | 0.167 | mV | | release 4 |
-| LO ripple at the comparator input, peak, code frozen | extracted core | 0.0005 | | 0.0072 | mV | | release 4 |
-| LO at the RF pin with mismatch | extracted core | | | -144.7 | dBm | | release 4 |
+| Output offset before calibration, LNA on, reset code | extracted core | 0.88 | | 24.1 | mV | printed | release 4 |
+| | schematic | 0.85 | | 33.1 | mV | | schematic |
+| Output shift when the LNA is re-enabled, samples ending two or more codes from the reset code | extracted core (13) | -0.200 | | 0.285 | mV | | release 4 |
+| LO ripple at the comparator input, peak, code frozen | extracted core | 0.0010 | | 0.0083 | mV | | release 4 |
+| LO at the RF pin with mismatch | extracted core | | | -144.5 | dBm | | release 4 |
 | Switched current, LO running | extracted core | 375 | | 444 | uA | | release 4 |
 | Comparator offset, staircase | schematic comparator | 0.05 | | 1.48 | mV | at most 3 (own) | release 4 |
 
@@ -285,8 +287,8 @@ its load, whose core is extracted in the release 4 run.
 | S11, worst over 902 to 928 MHz | extracted core load | -19.9 | -19.9 | -13.8 | dB | at most -8 | release 4 |
 | Noise figure at 915 MHz, .noise estimate | extracted core load | 1.90 | 2.41 | 3.18 | dB | at most 4.5 | release 4 |
 | | schematic | 1.91 | 2.43 | 3.20 | dB | | schematic |
-| Gain at 915 MHz, available source voltage to the Gm gate | extracted core load | 11.46 | 12.82 | 13.71 | dB | 10.5 to 15 (own) | release 4 |
-| | schematic | 11.61 | 12.95 | 13.82 | dB | | schematic |
+| Gain at 915 MHz, available source voltage to the Gm gate | extracted core load | 11.46 | 12.83 | 13.71 | dB | 10.5 to 15 (own) | release 4 |
+| | schematic | 11.61 | 12.96 | 13.82 | dB | | schematic |
 | Current through the signal cascode | both | 2.95 | 3.00 | 3.13 | mA | 2.55 to 3.45 (own) | release 4, schematic |
 | Current at 1.7 and 1.9 V, -40 and 85 C, each process corner | extracted core load | 2.95 | | 3.15 | mA | 2.55 to 3.45 (own) | release 4 |
 | Current over mismatch, 30 samples | extracted core load | 2.59 | | 3.37 | mA | printed (own) | release 4 |
@@ -304,8 +306,8 @@ Mixer bench: the mixer with the LO limiter, its bias and the offset DAC, on the 
 | Load resistance | 337 | 380 | 419 | ohm | | release 4 |
 | Gm gate swing at which the switches cut off | 52.8 | 56.9 | 62.7 | mV | | release 4 |
 | The same at the RF pin | -28.2 | -27.6 | -26.8 | dBm | | release 4 |
-| Switched-current loop phase margin | 60.0 | 60.6 | 68.6 | deg | at least 45 (own) | release 4 |
-| Gain, Gm gate to the filtered outputs at 5 MHz | 4.71 | 5.15 | 5.15 | dB | | release 4 (model bench) |
+| Switched-current loop phase margin | 59.8 | 60.4 | 68.4 | deg | at least 45 (own) | release 4 |
+| Gain, Gm gate to the filtered outputs at 5 MHz | 4.70 | 5.13 | 5.13 | dB | | release 4 (model bench) |
 | Supply current, mixer and its bias | | 1.15 | | mA | | release 4 |
 
 ### Baseband amplifier and comparator input
@@ -315,20 +317,20 @@ BB amp bench (with the DAC, the mixer loads, the comparator and the output load)
 
 | Parameter | Netlist | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Gain, filtered mixer outputs to BBOUT | extracted cells | 13.77 | 13.94 | 13.97 | dB | | release 4 |
-| | schematic | 13.77 | 13.94 | 13.97 | dB | | schematic |
-| Bandwidth, -3 dB | extracted cells | 45.0 | 49.5 | 50.5 | MHz | | release 4 |
-| Input noise density at 5 MHz, .noise estimate | extracted cells | 9.83 | 10.98 | 12.03 | nV/rtHz | | release 4 |
-| Settling to half a DAC step after a step of half the range | extracted cells | 20.1 | 23.0 | 27.6 | ns | at most 40 | release 4 |
-| | schematic | 20.1 | 23.0 | 27.6 | ns | | schematic |
-| Common-mode loop phase margin | extracted cells | 62.7 | 63.3 | 68.9 | deg | at least 45 | release 4 |
-| Input-pair loops, differential and common-mode phase margin | extracted cells | 61.4, 50.5 | 68.3, 54.6 | 74.4, 56.4 | deg | at least 45 (own) | release 4 |
-| Output common mode | both | 0.87 | 0.88 | 0.91 | V | | release 4, schematic |
-| Supply current | both | 0.81 | 0.83 | 0.84 | mA | | release 4, schematic |
-| Saturation margin at the DAC's full range | both | 87.8 | 139.6 | 159.2 | mV | | release 4, schematic |
-| First strobe's settling error, start code, LNA off from E0 | extracted cells | 0.007 | 0.011 | 0.011 | mV | at most 0.3 (own) | release 4 |
-| | schematic | 0.001 | 0.007 | 0.009 | mV | | schematic |
-| The same with the LNA off from E1 | extracted cells | 0.001 | 0.001 | 0.092 | mV | at most 0.3 (own) | release 4 |
+| Gain, filtered mixer outputs to BBOUT | extracted cells | 14.19 | 14.44 | 14.68 | dB | | release 4 |
+| | schematic | 14.19 | 14.44 | 14.68 | dB | | schematic |
+| Bandwidth, -3 dB | extracted cells | 46.0 | 51.3 | 52.1 | MHz | | release 4 |
+| Input noise density at 5 MHz, .noise estimate | extracted cells | 7.11 | 8.15 | 9.08 | nV/rtHz | | release 4 |
+| Settling to half a DAC step after a step of half the range | extracted cells | 21.8 | 26.8 | 32.1 | ns | at most 40 | release 4 |
+| | schematic | 21.8 | 26.7 | 32.1 | ns | | schematic |
+| Common-mode loop phase margin | extracted cells | 65.8 | 67.4 | 73.6 | deg | at least 45 | release 4 |
+| Input-pair loops, differential and common-mode phase margin | extracted cells | 57.7, 47.1 | 66.1, 49.5 | 73.7, 49.5 | deg | at least 45 (own) | release 4 |
+| Output common mode | both | 0.89 | 0.92 | 0.96 | V | | release 4, schematic |
+| Supply current | both | 1.05 | 1.05 | 1.06 | mA | | release 4, schematic |
+| Saturation margin at the DAC's full range | both | 95.9 | 153.2 | 153.2 | mV | | release 4, schematic |
+| First strobe's settling error, start code, LNA off from E0 | extracted cells | 0.001 | 0.009 | 0.012 | mV | at most 0.3 (own) | release 4 |
+| | schematic | 0.005 | 0.005 | 0.011 | mV | | schematic |
+| The same with the LNA off from E1 | extracted cells | 0.014 | 0.033 | 0.249 | mV | at most 0.3 (own) | release 4 |
 
 ### Drawn cells
 
@@ -346,23 +348,23 @@ schematic, because the bench fails unless the drawn cells are extracted.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|
-| Model conversion gain against the transistors, magnitude | 0.07 | 0.10 | 0.12 | dB | at most 1 | release 4 |
-| Input third-order intercept, cascade of two-tone fits | -19.43 | -18.43 | -16.77 | dBm | at least -12 (stretch, missed) | release 4 |
-| Input 1 dB compression point, from the cubic | -29.0 | -28.0 | -26.4 | dBm | | model records |
-| Input-referred noise density at the source EMF, estimate | 3.13 | 3.70 | 4.73 | nV/rtHz | | release 4 |
-| DAC step at BBOUT | 4.03 | 4.53 | 4.92 | mV | | release 4 |
-| Half step at BBOUT | 1.97 | 2.21 | 2.41 | mV | | release 4 |
+| Model conversion gain against the transistors, magnitude | 0.05 | 0.08 | 0.11 | dB | at most 1 | release 4 |
+| Input third-order intercept, cascade of two-tone fits | -19.53 | -18.60 | -16.98 | dBm | at least -12 (stretch, missed) | release 4 |
+| Input 1 dB compression point, from the cubic | -29.1 | -28.2 | -26.6 | dBm | | model records |
+| Input-referred noise density at the source EMF, estimate | 2.54 | 2.98 | 3.77 | nV/rtHz | | release 4 |
+| DAC step at BBOUT | 4.23 | 4.80 | 5.35 | mV | | release 4 |
+| Half step at BBOUT | 2.07 | 2.35 | 2.61 | mV | | release 4 |
 | DAC segment error against the average step, no mismatch | -0.09 | | 0.01 | % | | release 4 |
 | Comparator offset, no mismatch | | -0.05 | | mV | | release 4 |
 | Comparator noise, rms, estimate | 0.12 | 0.15 | 0.19 | mV | | release 4 |
-| Calibration-path noise at the comparator input, rms, estimate | 0.53 | 0.59 | 0.61 | mV | | release 4 |
-| Largest residual in 10000 calibrations a corner, noise on | 4.95 | 5.48 | 5.85 | mV | at most 10 | model records |
+| Calibration-path noise at the comparator input, rms, estimate | 0.45 | 0.51 | 0.55 | mV | | release 4 |
+| Largest residual in 10000 calibrations a corner, noise on | 4.81 | 5.50 | 5.87 | mV | at most 10 | model records |
 
 ### Search logic
 
 | Parameter | Value | Limit | Run |
 |---|---|---|---|
-| Self-checking bench, Icarus: failures in 636 calibrations and 93093 checks | 0 | 0 | release 4 |
+| Self-checking bench, Icarus: failures in 636 calibrations and 93094 checks | 0 | 0 | release 4 |
 | The same bench in Verilator | 0 | 0 | release 4 |
 | Unknown outputs after reset, 6000 samples, clock low and high | 0 | 0 | release 4 |
 | Setup slack, worst of slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5 % derate | 1.395 ns (slow, comparator to code) | at least 0 | release 4 |
@@ -398,23 +400,23 @@ on its schematic and the extracted mixer core as its load. From the release 4 ru
 
 The conversion gain at 902, 915 and 928 MHz with the LO 5 MHz below the tone, at each corner:
 the gain bench (the whole channel at the reset code, -60 dBm, no mismatch, extracted core). It
-falls by 0.13 to 0.33 dB across the band: 31.93, 31.82 and 31.69 dB at tt, 32.65, 32.49 and
-32.32 dB at ss_cold, 30.13, 30.07 and 30.00 dB at ff_hot. From `make gain-band` on 2026-12-23 at
-the circuits of commit c2691f7.
+falls by 0.13 to 0.33 dB across the band: 32.41, 32.30 and 32.17 dB at tt, 33.01, 32.84 and
+32.67 dB at ss_cold, 30.84, 30.78 and 30.70 dB at ff_hot. From `make gain-band` on 2026-12-23 at
+the circuits of commit e858a70.
 
 ![Conversion gain over baseband frequency](figures/gain_over_baseband.png)
 
 The conversion gain over baseband frequency at each corner: the whole channel on transistors
 (points, four tones at 2.5 to 20 MHz in one run, no calibration, code 32) and the real-number
-model (lines). The model is within 0.13 dB of the transistors at 5 MHz and up to 1.6 dB high at
+model (lines). The model is within 0.12 dB of the transistors at 5 MHz and up to 1.6 dB high at
 20 MHz. From the `model` bench of the release 4 run.
 
 ![Two-tone test of the model](figures/two_tone.png)
 
 The model's two-tone test at tt: the fundamental and the third-order product over the input
 power of each tone, with lines of slope 1 and 3 through the lowest two levels, extrapolated to
-their intercept at -18.4 dBm. From the `model` bench of the release 4 run. The whole channel on
-transistors gives -16.6 dBm (`make two-tone`, Model records).
+their intercept at -18.6 dBm. From the `model` bench of the release 4 run. The whole channel on
+transistors gives -16.7 dBm (`make two-tone`, Model records).
 
 ![One calibration at tt](figures/calibration.png)
 
@@ -433,7 +435,7 @@ specification's 10 mV limit. From the release 4 run and the schematic run.
 
 The magnitude of the residual offset in the model's record of 10000 noisy calibrations a corner
 (ten mismatch draws of 1000, noise on), in 0.25 mV bins, against the specification's 10 mV. The
-largest are 5.48, 4.95 and 5.85 mV at tt, ss_cold and ff_hot. From `make model-records`, Model
+largest are 5.50, 4.81 and 5.87 mV at tt, ss_cold and ff_hot. From `make model-records`, Model
 records.
 
 ![mixer_core](figures/mixer_core.png)
@@ -449,20 +451,18 @@ Made by `make pictures`.
 ## Known misses
 
 These stand on the pending list, with figures from the release 4 run and the model records:
-- The calibration-path noise estimate (.noise from 1 MHz, with the latch's own noise) is 1.53 to
-  1.87 mV at 3 sigma at the comparator input, against a 1.5 mV term in the residual budget. The
-  budget restated at this release's DAC step sums to 9.13 mV with it. In the model's records of
-  10000 calibrations a corner this decision noise moves the final code by one step in 10 to 11 %
-  of them, and the largest residual is 5.85 mV.
-- The channel's noise figure (DSB, .noise estimate) is 11.76 dB at ff_hot against 10 dB. It is
-  9.79 dB at tt and 8.53 dB at ss_cold.
+- The calibration-path noise estimate (.noise from 1 MHz, with the latch's own noise) is 1.32 to
+  1.69 mV at 3 sigma at the comparator input, against a 1.5 mV term in the residual budget, and
+  misses it at tt (1.54 mV) and ff_hot. The budget restated at this release's DAC step sums to
+  9.16 mV with it. In the model's records of 10000 calibrations a corner this decision noise
+  moves the final code by one step in 8.6 to 9.1 % of them, and the largest residual is 5.87 mV.
 - With +-150 mV across the mixer outputs the BB amp's input pair leaves saturation, because the
   stage limits there. The DAC's full range puts only +-15 mV across them.
 
-The stretch row iip3 is missed: the model gives -16.8 to -19.4 dBm against -12 dBm. The mixer's
-switches and the BB amp share the intercept (-14.6 to -15.4 and -12.6 to -17.2 dBm at the pin),
-and the LNA alone is at +1.0 to +1.8 dBm. The whole channel on transistors gives -16.6 dBm at tt,
-1.8 dB above the model. The analysis and three attempts are in Design failures.
+The stretch row iip3 is missed: the model gives -17.0 to -19.5 dBm against -12 dBm. The mixer's
+switches and the BB amp share the intercept (-14.6 to -15.4 and -13.1 to -17.4 dBm at the pin),
+and the LNA alone is at +1.0 to +1.8 dBm. The whole channel on transistors gives -16.7 dBm at tt,
+1.9 dB above the model. The analysis and three attempts are in Design failures.
 
 Not characterised: substrate, package and bond-wire coupling of the LO to the RF pin; the routes
 between blocks, which are not drawn and stand as estimated wire loads; the blocks other than the

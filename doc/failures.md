@@ -137,11 +137,22 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
 - **Gain spread of 4.2 dB from the input pair's gm** at a fixed 283 uA, and 26 % of the signal lost
   at the fold node, so the old comment of a gain of 10 was wrong (gm R was 13.3 at tt). Fix: a
   degenerated pair held at constant current by a local loop. The gain is 20/9 times RL over the
-  degeneration, both poly, 13.77 to 13.96 dB over the corners. The output common mode moved to
+  degeneration, both poly, 13.77 to 13.96 dB over the corners (20/18 over half the degeneration
+  since the noise fix below). The output common mode moved to
   VDD/2.
 - **BB amp noise 9.8 to 12.0 nV/rtHz** against a target of 10, missed at tt and ff_hot. The
-  degeneration resistors add their own noise. Not fixed: the channel's noise figure stays under its
-  10 dB.
+  degeneration resistors add their own noise. At first this was left, on the belief that the
+  channel's noise figure stayed under its 10 dB. It did not (next item).
+- **Channel noise figure 11.76 dB at ff_hot** against 10 dB (9.79 at tt, 8.53 at ss_cold, model
+  bench in the sign-off run of commit c2691f7). At ff_hot the LNA's gain is lowest (11.5 dB), so
+  the BB amp's input noise and R2's thermal noise at the BB input count most there. Fix: a low-VT
+  input pair of 250 um at the same 68 uA, the degeneration as two 700 ohm units in parallel with
+  twice the feedback fingers (the gain ratio is kept), and R2 cut from 1.01 kohm to 333 ohm with C2
+  scaled to keep its pole. The BB amp bench gives 8.1, 7.1 and 9.1 nV/rtHz and the model bench
+  8.15, 7.02 and 9.94 dB at tt, ss_cold and ff_hot (`signoff sim signoff/nitpick_zero.toml bbamp`
+  and `model`, one corner at a time, on the schematic). The cost is 0.19 mA more in the BB amp and
+  32 pF in place of 16 pF on its tail. The common-mode part of the degeneration loop keeps 47 deg
+  at ss_cold.
 
 ## Layout
 
@@ -253,6 +264,15 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
   settling error, and a single tone has no beat for the bias loops to follow. The transistor
   two-tone run of the whole channel gave -16.6 dBm at tt at -38 and -44 dBm tones, against the
   model's -7.4 dBm. Fix: the mixer and the BB amp are characterised with two tones 1 MHz apart.
+- **Phase margin of 409.5 deg** for the BB amp's common-mode degeneration loop at the ss_hot
+  crossing (`make crossings`, release 4 circuits). After the noise fix that loop's phase rises by
+  about 200 deg between 1 and 10 MHz, and ngspice's continuous phase came out one turn high at
+  crossover. Fix: the bench takes the angle at crossover in (-360, 0] before it reads a margin,
+  for the CMFB loop too. The same crossing then gives 49.5 deg.
+- **Model record stopped on four LNA-shift samples.** After the noise fix the pre-trim offsets are
+  smaller (24 mV at most against 43 mV), and only four of ten cal samples at tt and ff_hot ended
+  far enough from the reset code to give the shift. The record needs five. Fix: a corner with fewer than five takes the samples of every
+  corner together.
 
 ## Input IP3
 
@@ -271,6 +291,7 @@ ss_cold and ff_hot on the schematic core, each with two -38 dBm tones.
 
 None reached -12 dBm, and attempts 2 and 3 broke a row of their own, so the built design stays.
 On transistors the -18 dBm least is met at every corner. The stretch row judges the model, whose
-cascade adds the stages' products in phase: -18.43, -19.43 and -16.77 dBm at tt, ss_cold and
-ff_hot in the release 4 run, so the model misses the least at ss_cold by 1.4 dB. At tt the whole
-channel on transistors gives -16.6 dBm (`make two-tone`), 1.8 dB above the model.
+cascade adds the stages' products in phase: -18.60, -19.53 and -16.98 dBm at tt, ss_cold and
+ff_hot in the release 4 run (commit e858a70, after the noise fix of the BB amp), so the model
+misses the least at ss_cold by 1.5 dB. At tt the whole channel on transistors gives -16.7 dBm
+(`make two-tone`), 1.9 dB above the model.
