@@ -9,9 +9,9 @@ at tt, ss_cold and ff_hot. Cases R3 to R6 and P1 to P5 come from a review of the
 read its netlists and waveforms and worked each case with a simulation or an ngspice probe. Cases
 R7 onwards come from a review of release 3 that read its netlists and ran probes, and Q2 to Q4 from
 the review of the release 4 and 5 plan. "Release 4 run" is the sign-off run of commit e858a70
-(2026-12-23), with ``tests/review_figures.py`` run on its folder. Every row of that run was met; its
-faults check failed because the BB amp fault's patch no longer applied, and the remade patch was
-run with ``--only faults``.
+(2026-12-23), with ``tests/review_figures.py`` run on its folder. Every row of that run was met. Its
+faults check failed because the BB amp fault's patch no longer applied. The patch was remade in
+commit df8db20, whose ``.ci/run`` on a clean clone ended SIGNOFF PASS on every configuration.
 
 .. list-table::
    :header-rows: 1

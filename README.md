@@ -25,11 +25,20 @@ inputs. The design review, cases R7 onwards, lists each change.
 
 The release 4 sign-off run is `signoff run signoff/nitpick_zero.toml` at commit e858a70
 (2026-12-23, 25 minutes on this machine's 8 cores). Every row passed (spec, 35 of 35 items), but
-the run ended SIGNOFF FAIL on its faults check. The patch of the planted fault bbamp_pair_length
-no longer applied to the BB amp of that commit. The patch was remade on the new input pair, and
-`signoff run signoff/nitpick_zero.toml --only faults` then ran the three faults on their own.
-The figures below are from the full run. `signoff run signoff/mixer_core.toml` and `signoff run
-signoff/dac_array.toml` ended SIGNOFF PASS at commit c2691f7, and neither cell has changed since.
+the run ended SIGNOFF FAIL on its faults check, because the patch of the planted fault
+bbamp_pair_length no longer applied to the BB amp of that commit. The figures below are from that
+run. The patch was remade on the new input pair in commit df8db20, and `.ci/run` on a clean clone
+of that commit with an empty HOME (1348 s) ended with these lines, the faults check passing 3 of
+3:
+
+```
+SIGNOFF PASS dac_array: 5 passed; not applicable: lock, lef, rebuilt, goals
+SIGNOFF PASS mixer_core: 4 passed; not applicable: lock, lef, rebuilt, goals, faults
+SIGNOFF PASS nitpick_zero: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The mixer_core and dac_array rows below are from `signoff run signoff/mixer_core.toml` and
+`signoff run signoff/dac_array.toml` at commit c2691f7, and neither cell has changed since.
 
 ## Block diagram
 

@@ -220,8 +220,9 @@ their schematics in both. The limit is the specification's, or a row of our own 
 
 The runs behind the figures, all on 2026-12-23:
 - Release 4 run: `signoff run signoff/nitpick_zero.toml` at commit e858a70. Every row was met.
-  Its faults check failed because the BB amp fault's patch no longer applied; README, section
-  Results, says how that was closed.
+  Its faults check failed because the BB amp fault's patch no longer applied. The patch was
+  remade in commit df8db20, whose `.ci/run` on a clean clone ended SIGNOFF PASS on every
+  configuration.
 - Schematic run, at the same commit: `signoff sim signoff/nitpick_zero.toml channel cal
   --schematic` and `signoff sim signoff/nitpick_zero.toml lna bbamp settle --schematic`.
 - Cell runs: `signoff run signoff/mixer_core.toml` and `signoff run signoff/dac_array.toml` at
