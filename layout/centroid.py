@@ -34,6 +34,20 @@ LOAD_STRIPS = 4
 REPLICA_STRIPS = 3
 REPLICA_PLACES = 0.5
 
+# LO DIVIDER
+# The clock pair's fingers are the nfets of L = 0.15 um and W = 8 um, dummies included. CKP and CKN
+# are the bottom plates of the caps whose top plates carry INP and INN. Each clock net's fingers are
+# held to the middle of the pair's places. The latches are mirror images when every device on a
+# latch net (or IBIAS) has a twin of its size at its reflection through the cell's axis, on the
+# mirrored nets. The slave's outputs follow the master's by a quarter period, so the master's I
+# nets map to Q and its Q nets to the opposite I.
+CLOCK_LENGTH = 0.15
+CLOCK_WIDTH = 8.0
+CLOCK_FINGERS = 24
+MIRROR_NETS = {"IP": "QP", "IN": "QN", "QP": "IN", "QN": "IP", "CKP": "CKN", "CKN": "CKP"}
+LATCH_NETS = {"IBIAS", "CKP", "CKN", "IP", "IN", "QP", "QN"}
+CAP_PORTS = {"INP": "CKP", "INN": "CKN"}
+
 
 class CentroidError(Exception):
     pass
@@ -341,21 +355,148 @@ def check_mixer(layout, top, circuit):
     return rows, failures
 
 
+# LO DIVIDER
+
+def clock_nets(layout, top, l2n):
+    """The extracted names of CKP and CKN, found under the INP and INN labels on met4."""
+    capm = db.Region(top.begin_shapes_rec(layout.layer(89, 44))).merged()
+    plates = [polygon.bbox().to_dtype(layout.dbu) for polygon in capm.each()]
+    names = {}
+    for found in top.begin_shapes_rec(layout.layer(71, 5)):
+        text = found.shape()
+        if not text.is_text() or text.text_string not in CAP_PORTS:
+            continue
+        port = text.text_string
+        where = found.dtrans() * text.dtext.trans.disp.to_p()
+        inside = [plate for plate in plates if plate.contains(where)]
+        if len(inside) != 1:
+            raise CentroidError(f"the {port} label lies on {len(inside)} caps")
+        net = l2n.probe_net(l2n.layer_by_name("met3"), inside[0].center())
+        if net is None:
+            raise CentroidError(f"the cap under {port} has no bottom plate on met3")
+        names[CAP_PORTS[port]] = net.expanded_name()
+    for port, clock in CAP_PORTS.items():
+        if clock not in names:
+            raise CentroidError(f"no cap carries the {port} label on met4")
+    if names["CKP"] == names["CKN"]:
+        raise CentroidError("CKP and CKN are one net")
+    return names
+
+
+def check_clock_pair(circuit, names, rows, failures):
+    fingers = {"CKP": [], "CKN": [], "dummy": []}
+    clock_of = {net: clock for clock, net in names.items()}
+    for device in mos_devices(circuit):
+        if abs(device.parameter("L") - CLOCK_LENGTH) > 1e-3 or abs(device.parameter("W") - CLOCK_WIDTH) > 1e-3:
+            continue
+        pins = terminals(device)
+        where = (device.trans.disp.x, device.trans.disp.y)
+        if pins["G"] in clock_of:
+            fingers[clock_of[pins["G"]]].append(where)
+        elif pins["G"] == pins["S"] == pins["D"]:
+            fingers["dummy"].append(where)
+        else:
+            raise CentroidError(f"clock pair device at ({where[0]:.3f}, {where[1]:.3f}) um is on {pins}")
+    everything = [place for group in fingers.values() for place in group]
+    if not everything:
+        failures.append(f"no clock pair device of L = {CLOCK_LENGTH} um and W = {CLOCK_WIDTH} um")
+        return
+    centre = middle(everything)
+    rows.append(f"clock pair centre at ({centre[0]:.3f}, {centre[1]:.3f}) um, "
+                f"{len(everything)} fingers with {len(fingers['dummy'])} dummies")
+    for clock in ("CKP", "CKN"):
+        if len(fingers[clock]) != CLOCK_FINGERS:
+            failures.append(f"{clock} has {len(fingers[clock])} fingers, not {CLOCK_FINGERS}")
+            continue
+        judge(rows, failures, clock, fingers[clock], centre, TOLERANCE_UM, "fingers")
+
+
+def latch_devices(circuit, names):
+    """(kind, x, y, sizes, nets) of every device with a terminal on a latch net, CKP and CKN by name
+    and every other net by its extracted name."""
+    rename = {net: clock for clock, net in names.items()}
+    found = []
+    for device in circuit.each_device():
+        kind = device.device_class().name
+        pins = {terminal: rename.get(net, net) for terminal, net in terminals(device).items()}
+        if not LATCH_NETS & set(pins.values()):
+            continue
+        if kind == "NMOS":
+            sizes = (round(device.parameter("W"), 3), round(device.parameter("L"), 3))
+            nets = (pins["G"], tuple(sorted((pins["S"], pins["D"]))))
+        else:
+            sizes = (round(device.parameter("W"), 3), round(device.parameter("R"), 3))
+            nets = (tuple(sorted((pins["A"], pins["B"]))),)
+        found.append((kind, device.trans.disp.x, device.trans.disp.y, sizes, nets))
+    return found
+
+
+def mapped(nets, table):
+    """Nets as the other latch holds them. Names that the table lacks stay, and extracted names
+    ($N) match anything."""
+    def one(net):
+        return table.get(net, net) if not net.startswith("$") else "$"
+    return tuple(tuple(sorted(one(net) for net in group)) if isinstance(group, tuple) else one(group)
+                 for group in nets)
+
+
+def unmatched(devices, axis, table):
+    """Devices left of the axis with no twin right of it, and the right-hand devices left over."""
+    left = [device for device in devices if device[1] < axis - TOLERANCE_UM]
+    right = [device for device in devices if device[1] > axis + TOLERANCE_UM]
+    lonely = []
+    for kind, x, y, sizes, nets in left:
+        want = mapped(nets, table)
+        twin = [other for other in right if other[0] == kind and other[3] == sizes
+                and abs(other[1] - axis - (axis - x)) <= TOLERANCE_UM
+                and abs(other[2] - y) <= TOLERANCE_UM and mapped(other[4], {}) == want]
+        if twin:
+            right.remove(twin[0])
+        else:
+            lonely.append((kind, x, y, sizes, nets))
+    return lonely + right
+
+
+def check_mirror(devices, axis, rows, failures):
+    inverse = {net: master for master, net in MIRROR_NETS.items()}
+    options = [("left", unmatched(devices, axis, MIRROR_NETS)), ("right", unmatched(devices, axis, inverse))]
+    master, lonely = min(options, key=lambda option: len(option[1]))
+    off_axis = [device for device in devices if abs(device[1] - axis) > TOLERANCE_UM]
+    rows.append(f"latches: {len(off_axis) - len(lonely)} of {len(off_axis)} devices off the axis mirrored "
+                f"about x = {axis:.3f} um, master on the {master}, bound {TOLERANCE_UM:g} um")
+    if not off_axis:
+        failures.append("latches have no device off the axis")
+    for kind, x, y, sizes, nets in lonely[:3]:
+        failures.append(f"latches: {kind} at ({x:.3f}, {y:.3f}) um on {nets} has no mirror twin")
+    if len(lonely) > 3:
+        failures.append(f"latches: {len(lonely) - 3} more devices have no mirror twin")
+
+
+def check_divider(layout, top, l2n, circuit):
+    rows, failures = [], []
+    names = clock_nets(layout, top, l2n)
+    check_clock_pair(circuit, names, rows, failures)
+    check_mirror(latch_devices(circuit, names), top.dbbox().center().x, rows, failures)
+    return rows, failures
+
+
 def check(path):
     """Rows and failures of one drawn cell, chosen by its top cell's name."""
     layout, top = read(path)
-    if top.name not in ("dac_array", "mixer_core"):
+    if top.name not in ("dac_array", "mixer_core", "lo_divider"):
         raise CentroidError(f"{path} holds {top.name}, which has no centroid check")
     # The netlist lives only as long as its extractor.
     l2n, circuit = extract(layout, top, path)
     if top.name == "dac_array":
         return check_dac(circuit)
+    if top.name == "lo_divider":
+        return check_divider(layout, top, l2n, circuit)
     return check_mixer(layout, top, circuit)
 
 
 def main(paths):
     status = 0
-    for path in paths or ["build/gds/dac_array.gds", "build/gds/mixer_core.gds"]:
+    for path in paths or ["build/gds/dac_array.gds", "build/gds/mixer_core.gds", "build/gds/lo_divider.gds"]:
         try:
             rows, failures = check(path)
         except CentroidError as error:

@@ -10,8 +10,8 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "poly.res": (66, 13),
     "lvtn": (125, 44),
-    "via2": (69, 44), "met3": (70, 20),
-    "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5), "met4.label": (71, 5),
 }
 
 # RULES
@@ -825,6 +825,357 @@ def draw_dac_array(canvas):
     canvas.label("met1", "VDD", edge - 0.3, high - 0.5)
 
 
+# LO DIVIDER
+# The slave latch (Q) is drawn right of the axis and the master (I) as its mirror image, so the two
+# latches are the same devices and wiring. The tail diode, the clock bias, the output bus and the
+# coupling caps are drawn about the axis.
+TAIL_WIDTH, TAIL_LENGTH = 10.0, 1.0      # 18 fingers for each 180/1 tail, in its W bin
+TAIL_FINGERS = 18
+TAIL_X = 1.1                             # tail diffusion from the axis
+DIODE_WIDTH = 4.0
+# Fingers of 8 um keep the kit's W bin (7 um and up) of the schematic's 96/0.15. Each unit is two
+# fingers around a drain: A on the tracking side (xcmt, xcst), B on the hold side (xcmh, xcsh).
+# The row has a dummy at each end.
+CLOCK_WIDTH, CLOCK_LENGTH = 8.0, 0.15
+CLOCK_UNITS = "ABBAABBAABBA"
+LATCH_WIDTH, LATCH_LENGTH = 10.0, 0.15
+LATCH_X = 12.0                           # centre of each latch's rows from the axis
+# Latch pair devices, each on its own diffusion: left end from the latch centre, source on the
+# right, drain and gate by role, and the track under the source. The tracking sources sit over
+# A drains of the clock row, clear of the B drains that climb past their track.
+LATCH_DEVICES = (
+    (-3.085, True, "out_n", "out_p", "hold"),
+    (-1.865, True, "out_n", "in_n", "track"),
+    (1.145, False, "out_p", "in_p", "track"),
+    (2.365, False, "out_p", "out_n", "hold"),
+)
+LOAD_SIZE = (8.55, 14.5)                 # xrmp, xrmn, xrsp, xrsn
+COMMON_SIZE = (5.0, 13.8)                # xrmc, xrsc
+COMMON_GAP = 1.0                         # generic poly clear of the load row's rpm
+DUMMY_WIDTH = 1.41
+RISER_X = 19.0                           # met3 from each cap's bottom plate to the clock tracks
+SIDE = 29.6                              # p-tap columns at both sides
+BUS_PITCH = 0.6
+BUS_REACH = 17.0
+# Output bus, bottom to top. VSS shields keep every I net from running beside a Q net.
+BUS = ("VSS", "IN", "IP", "VSS", "QN", "QP", "VSS")
+# Nets of each half by role
+DIVIDER_HALVES = (
+    (1, {"out_p": "QP", "out_n": "QN", "in_p": "IN", "in_n": "IP", "cap": "INN"}),
+    (-1, {"out_p": "IP", "out_n": "IN", "in_p": "QP", "in_n": "QN", "cap": "INP"}),
+)
+BIAS_SIZES = {"xrct": (0.35, 40.0), "xrbp": (0.69, 20.0), "xrcs": (0.35, 14.0)}
+CKD_WIDTH = 4.0                          # xckd, 4/0.15
+CAP_SIDE = 24.0
+CAP_GAP = 2.0                            # between the two capm plates
+CAP_VIA3_EDGE = 0.3                      # via3 array inside capm
+RPM_WIDTH = 1.27
+GENERIC_HEAD = 0.85                      # poly contacts 0.48 or more from the body (Magic's mrp1 spacing)
+
+
+class Mirrored(Canvas):
+    """Draws into another canvas reflected about x = 0."""
+
+    def __init__(self, canvas):
+        self.layout, self.cell, self.index = canvas.layout, canvas.cell, canvas.index
+        self.parent = canvas
+
+    def box(self, layer, x1, y1, x2, y2):
+        drawn = self.parent.box(layer, -x2, y1, -x1, y2)
+        return -drawn[2], drawn[1], -drawn[0], drawn[3]
+
+    def label(self, layer, text, x, y):
+        self.parent.label(layer, text, -x, y)
+
+
+def generic_resistor(canvas, x, y, width, length):
+    """A vertical res_generic_po strip with the lower left of its poly at (x, y), its body marked on
+    66/13 and a row of poly contacts in each head. Returns the met1 plates of the lower and upper
+    heads."""
+    top = y + 2 * GENERIC_HEAD + length
+    canvas.box("poly", x, y, x + width, top)
+    canvas.box("poly.res", x, y + GENERIC_HEAD, x + width, top - GENERIC_HEAD)
+    plates = []
+    for row in (y + 0.1 + CUT / 2, top - 0.1 - CUT / 2):
+        cut_grid(canvas, "licon", x + 0.1, row - CUT / 2, x + width - 0.1, row + CUT / 2, LICON_SPACE)
+        canvas.box("npc", x - RES_NPC, row - CUT / 2 - NPC_ENCLOSE - 0.1, x + width + RES_NPC,
+                   row + CUT / 2 + NPC_ENCLOSE + 0.1)
+        canvas.box("li", x + 0.1 - LI_END, row - CUT / 2, x + width - 0.1 + LI_END, row + CUT / 2)
+        cut_grid(canvas, "mcon", x + 0.2, row - CUT / 2, x + width - 0.2, row + CUT / 2, MCON_SPACE)
+        plates.append(canvas.box("met1", x + 0.2 - MET1_END, row - CUT / 2 - MET1_SIDE,
+                                 x + width - 0.2 + MET1_END, row + CUT / 2 + MET1_SIDE))
+    return plates
+
+
+def mim_cap(canvas, x, y, port):
+    """A cap_mim_m3_1 of CAP_SIDE with the lower left of its capm at (x, y): the met3 bottom plate
+    0.2 um wider all round, and the top plate taken through a full via3 array to met4. Returns the
+    bottom plate."""
+    canvas.box("capm", x, y, x + CAP_SIDE, y + CAP_SIDE)
+    plate = canvas.box("met3", x - 0.2, y - 0.2, x + CAP_SIDE + 0.2, y + CAP_SIDE + 0.2)
+    count = int((CAP_SIDE - 2 * CAP_VIA3_EDGE + VIA2) // (2 * VIA2))
+    start = CAP_SIDE / 2 - (2 * count - 1) * VIA2 / 2
+    for i in range(count):
+        for j in range(count):
+            x1, y1 = x + start + 2 * i * VIA2, y + start + 2 * j * VIA2
+            canvas.box("via3", x1, y1, x1 + VIA2, y1 + VIA2)
+    span = (2 * count - 1) * VIA2
+    canvas.box("met4", x + start - 0.1, y + start - 0.1, x + start + span + 0.1, y + start + span + 0.1)
+    canvas.label("met4", port, x + CAP_SIDE / 2, y + CAP_SIDE / 2)
+    return plate
+
+
+def lying(box):
+    """A box drawn through Transposed, back in the canvas's own coordinates."""
+    return box[1], box[0], box[3], box[2]
+
+
+def draw_lo_divider(canvas):
+    side = Transposed(canvas)
+
+    # HEIGHTS
+    y_ibias = TAP_WIDTH + 0.34
+    y_tail = 1.9
+    y_tail_track = y_tail + TAIL_WIDTH + 0.5
+    y_clock_low = y_tail_track + 0.6
+    y_clock_high = y_clock_low + 0.6
+    y_clock = y_clock_high + 0.9
+    y_track = y_clock + CLOCK_WIDTH + 0.5
+    y_hold = y_track + 0.6
+    y_latch = y_hold + 0.6
+    rows = [y_latch + LATCH_WIDTH + 1.2 + k * BUS_PITCH for k in range(len(BUS))]
+    y_load = rows[-1] + 0.8
+    load_top = y_load + 2 * RES_HEAD + LOAD_SIZE[1]
+    y_vdd = load_top + 0.5
+    y_rct = y_vdd + 0.6 + 0.75
+    y_rb = y_rct + BIAS_SIZES["xrct"][0] + 0.6
+    y_ckd = y_rb + BIAS_SIZES["xrbp"][0] + 1.5
+    y_vss = y_ckd + mos_length(CLOCK_LENGTH, 1) + 0.7
+    y_cap = y_vss + TAP_WIDTH + 0.8
+    # Every strap crosses all four output rows, whichever it lands on, so an I net and a Q net carry
+    # the same length of strap.
+    bus = {net: y for net, y in zip(BUS, rows) if net != "VSS"}
+    bus_low, bus_high = min(bus.values()) - VIA_LANDING[1] / 2, max(bus.values()) + VIA_LANDING[1] / 2
+
+    # BODY TIES
+    # A tap rail along the bottom and another under the caps, joined by tap columns at both sides
+    tap(canvas, -SIDE - TAP_WIDTH / 2, 0, 2 * SIDE + TAP_WIDTH)
+    canvas.box("met1", -SIDE - TAP_WIDTH / 2, 0, SIDE + TAP_WIDTH / 2, TAP_WIDTH)
+    canvas.label("met1", "VSS", 0, TAP_WIDTH / 2)
+    tap(canvas, -SIDE - TAP_WIDTH / 2, y_vss, 2 * SIDE + TAP_WIDTH)
+    canvas.box("met1", -SIDE - TAP_WIDTH / 2, y_vss, SIDE + TAP_WIDTH / 2, y_vss + TAP_WIDTH)
+
+    # TAIL DIODE
+    # On the axis, gate contacted under its drain, in one nsdm with both tails
+    reach = TAIL_X + mos_length(TAIL_LENGTH, TAIL_FINGERS)
+    canvas.box("nsdm", -reach - IMPLANT_ENCLOSE, y_tail - IMPLANT_ENCLOSE, reach + IMPLANT_ENCLOSE,
+               y_tail + TAIL_WIDTH + IMPLANT_ENCLOSE)
+    columns, gates = fingers(canvas, -mos_length(TAIL_LENGTH, 1) / 2, y_tail, DIODE_WIDTH, TAIL_LENGTH, 1)
+    gate_bar(canvas, gates, y_tail, True, [columns[1]])
+    strap(canvas, columns[0], 0, y_tail + 1)
+    strap(canvas, columns[1], y_ibias, y_tail + 1)
+    canvas.via(columns[1], y_ibias)
+
+    for sign, nets in DIVIDER_HALVES:
+        half = canvas if sign > 0 else Mirrored(canvas)
+
+        # TAIL
+        # Sources down to the rail, gates to IBIAS under the row, drains up to the tail track
+        columns, gates = fingers(half, TAIL_X, y_tail, TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS)
+        tail_drains = columns[1::2]
+        gate_y = gate_bar(half, gates, y_tail, True, tail_drains)
+        for x in columns[::2]:
+            strap(half, x, 0, y_tail + 1)
+        for x in tail_drains:
+            strap(half, x, y_ibias, gate_y)
+            half.via(x, y_ibias)
+            strap(half, x, y_tail + TAIL_WIDTH - 1, y_tail_track)
+            half.via(x, y_tail_track)
+
+        # CLOCK PAIR
+        # Each unit's gates are contacted under its drain and taken to the high (A) or low (B)
+        # clock track. Sources go down to the tail track. A dummy's gate and outer column join its
+        # source, so it is shorted.
+        count = 2 * len(CLOCK_UNITS) + 2
+        columns, gates = fingers(half, LATCH_X - mos_length(CLOCK_LENGTH, count) / 2, y_clock,
+                                 CLOCK_WIDTH, CLOCK_LENGTH, count)
+        clock_sources = [columns[0]] + columns[1::2] + [columns[-1]]
+        gate_bar(half, gates[:1], y_clock, True, columns[:1])
+        gate_bar(half, gates[-1:], y_clock, True, columns[-1:])
+        # A source that lands next to a tail drain shares its via.
+        for x in clock_sources:
+            strap(half, x, y_tail_track, y_clock + 1)
+            near = [drain for drain in tail_drains if abs(drain - x) < 0.45]
+            if near:
+                half.box("met1", min(x, near[0]) - STRAP / 2, y_tail_track - VIA_LANDING[1] / 2,
+                         max(x, near[0]) + STRAP / 2, y_tail_track + VIA_LANDING[1] / 2)
+            else:
+                half.via(x, y_tail_track)
+        clock_drains = {"A": [], "B": []}
+        for k, kind in enumerate(CLOCK_UNITS):
+            drain = columns[2 * k + 2]
+            bar_y = gate_bar(half, gates[2 * k + 1:2 * k + 3], y_clock, True, [drain])
+            gate_track = y_clock_high if kind == "A" else y_clock_low
+            strap(half, drain, gate_track, bar_y)
+            half.via(drain, gate_track)
+            drain_track = y_track if kind == "A" else y_hold
+            strap(half, drain, y_clock + CLOCK_WIDTH - 1, drain_track)
+            half.via(drain, drain_track)
+            clock_drains[kind].append(drain)
+        reach = max(tail_drains + clock_sources) + 0.3
+        track(half, min(tail_drains + clock_sources) - 0.3, reach, y_tail_track)
+
+        # LATCH PAIRS
+        # Sources down to their track, gates contacted over the source and taken up to the bus
+        # beside the drains
+        sources = {"track": [], "hold": []}
+        for offset, source_right, drain, gate, source in LATCH_DEVICES:
+            columns, gates = fingers(half, LATCH_X + offset, y_latch, LATCH_WIDTH, LATCH_LENGTH, 1)
+            source_x, drain_x = (columns[1], columns[0]) if source_right else columns
+            if source == "track" and any(abs(source_x - x) < 0.6 for x in clock_drains["B"]):
+                raise ValueError(f"latch source at {source_x:.2f} um meets a B drain of the clock row")
+            gate_y = gate_bar(half, gates, y_latch + LATCH_WIDTH, False, [source_x])
+            source_y = y_track if source == "track" else y_hold
+            strap(half, source_x, source_y, y_latch + 1)
+            half.via(source_x, source_y)
+            sources[source].append(source_x)
+            strap(half, source_x, gate_y, bus_high)
+            half.via(source_x, bus[nets[gate]])
+            strap(half, drain_x, y_latch + LATCH_WIDTH - 1, bus_high)
+            half.via(drain_x, bus[nets[drain]])
+        # One implant over the row, since the devices stand closer than nsdm spacing
+        edge = LATCH_X + LATCH_DEVICES[-1][0] + mos_length(LATCH_LENGTH, 1)
+        half.box("nsdm", 2 * LATCH_X - edge - IMPLANT_ENCLOSE, y_latch - IMPLANT_ENCLOSE,
+                 edge + IMPLANT_ENCLOSE, y_latch + LATCH_WIDTH + IMPLANT_ENCLOSE)
+        half.box("lvtn", 2 * LATCH_X - edge - LVTN_ENCLOSE, y_latch - LVTN_ENCLOSE, edge + LVTN_ENCLOSE,
+                 y_latch + LATCH_WIDTH + LVTN_ENCLOSE)
+        for name, y in (("track", y_track), ("hold", y_hold)):
+            ends = clock_drains["A" if name == "track" else "B"] + sources[name]
+            track(half, min(ends) - 0.3, max(ends) + 0.3, y)
+
+        # LOADS
+        # xrmp and xrmn side by side between dummies, heads joined at the top by TOP, which runs
+        # down the outer dummy to the foot of the common resistor. Dummies are covered in met1.
+        width, length = LOAD_SIZE
+        load_p = LATCH_X - RES_SPACE / 2 - width
+        load_n = LATCH_X + RES_SPACE / 2
+        inner = load_p - RES_SPACE - DUMMY_WIDTH
+        outer = load_n + width + RES_SPACE
+        for x in (inner, outer):
+            low, high = resistor(half, x, y_load, DUMMY_WIDTH, length)
+            half.box("met1", low[0], low[1], low[2], high[3])
+        for x, net in ((load_p, nets["out_p"]), (load_n, nets["out_n"])):
+            low, high = resistor(half, x, y_load, width, length)
+            centre = x + width / 2
+            strap(half, centre, bus_low, low[1] + 0.3)
+            half.via(centre, bus[net])
+        top_plate = high
+        half.box("met1", inner, top_plate[1], outer + DUMMY_WIDTH, top_plate[3])
+        resistor_implants(half, inner, y_load, outer + DUMMY_WIDTH, load_top)
+        common = outer + DUMMY_WIDTH + COMMON_GAP
+        low, high = generic_resistor(half, common, y_load, *COMMON_SIZE)
+        half.box("met1", outer + DUMMY_WIDTH - 0.3, low[1], low[0] + 0.3, low[3])
+        strap(half, common + COMMON_SIZE[0] / 2, high[1], y_vdd + 0.3)
+
+        # CLOCK RISER
+        half.box("met3", RISER_X - 0.25, y_clock_high - VIA2_LANDING / 2, RISER_X + 0.25, y_cap)
+        via2(half, RISER_X, y_clock_high)
+
+        # TAP COLUMNS
+        # A tap column between the axis and the clock and latch rows keeps them within 15 um of a
+        # tap (LU.2); it reaches VSS through the lowest bus shield.
+        inner_tap = LATCH_X - mos_length(CLOCK_LENGTH, count) / 2 - 1.3
+        half.box("tap", inner_tap - TAP_WIDTH / 2, y_clock - 0.6, inner_tap + TAP_WIDTH / 2, y_latch + LATCH_WIDTH)
+        implant(half, inner_tap - TAP_WIDTH / 2, y_clock - 0.6, inner_tap + TAP_WIDTH / 2, y_latch + LATCH_WIDTH, True)
+        half.stack(inner_tap, y_clock - 0.6, y_latch + LATCH_WIDTH)
+        strap(half, inner_tap, y_clock, rows[0], TAP_WIDTH)
+        half.via(inner_tap, rows[0])
+        tap_column(half, SIDE, 0, y_vss - 0.3)
+        implant(half, SIDE - TAP_WIDTH / 2, y_vss - 0.3, SIDE + TAP_WIDTH / 2, y_vss, True)
+        strap(half, SIDE, 0, y_vss + TAP_WIDTH, TAP_WIDTH)
+        for net, y in zip(BUS, rows):
+            if net == "VSS":
+                half.via(SIDE, y)
+
+    # IBIAS
+    reach = TAIL_X + mos_length(TAIL_LENGTH, TAIL_FINGERS) - 0.1
+    track(canvas, -reach, reach, y_ibias)
+    canvas.label("met2", "IBIAS", -reach + 0.3, y_ibias)
+
+    # CLOCK TRACKS
+    # Each track carries the tracking side's clock on one side of the axis and the hold side's on
+    # the other, and the two swap at the axis, so CKP and CKN have the same length and load.
+    clock_nets = {(-1, "high"): "CKP", (-1, "low"): "CKN", (1, "high"): "CKN", (1, "low"): "CKP"}
+    swap_or_join(canvas, 0, y_clock_high, y_clock_low, clock_nets,
+                 {"high": RISER_X + 0.5, "low": RISER_X + 0.5})
+
+    # OUTPUT BUS
+    for net, y in zip(BUS, rows):
+        if net == "VSS":
+            track(canvas, -SIDE, SIDE, y)
+            continue
+        track(canvas, -BUS_REACH, BUS_REACH, y)
+        canvas.label("met2", net, (-1 if net.startswith("I") else 1) * (BUS_REACH - 0.3), y)
+
+    # SUPPLY
+    canvas.box("met1", -SIDE + 0.6, y_vdd, SIDE - 0.6, y_vdd + 0.6)
+    canvas.label("met1", "VDD", 0, y_vdd + 0.3)
+
+    # CLOCK BIAS
+    # Lying strips: xrct from VDD to CKB, then xrbp and xrbn from CKB at the axis out to the cap
+    # plates, then the clock diode and xrcs under the upper tap rail.
+    width, length = BIAS_SIZES["xrct"]
+    total = 2 * RES_HEAD + length
+    supply, bias = (lying(plate) for plate in resistor(side, y_rct, -total / 2, width, length))
+    strap(canvas, (supply[0] + supply[2]) / 2, y_vdd + 0.3, supply[3])
+
+    width, length = BIAS_SIZES["xrbp"]
+    total = 2 * RES_HEAD + length
+    start = CAP_GAP / 2 - 0.4
+    plates = [lying(plate) for plate in resistor(side, y_rb, -start - total, width, length)]
+    plates += [lying(plate) for plate in resistor(side, y_rb, start, width, length)]
+    resistor_implants(side, y_rct, -start - total, y_rb + width, start + total)
+    clock_foot, ckb_left, ckb_right, clock_foot_right = plates
+    canvas.box("met1", ckb_left[0], ckb_left[1], ckb_right[2], ckb_left[3])
+    ckb_y = (ckb_left[1] + ckb_left[3]) / 2
+    ckb_x = start + 1.0
+    bias_x, bias_y = (bias[0] + bias[2]) / 2, (bias[1] + bias[3]) / 2
+    canvas.via(bias_x, bias_y)
+    canvas.via(ckb_x, ckb_y)
+    canvas.box("met2", ckb_x - TRACK / 2, bias_y - TRACK / 2, bias_x, bias_y + TRACK / 2)
+    canvas.box("met2", ckb_x - TRACK / 2, bias_y - TRACK / 2, ckb_x + TRACK / 2, ckb_y)
+    for plate in (clock_foot, clock_foot_right):
+        x, y = (plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2
+        canvas.via(x, y)
+        canvas.box("met2", x - TRACK / 2, y, x + TRACK / 2, y + 0.7)
+        via2(canvas, x, y + 0.7)
+        canvas.box("met3", x - 0.25, y + 0.7 - VIA2_LANDING / 2, x + 0.25, y_cap)
+
+    # Clock diode on its side, gate contacted at its left end beside the drain row
+    left = start + 1.9
+    columns, gates = fingers(side, y_ckd, left, CKD_WIDTH, CLOCK_LENGTH, 1)
+    drain_y, source_y = columns
+    gate_bar(side, gates, left, True, [drain_y])
+    gate_x = left - GATE_PAD_GAP - PAD_HIGH / 2
+    canvas.box("met1", gate_x, drain_y - STRAP / 2, left + 0.5, drain_y + STRAP / 2)
+    canvas.box("met1", gate_x - STRAP / 2, ckb_y, gate_x + STRAP / 2, drain_y)
+    width, length = BIAS_SIZES["xrcs"]
+    total = 2 * RES_HEAD + length
+    x0 = left + CKD_WIDTH + 1.0
+    foot, head = (lying(plate) for plate in resistor(side, source_y - width / 2, x0, width, length))
+    # rpm stretched across the strip to its minimum width
+    canvas.box("rpm", x0 - RES_RPM, source_y - RPM_WIDTH / 2, x0 + total + RES_RPM, source_y + RPM_WIDTH / 2)
+    canvas.box("psdm", x0 - RES_PSDM, source_y - width / 2 - RES_PSDM, x0 + total + RES_PSDM,
+               source_y + width / 2 + RES_PSDM)
+    canvas.box("met1", left + CKD_WIDTH - 0.5, source_y - STRAP / 2, foot[0] + 0.3, source_y + STRAP / 2)
+    strap(canvas, (head[0] + head[2]) / 2, head[1], y_vss + TAP_WIDTH / 2)
+
+    # COUPLING CAPS
+    for sign, nets in DIVIDER_HALVES:
+        x = CAP_GAP / 2 if sign > 0 else -CAP_GAP / 2 - CAP_SIDE
+        mim_cap(canvas, x, y_cap, nets["cap"])
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
@@ -836,7 +1187,7 @@ def main():
         layout.write(os.path.join(out, f"{name}.gds"))
 
 
-CELLS = {"mixer_core": draw_mixer_core, "dac_array": draw_dac_array}
+CELLS = {"mixer_core": draw_mixer_core, "dac_array": draw_dac_array, "lo_divider": draw_lo_divider}
 
 if __name__ == "__main__":
     main()

@@ -6,10 +6,11 @@ import klayout.lay as lay
 # PNG views of the drawn cells, in the kit's layer colours.
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
                           "libs.tech", "klayout", "tech", "sky130A.lyp")
-WIDTH = 900
+# Pixels across each view; the divider's is small because its caps make the cell tall
+WIDTHS = {"mixer_core": 900, "dac_array": 900, "lo_divider": 600}
 
 
-def picture(gds, png):
+def picture(gds, png, width):
     if not os.path.isfile(gds):
         raise SystemExit(f"picture: no layout {gds}")
     view = lay.LayoutView()
@@ -20,16 +21,16 @@ def picture(gds, png):
         view.load_layer_props(PROPERTIES)
     view.max_hier()
     box = view.active_cellview().cell.dbbox()
-    height = int(WIDTH * box.height() / box.width())
+    height = int(width * box.height() / box.width())
     view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
-    view.save_image(png, WIDTH, height)
+    view.save_image(png, width, height)
 
 
 def main():
     gds_folder, png_folder = sys.argv[1], sys.argv[2]
     os.makedirs(png_folder, exist_ok=True)
-    for cell in ("mixer_core", "dac_array"):
-        picture(os.path.join(gds_folder, f"{cell}.gds"), os.path.join(png_folder, f"{cell}.png"))
+    for cell, width in WIDTHS.items():
+        picture(os.path.join(gds_folder, f"{cell}.gds"), os.path.join(png_folder, f"{cell}.png"), width)
 
 
 if __name__ == "__main__":

@@ -7,5 +7,5 @@ cd "$(dirname "$0")/.."
 
 make -s test-sar
 python3 -m unittest discover -s tests -p 'test_*.py'
-python3 layout/centroid.py build/gds/dac_array.gds build/gds/mixer_core.gds
+python3 layout/centroid.py build/gds/dac_array.gds build/gds/mixer_core.gds build/gds/lo_divider.gds
 python3 tests/review_figures.py

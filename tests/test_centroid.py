@@ -11,7 +11,10 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 import centroid  # noqa: E402
 import draw  # noqa: E402
 
-DRAWINGS = {"dac_array": draw.draw_dac_array, "mixer_core": draw.draw_mixer_core}
+DRAWINGS = {"dac_array": draw.draw_dac_array, "mixer_core": draw.draw_mixer_core,
+            "lo_divider": draw.draw_lo_divider}
+CASES = os.path.join(ROOT, "tests", "cases")
+OFF_CENTROID = "AAAAABBABBBB"
 
 
 def drawn(folder, cell, **placement):
@@ -121,6 +124,78 @@ class MixerCentroidTest(FolderTest):
         self.assertTrue(failed(failures, "bias units", "reference diode", "Gm units"), failures)
 
 
+class DividerCentroidTest(FolderTest):
+    def test_drawn_divider_passes(self):
+        rows, failures = centroid.check(drawn(self.folder.name, "lo_divider"))
+        self.assertEqual(failures, [])
+        for name in ("CKP", "CKN"):
+            row = [row for row in rows if row.startswith(f"{name}:")][0]
+            self.assertIn(f"{centroid.CLOCK_FINGERS} fingers, centroid offset (+0.000, +0.000)", row)
+        latches = [row for row in rows if row.startswith("latches:")][0]
+        self.assertIn("98 of 98 devices", latches)
+        self.assertIn("master on the left", latches)
+
+    def test_clock_pair_off_centroid_fails(self):
+        # Units 4 and 7 stay A, since the tracking sources land over them.
+        path = drawn(self.folder.name, "lo_divider", CLOCK_UNITS=OFF_CENTROID)
+        rows, failures = centroid.check(path)
+        self.assertTrue(failed(failures, "CKP", "CKN"), failures)
+        self.assertEqual(len(failures), 2, failures)
+        # Units count from the axis outward. The master's A units average unit 17/6 against the
+        # row's 5.5, so they sit 8/3 units right of the master's centre, and the slave's B units,
+        # which CKP drives too, 8/3 units right of the slave's.
+        unit = 2 * (draw.CLOCK_LENGTH + draw.SD_MID)
+        for name, sign in (("CKP", 1), ("CKN", -1)):
+            row = [row for row in rows if row.startswith(f"{name}:")][0]
+            self.assertIn(f"({sign * 8 / 3 * unit:+.3f}, +0.000)", row)
+
+    def test_slave_outputs_swapped_fail_the_mirror(self):
+        slave, master = draw.DIVIDER_HALVES
+        swapped_slave = (slave[0], {**slave[1], "out_p": "QN", "out_n": "QP"})
+        path = drawn(self.folder.name, "lo_divider", DIVIDER_HALVES=(swapped_slave, master))
+        _, failures = centroid.check(path)
+        self.assertTrue(failures)
+        self.assertTrue(all(failure.startswith("latches:") for failure in failures), failures)
+
+    def test_missing_cap_label_fails(self):
+        path = drawn(self.folder.name, "lo_divider")
+        layout = db.Layout()
+        layout.read(path)
+        layout.clear_layer(layout.layer(71, 5))
+        layout.write(path)
+        with self.assertRaises(centroid.CentroidError):
+            centroid.check(path)
+
+
+class MirrorTest(unittest.TestCase):
+    # A master device left of the axis, as xmtp: drain IN, gate QN, source on an unnamed net
+    MASTER = ("NMOS", -5.0, 1.0, (10.0, 0.15), ("QN", ("$1", "IN")))
+
+    def test_twin_on_mapped_nets_matches(self):
+        twin = ("NMOS", 5.0, 1.0, (10.0, 0.15), ("IP", ("$7", "QN")))
+        self.assertEqual(centroid.unmatched([self.MASTER, twin], 0.0, centroid.MIRROR_NETS), [])
+
+    def test_twin_on_unmapped_nets_fails(self):
+        twin = ("NMOS", 5.0, 1.0, (10.0, 0.15), ("IN", ("$7", "QN")))
+        self.assertEqual(len(centroid.unmatched([self.MASTER, twin], 0.0, centroid.MIRROR_NETS)), 2)
+        # Read with the master on the right, the same pair fails too.
+        self.assertEqual(len(centroid.unmatched([self.MASTER, twin], 0.0, {})), 2)
+
+    def test_twin_off_its_place_fails(self):
+        for x, y in ((5.02, 1.0), (5.0, 0.98), (-5.0, 1.0)):
+            twin = ("NMOS", x, y, (10.0, 0.15), ("IP", ("$7", "QN")))
+            self.assertEqual(len(centroid.unmatched([self.MASTER, twin], 0.0, centroid.MIRROR_NETS)), 2, (x, y))
+
+    def test_twin_of_another_size_fails(self):
+        twin = ("NMOS", 5.0, 1.0, (8.0, 0.15), ("IP", ("$7", "QN")))
+        self.assertEqual(len(centroid.unmatched([self.MASTER, twin], 0.0, centroid.MIRROR_NETS)), 2)
+
+    def test_axis_is_the_cells(self):
+        twin = ("NMOS", 7.0, 1.0, (10.0, 0.15), ("IP", ("$7", "QN")))
+        self.assertEqual(centroid.unmatched([self.MASTER, twin], 1.0, centroid.MIRROR_NETS), [])
+        self.assertEqual(len(centroid.unmatched([self.MASTER, twin], 0.0, centroid.MIRROR_NETS)), 2)
+
+
 class InputTest(FolderTest):
     def test_missing_file_fails(self):
         with self.assertRaises(centroid.CentroidError):
@@ -132,6 +207,11 @@ class InputTest(FolderTest):
             handle.write(b"\x00\x06\x00\x02\x00\x05garbled layout")
         with self.assertRaises(centroid.CentroidError):
             centroid.check(path)
+
+    def test_garbled_case_fails(self):
+        for name in ("centroid_garbled.gds", "centroid_truncated.gds"):
+            with self.assertRaises(centroid.CentroidError, msg=name):
+                centroid.check(os.path.join(CASES, name))
 
     def test_unknown_cell_fails(self):
         layout = db.Layout()
@@ -145,6 +225,12 @@ class InputTest(FolderTest):
         good = drawn(self.folder.name, "mixer_core")
         self.assertEqual(centroid.main([good]), 0)
         self.assertEqual(centroid.main([good, os.path.join(self.folder.name, "absent.gds")]), 1)
+
+    def test_command_line_fails_on_an_off_centroid_divider(self):
+        good = drawn(self.folder.name, "lo_divider")
+        self.assertEqual(centroid.main([good]), 0)
+        bad = drawn(tempfile.mkdtemp(dir=self.folder.name), "lo_divider", CLOCK_UNITS=OFF_CENTROID)
+        self.assertEqual(centroid.main([good, bad]), 1)
 
 
 # STRESS DECK

@@ -295,3 +295,28 @@ cascade adds the stages' products in phase: -18.60, -19.53 and -16.98 dBm at tt,
 ff_hot in the release 4 run (commit e858a70, after the noise fix of the BB amp), so the model
 misses the least at ss_cold by 1.5 dB. At tt the whole channel on transistors gives -16.7 dBm
 (`make two-tone`), 1.9 dB above the model.
+
+## Release 5: LO divider layout
+
+- **Quadrature error 0.26 deg at tt on the first extracted drawing**, against 0.008 deg on the
+  schematic (lo_divider_core bench). Each strap from the latch rows stopped at its own row of the
+  output bus, and the Q rows lay 1.8 um further from the latch rows than the I rows. Every output
+  net has four straps from below and one from above, so the Q nets carried about 5 um more met1, and
+  their straps ran side by side for longer (QN to QP 4.89 fF against 4.25 fF for IN to IP, and 0.9 fF
+  more in all). Fix: every strap crosses all four output rows, whichever row it lands on. The four
+  nets now extract within 0.2 fF of each other, and the error is 0.007 to 0.011 deg over the
+  corners. The row is judged with parasitics "c". A run of the same configuration with "rc", made
+  once from a scratch copy, gave 0.18 to 0.21 deg, and 0.11 to 0.13 deg for the same cell mirrored in
+  x, so about 0.07 deg of the RC figure follows the drawing's orientation in Magic's resistance
+  extraction.
+- **LU.2 (Magic)** on the latch rows and the inner half of the clock rows, which lay more than 15 um
+  from a p-tap. Magic's full rules do check this distance. Fix: a tap column between the axis and
+  each latch's clock and latch rows, tied to VSS through the lowest bus shield.
+- **Vias closer than via.2 on the tail track**, where clock sources met tail drains. The tail drains
+  (2.56 um pitch) and the clock sources (0.86 um pitch) can't all clear each other. Fix: a clock
+  source less than 0.45 um from a tail drain joins that drain's via on met1.
+- **rpm.1a, nsdm.1 and psdm.1 (KLayout).** The rpm of a lying 0.35 um strip was 0.75 um wide, the
+  latch devices and the tail diode stood closer than nsdm spacing to their neighbours, and the side
+  tap columns stopped 0.3 um under the upper tap rail. Fix: one rpm over xrct, xrbp and xrbn, a
+  1.27 um rpm over xrcs, one nsdm over each latch row and over the tail row, and psdm bridging each
+  column to the rail.
