@@ -254,8 +254,8 @@ segment through the switch that its node reaches, and fails unless every segment
 within 0.01 um of the array's centre (the LSB within one place). It checks the mixer core's quads,
 load row and Gm row the same way. CI runs it on both drawn cells. A p-tap column beside the switch
 pairs, beyond the OUTN line, ties the switch bodies to VSS, so every point of a switch diffusion
-lies within 1.95 um of a tap. Neither DRC deck runs a latch-up rule, so that distance is not
-checked by a tool.
+lies within 1.95 um of a tap. Magic's full rule deck checks tap distance (LU.2, 15 um) and
+passes on the array.
 
 The pictures are made by `make pictures` (`layout/picture.py`) from the GDS that `make gds` draws.
 

@@ -175,8 +175,9 @@ Figures are from `signoff sim` runs of the named bench at the named corner.
 - **DAC switch column without a tap of its own.** The switch bodies reached VSS only through the
   array's tap rails, which end 7.5 um to the left of the switch diffusion. Fix: a p-tap column
   beside the switches, beyond the OUTN line, tied to six of the rails by met2 links. Every point of
-  a switch diffusion now lies within 1.95 um of that tap (0.8 um at the near edge). Neither deck
-  runs a latch-up rule, so this distance is not checked. The cell is still 113.7 x 66.1 um.
+  a switch diffusion now lies within 1.95 um of that tap (0.8 um at the near edge). The cell is
+  still 113.7 x 66.1 um. This note once said that neither deck runs a latch-up rule; Magic's full
+  deck does check tap distance (LU.2, 15 um), as the divider's drawing showed, and the array passes.
 - **Mixer switch gates contacted at the outer end only, gate resistance not simulated.** Contacts at
   the inner ends do not fit. The 2 um between the quad halves carries OUTP and OUTN on met2 with
   their met3 crossover, the met1 drain stubs leave no room for a contact's met1 at either gate end,
