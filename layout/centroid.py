@@ -35,14 +35,14 @@ REPLICA_STRIPS = 3
 REPLICA_PLACES = 0.5
 
 # LO DIVIDER
-# The clock pair's fingers are the nfets of L = 0.15 um and W = 8 um, dummies included. CKP and CKN
+# The clock pair's fingers are the nfets of L = 0.3 um and W = 16 um, dummies included. CKP and CKN
 # are the bottom plates of the caps whose top plates carry INP and INN. Each clock net's fingers are
 # held to the middle of the pair's places. The latches are mirror images when every device on a
 # latch net (or IBIAS) has a twin of its size at its reflection through the cell's axis, on the
 # mirrored nets. The slave's outputs follow the master's by a quarter period, so the master's I
 # nets map to Q and its Q nets to the opposite I.
-CLOCK_LENGTH = 0.15
-CLOCK_WIDTH = 8.0
+CLOCK_LENGTH = 0.3
+CLOCK_WIDTH = 16.0
 CLOCK_FINGERS = 24
 MIRROR_NETS = {"IP": "QP", "IN": "QN", "QP": "IN", "QN": "IP", "CKP": "CKN", "CKN": "CKP"}
 LATCH_NETS = {"IBIAS", "CKP", "CKN", "IP", "IN", "QP", "QN"}
@@ -68,7 +68,8 @@ def read(path):
 
 
 def extract(layout, top, path):
-    """MOS devices and poly resistors with their nets, wired from diffusion up to met3."""
+    """MOS devices and poly and n-diffusion resistors with their nets, wired from diffusion up to
+    met3."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def layer(number, datatype, name):
@@ -77,6 +78,7 @@ def extract(layout, top, path):
     diff = layer(65, 20, "diff")
     poly = layer(66, 20, "poly")
     marker = layer(66, 13, "poly_res")
+    diff_marker = layer(65, 13, "diff_res")
     nsdm = layer(93, 44, "nsdm")
     licon = layer(66, 44, "licon")
     li = layer(67, 20, "li")
@@ -92,12 +94,15 @@ def extract(layout, top, path):
     wire = poly - marker
     body = poly & marker
     gate = wire & diff & nsdm
-    source_drain = (diff - wire) & nsdm
-    for region, name in ((wire, "wire"), (body, "body"), (gate, "gate"), (source_drain, "source_drain")):
+    diff_body = (diff & diff_marker) - wire
+    source_drain = (diff - wire - diff_marker) & nsdm
+    for region, name in ((wire, "wire"), (body, "body"), (gate, "gate"), (source_drain, "source_drain"),
+                         (diff_body, "diff_body")):
         l2n.register(region, name)
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": source_drain, "G": gate, "P": wire})
     # A sheet resistance of one, so R counts squares
     l2n.extract_devices(db.DeviceExtractorResistor("RES", 1.0), {"R": body, "C": wire})
+    l2n.extract_devices(db.DeviceExtractorResistor("RESND", 1.0), {"R": diff_body, "C": source_drain})
 
     conductors = (source_drain, wire, licon, li, mcon, met1, via, met2, via2, met3)
     for conductor in conductors:

@@ -9,6 +9,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "poly.res": (66, 13),
+    "diff.res": (65, 13),
     "lvtn": (125, 44),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5), "met4.label": (71, 5),
@@ -828,15 +829,17 @@ def draw_dac_array(canvas):
 # LO DIVIDER
 # The slave latch (Q) is drawn right of the axis and the master (I) as its mirror image, so the two
 # latches are the same devices and wiring. The tail diode, the clock bias, the output bus and the
-# coupling caps are drawn about the axis.
-TAIL_WIDTH, TAIL_LENGTH = 10.0, 1.0      # 18 fingers for each 180/1 tail, in its W bin
-TAIL_FINGERS = 18
+# coupling caps are drawn about the axis, and each latch's decoupling caps beside it.
+# Tails: 48 units of the diode's 4/1
+TAIL_WIDTH, TAIL_LENGTH = 4.0, 1.0
+TAIL_FINGERS = 16                        # a row
+TAIL_ROWS = 3
+TAIL_PITCH = 5.0
 TAIL_X = 1.1                             # tail diffusion from the axis
-DIODE_WIDTH = 4.0
-# Fingers of 8 um keep the kit's W bin (7 um and up) of the schematic's 96/0.15. Each unit is two
+# Fingers of 16 um keep the kit's W bin (7 um and up) of the schematic's 192/0.3. Each unit is two
 # fingers around a drain: A on the tracking side (xcmt, xcst), B on the hold side (xcmh, xcsh).
 # The row has a dummy at each end.
-CLOCK_WIDTH, CLOCK_LENGTH = 8.0, 0.15
+CLOCK_WIDTH, CLOCK_LENGTH = 16.0, 0.3
 CLOCK_UNITS = "ABBAABBAABBA"
 LATCH_WIDTH, LATCH_LENGTH = 10.0, 0.15
 LATCH_X = 12.0                           # centre of each latch's rows from the axis
@@ -844,16 +847,16 @@ LATCH_X = 12.0                           # centre of each latch's rows from the 
 # right, drain and gate by role, and the track under the source. The tracking sources sit over
 # A drains of the clock row, clear of the B drains that climb past their track.
 LATCH_DEVICES = (
-    (-3.085, True, "out_n", "out_p", "hold"),
-    (-1.865, True, "out_n", "in_n", "track"),
-    (1.145, False, "out_p", "in_p", "track"),
-    (2.365, False, "out_p", "out_n", "hold"),
+    (-3.535, True, "out_n", "out_p", "hold"),
+    (-2.315, True, "out_n", "in_n", "track"),
+    (1.595, False, "out_p", "in_p", "track"),
+    (2.815, False, "out_p", "out_n", "hold"),
 )
 LOAD_SIZE = (8.55, 14.5)                 # xrmp, xrmn, xrsp, xrsn
-COMMON_SIZE = (5.0, 13.8)                # xrmc, xrsc
-COMMON_GAP = 1.0                         # generic poly clear of the load row's rpm
+COMMON_SIZE = (5.0, 5.88)                # xrmc, xrsc, n-diffusion
+COMMON_GAP = 1.0                         # clear of the load row's rpm
 DUMMY_WIDTH = 1.41
-RISER_X = 19.0                           # met3 from each cap's bottom plate to the clock tracks
+RISER_X = 19.0                           # met3 from each coupling cap's bottom plate to the clock tracks
 SIDE = 29.6                              # p-tap columns at both sides
 BUS_PITCH = 0.6
 BUS_REACH = 17.0
@@ -864,13 +867,15 @@ DIVIDER_HALVES = (
     (1, {"out_p": "QP", "out_n": "QN", "in_p": "IN", "in_n": "IP", "cap": "INN"}),
     (-1, {"out_p": "IP", "out_n": "IN", "in_p": "QP", "in_n": "QN", "cap": "INP"}),
 )
-BIAS_SIZES = {"xrct": (0.35, 40.0), "xrbp": (0.69, 20.0), "xrcs": (0.35, 14.0)}
-CKD_WIDTH = 4.0                          # xckd, 4/0.15
+BIAS_SIZES = {"xrct": (0.35, 40.0), "xrbp": (0.69, 5.0), "xrcs": (0.35, 14.0)}
+CKD_WIDTH, CKD_LENGTH = 8.0, 0.3        # xckd
 CAP_SIDE = 24.0
-CAP_GAP = 2.0                            # between the two capm plates
+CAP_GAP = 2.0                            # between capm plates
+CAP_PITCH = CAP_SIDE + CAP_GAP
+DECAP_X = 27.0                           # xctm and xcts from the axis, over the side tap column
 CAP_VIA3_EDGE = 0.3                      # via3 array inside capm
 RPM_WIDTH = 1.27
-GENERIC_HEAD = 0.85                      # poly contacts 0.48 or more from the body (Magic's mrp1 spacing)
+ND_HEAD = 0.6                            # contacts 0.37 from the body, as the kit draws them
 
 
 class Mirrored(Canvas):
@@ -888,26 +893,25 @@ class Mirrored(Canvas):
         self.parent.label(layer, text, -x, y)
 
 
-def generic_resistor(canvas, x, y, width, length):
-    """A vertical res_generic_po strip with the lower left of its poly at (x, y), its body marked on
-    66/13 and a row of poly contacts in each head. Returns the met1 plates of the lower and upper
-    heads."""
-    top = y + 2 * GENERIC_HEAD + length
-    canvas.box("poly", x, y, x + width, top)
-    canvas.box("poly.res", x, y + GENERIC_HEAD, x + width, top - GENERIC_HEAD)
+def diffusion_resistor(canvas, x, y, width, length):
+    """A vertical res_generic_nd strip with the lower left of its diffusion at (x, y), its body
+    marked on 65/13 and a row of contacts in each head. Returns the met1 plates of the lower and
+    upper heads."""
+    top = y + 2 * ND_HEAD + length
+    canvas.box("diff", x, y, x + width, top)
+    canvas.box("diff.res", x, y + ND_HEAD, x + width, top - ND_HEAD)
+    implant(canvas, x, y, x + width, top, False)
     plates = []
-    for row in (y + 0.1 + CUT / 2, top - 0.1 - CUT / 2):
-        cut_grid(canvas, "licon", x + 0.1, row - CUT / 2, x + width - 0.1, row + CUT / 2, LICON_SPACE)
-        canvas.box("npc", x - RES_NPC, row - CUT / 2 - NPC_ENCLOSE - 0.1, x + width + RES_NPC,
-                   row + CUT / 2 + NPC_ENCLOSE + 0.1)
-        canvas.box("li", x + 0.1 - LI_END, row - CUT / 2, x + width - 0.1 + LI_END, row + CUT / 2)
+    for row in (y + DIFF_ENCLOSE_END + CUT / 2, top - DIFF_ENCLOSE_END - CUT / 2):
+        cut_grid(canvas, "licon", x + 0.04, row - CUT / 2, x + width - 0.04, row + CUT / 2, LICON_SPACE)
+        canvas.box("li", x + 0.1, row - CUT / 2, x + width - 0.1, row + CUT / 2)
         cut_grid(canvas, "mcon", x + 0.2, row - CUT / 2, x + width - 0.2, row + CUT / 2, MCON_SPACE)
         plates.append(canvas.box("met1", x + 0.2 - MET1_END, row - CUT / 2 - MET1_SIDE,
                                  x + width - 0.2 + MET1_END, row + CUT / 2 + MET1_SIDE))
     return plates
 
 
-def mim_cap(canvas, x, y, port):
+def mim_cap(canvas, x, y, port=None):
     """A cap_mim_m3_1 of CAP_SIDE with the lower left of its capm at (x, y): the met3 bottom plate
     0.2 um wider all round, and the top plate taken through a full via3 array to met4. Returns the
     bottom plate."""
@@ -921,8 +925,32 @@ def mim_cap(canvas, x, y, port):
             canvas.box("via3", x1, y1, x1 + VIA2, y1 + VIA2)
     span = (2 * count - 1) * VIA2
     canvas.box("met4", x + start - 0.1, y + start - 0.1, x + start + span + 0.1, y + start + span + 0.1)
-    canvas.label("met4", port, x + CAP_SIDE / 2, y + CAP_SIDE / 2)
+    if port:
+        canvas.label("met4", port, x + CAP_SIDE / 2, y + CAP_SIDE / 2)
     return plate
+
+
+def cap_block(canvas, x, y, columns, rows, port=None):
+    """columns by rows caps from (x, y) on one met3 bottom plate, their met4 joined. Only the lower
+    left unit carries a port label, so a unit left off the top plate shows in LVS. Returns the
+    bottom plate."""
+    plates = [mim_cap(canvas, x + i * CAP_PITCH, y + j * CAP_PITCH, port if i == j == 0 else None)
+              for i in range(columns) for j in range(rows)]
+    edge = CAP_SIDE / 2 - 0.2
+    centre = CAP_SIDE / 2
+    canvas.box("met4", x + centre - edge, y + centre - edge, x + (columns - 1) * CAP_PITCH + centre + edge,
+               y + (rows - 1) * CAP_PITCH + centre + edge)
+    return canvas.box("met3", plates[0][0], plates[0][1], plates[-1][2], plates[-1][3])
+
+
+def supply_stack(canvas, xc, yc):
+    """met1 up to met4, each via a step above the last."""
+    canvas.via(xc, yc)
+    canvas.box("met2", xc - VIA2_LANDING / 2, yc, xc + VIA2_LANDING / 2, yc + 0.5)
+    via2(canvas, xc, yc + 0.5)
+    canvas.box("met3", xc - 0.2, yc + 0.3, xc + 0.2, yc + 1.2)
+    canvas.box("via3", xc - VIA2 / 2, yc + 1.0 - VIA2 / 2, xc + VIA2 / 2, yc + 1.0 + VIA2 / 2)
+    return canvas.box("met4", xc - 0.2, yc + 0.8, xc + 0.2, yc + 1.2)
 
 
 def lying(box):
@@ -936,7 +964,8 @@ def draw_lo_divider(canvas):
     # HEIGHTS
     y_ibias = TAP_WIDTH + 0.34
     y_tail = 1.9
-    y_tail_track = y_tail + TAIL_WIDTH + 0.5
+    tail_rows = [y_tail + k * TAIL_PITCH for k in range(TAIL_ROWS)]
+    y_tail_track = tail_rows[-1] + TAIL_WIDTH + 0.5
     y_clock_low = y_tail_track + 0.6
     y_clock_high = y_clock_low + 0.6
     y_clock = y_clock_high + 0.9
@@ -950,7 +979,7 @@ def draw_lo_divider(canvas):
     y_rct = y_vdd + 0.6 + 0.75
     y_rb = y_rct + BIAS_SIZES["xrct"][0] + 0.6
     y_ckd = y_rb + BIAS_SIZES["xrbp"][0] + 1.5
-    y_vss = y_ckd + mos_length(CLOCK_LENGTH, 1) + 0.7
+    y_vss = y_ckd + mos_length(CKD_LENGTH, 1) + 0.7
     y_cap = y_vss + TAP_WIDTH + 0.8
     # Every strap crosses all four output rows, whichever it lands on, so an I net and a Q net carry
     # the same length of strap.
@@ -966,31 +995,34 @@ def draw_lo_divider(canvas):
     canvas.box("met1", -SIDE - TAP_WIDTH / 2, y_vss, SIDE + TAP_WIDTH / 2, y_vss + TAP_WIDTH)
 
     # TAIL DIODE
-    # On the axis, gate contacted under its drain, in one nsdm with both tails
+    # On the axis in the middle row, gate contacted under its drain, in one nsdm with both tails
     reach = TAIL_X + mos_length(TAIL_LENGTH, TAIL_FINGERS)
+    tail_gate = reach + 0.3              # the tail rows' gate contacts, past their outer ends
     canvas.box("nsdm", -reach - IMPLANT_ENCLOSE, y_tail - IMPLANT_ENCLOSE, reach + IMPLANT_ENCLOSE,
-               y_tail + TAIL_WIDTH + IMPLANT_ENCLOSE)
-    columns, gates = fingers(canvas, -mos_length(TAIL_LENGTH, 1) / 2, y_tail, DIODE_WIDTH, TAIL_LENGTH, 1)
-    gate_bar(canvas, gates, y_tail, True, [columns[1]])
-    strap(canvas, columns[0], 0, y_tail + 1)
-    strap(canvas, columns[1], y_ibias, y_tail + 1)
+               tail_rows[-1] + TAIL_WIDTH + IMPLANT_ENCLOSE)
+    y_diode = tail_rows[TAIL_ROWS // 2]
+    columns, gates = fingers(canvas, -mos_length(TAIL_LENGTH, 1) / 2, y_diode, TAIL_WIDTH, TAIL_LENGTH, 1)
+    gate_bar(canvas, gates, y_diode, True, [columns[1]])
+    strap(canvas, columns[0], 0, y_diode + 1)
+    strap(canvas, columns[1], y_ibias, y_diode + 1)
     canvas.via(columns[1], y_ibias)
 
     for sign, nets in DIVIDER_HALVES:
         half = canvas if sign > 0 else Mirrored(canvas)
 
         # TAIL
-        # Sources down to the rail, gates to IBIAS under the row, drains up to the tail track
-        columns, gates = fingers(half, TAIL_X, y_tail, TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS)
+        # Straps shared by all rows; gates contacted past the outer end
+        for y in tail_rows:
+            columns, gates = fingers(half, TAIL_X, y, TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS)
+            gate_y = gate_bar(half, gates, y, True, [tail_gate])
         tail_drains = columns[1::2]
-        gate_y = gate_bar(half, gates, y_tail, True, tail_drains)
         for x in columns[::2]:
-            strap(half, x, 0, y_tail + 1)
+            strap(half, x, 0, tail_rows[-1] + 1)
         for x in tail_drains:
-            strap(half, x, y_ibias, gate_y)
-            half.via(x, y_ibias)
-            strap(half, x, y_tail + TAIL_WIDTH - 1, y_tail_track)
+            strap(half, x, y_tail + 1, y_tail_track)
             half.via(x, y_tail_track)
+        strap(half, tail_gate, y_ibias, gate_y)
+        half.via(tail_gate, y_ibias)
 
         # CLOCK PAIR
         # Each unit's gates are contacted under its drain and taken to the high (A) or low (B)
@@ -1073,9 +1105,24 @@ def draw_lo_divider(canvas):
         half.box("met1", inner, top_plate[1], outer + DUMMY_WIDTH, top_plate[3])
         resistor_implants(half, inner, y_load, outer + DUMMY_WIDTH, load_top)
         common = outer + DUMMY_WIDTH + COMMON_GAP
-        low, high = generic_resistor(half, common, y_load, *COMMON_SIZE)
+        width, length = COMMON_SIZE
+        low, high = diffusion_resistor(half, common, load_top - 2 * ND_HEAD - length, width, length)
         half.box("met1", outer + DUMMY_WIDTH - 0.3, low[1], low[0] + 0.3, low[3])
         strap(half, common + COMMON_SIZE[0] / 2, high[1], y_vdd + 0.3)
+
+        # DECOUPLING
+        # xctm or xcts. TOP reaches the bottom plate through a met3 tab, since Magic keeps via2 clear
+        # of capm (capm.8).
+        cap_block(half, DECAP_X, load_top - CAP_SIDE - CAP_PITCH, 1, 2)
+        foot_y = (low[1] + low[3]) / 2
+        x = DECAP_X - 0.7
+        half.via(x - 0.6, foot_y)
+        half.box("met2", x - 0.6, foot_y - VIA_LANDING[0] / 2, x, foot_y + VIA_LANDING[0] / 2)
+        via2(half, x, foot_y)
+        half.box("met3", x - 0.2, foot_y - 0.2, DECAP_X, foot_y + 0.2)
+        x = DECAP_X - 1.6
+        top = supply_stack(half, x, y_vdd + 0.3)
+        half.box("met4", top[0], load_top - 2.0, DECAP_X + 4.0, top[3])
 
         # CLOCK RISER
         half.box("met3", RISER_X - 0.25, y_clock_high - VIA2_LANDING / 2, RISER_X + 0.25, y_cap)
@@ -1098,9 +1145,8 @@ def draw_lo_divider(canvas):
                 half.via(SIDE, y)
 
     # IBIAS
-    reach = TAIL_X + mos_length(TAIL_LENGTH, TAIL_FINGERS) - 0.1
-    track(canvas, -reach, reach, y_ibias)
-    canvas.label("met2", "IBIAS", -reach + 0.3, y_ibias)
+    track(canvas, -tail_gate - 0.3, tail_gate + 0.3, y_ibias)
+    canvas.label("met2", "IBIAS", -tail_gate, y_ibias)
 
     # CLOCK TRACKS
     # Each track carries the tracking side's clock on one side of the axis and the hold side's on
@@ -1134,7 +1180,8 @@ def draw_lo_divider(canvas):
     start = CAP_GAP / 2 - 0.4
     plates = [lying(plate) for plate in resistor(side, y_rb, -start - total, width, length)]
     plates += [lying(plate) for plate in resistor(side, y_rb, start, width, length)]
-    resistor_implants(side, y_rct, -start - total, y_rb + width, start + total)
+    reach = max(start + total, RES_HEAD + BIAS_SIZES["xrct"][1] / 2)
+    resistor_implants(side, y_rct, -reach, y_rb + width, reach)
     clock_foot, ckb_left, ckb_right, clock_foot_right = plates
     canvas.box("met1", ckb_left[0], ckb_left[1], ckb_right[2], ckb_left[3])
     ckb_y = (ckb_left[1] + ckb_left[3]) / 2
@@ -1151,29 +1198,30 @@ def draw_lo_divider(canvas):
         via2(canvas, x, y + 0.7)
         canvas.box("met3", x - 0.25, y + 0.7 - VIA2_LANDING / 2, x + 0.25, y_cap)
 
-    # Clock diode on its side, gate contacted at its left end beside the drain row
-    left = start + 1.9
-    columns, gates = fingers(side, y_ckd, left, CKD_WIDTH, CLOCK_LENGTH, 1)
+    # Clock diode lying left of the axis, gate at its right end. xrcs lies right of the axis, since
+    # the two don't fit on one side.
+    right = -start - 1.9
+    columns, gates = fingers(side, y_ckd, right - CKD_WIDTH, CKD_WIDTH, CKD_LENGTH, 1)
     drain_y, source_y = columns
-    gate_bar(side, gates, left, True, [drain_y])
-    gate_x = left - GATE_PAD_GAP - PAD_HIGH / 2
-    canvas.box("met1", gate_x, drain_y - STRAP / 2, left + 0.5, drain_y + STRAP / 2)
+    gate_bar(side, gates, right, False, [drain_y])
+    gate_x = right + GATE_PAD_GAP + PAD_HIGH / 2
+    canvas.box("met1", right - 0.5, drain_y - STRAP / 2, gate_x, drain_y + STRAP / 2)
     canvas.box("met1", gate_x - STRAP / 2, ckb_y, gate_x + STRAP / 2, drain_y)
     width, length = BIAS_SIZES["xrcs"]
     total = 2 * RES_HEAD + length
-    x0 = left + CKD_WIDTH + 1.0
+    x0 = start + 1.4
     foot, head = (lying(plate) for plate in resistor(side, source_y - width / 2, x0, width, length))
     # rpm stretched across the strip to its minimum width
     canvas.box("rpm", x0 - RES_RPM, source_y - RPM_WIDTH / 2, x0 + total + RES_RPM, source_y + RPM_WIDTH / 2)
     canvas.box("psdm", x0 - RES_PSDM, source_y - width / 2 - RES_PSDM, x0 + total + RES_PSDM,
                source_y + width / 2 + RES_PSDM)
-    canvas.box("met1", left + CKD_WIDTH - 0.5, source_y - STRAP / 2, foot[0] + 0.3, source_y + STRAP / 2)
+    canvas.box("met1", right - 0.5, source_y - STRAP / 2, foot[0] + 0.3, source_y + STRAP / 2)
     strap(canvas, (head[0] + head[2]) / 2, head[1], y_vss + TAP_WIDTH / 2)
 
     # COUPLING CAPS
     for sign, nets in DIVIDER_HALVES:
-        x = CAP_GAP / 2 if sign > 0 else -CAP_GAP / 2 - CAP_SIDE
-        mim_cap(canvas, x, y_cap, nets["cap"])
+        x = CAP_GAP / 2 if sign > 0 else -CAP_GAP / 2 - CAP_SIDE - CAP_PITCH
+        cap_block(canvas, x, y_cap, 2, 2, nets["cap"])
 
 
 def main():

@@ -132,8 +132,20 @@ class DividerCentroidTest(FolderTest):
             row = [row for row in rows if row.startswith(f"{name}:")][0]
             self.assertIn(f"{centroid.CLOCK_FINGERS} fingers, centroid offset (+0.000, +0.000)", row)
         latches = [row for row in rows if row.startswith("latches:")][0]
-        self.assertIn("98 of 98 devices", latches)
+        self.assertIn("158 of 158 devices", latches)
         self.assertIn("master on the left", latches)
+
+    def test_common_resistors_keep_vdd_apart(self):
+        # n-diffusion under its 65/13 marker is a resistor body, not a wire from VDD to TOP
+        layout, top = centroid.read(drawn(self.folder.name, "lo_divider"))
+        l2n, circuit = centroid.extract(layout, top, "lo_divider")
+        found = [device for device in circuit.each_device() if device.device_class().name == "RESND"]
+        self.assertEqual(len(found), 2)
+        for device in found:
+            ends = sorted(centroid.terminals(device).values())
+            self.assertIn("VDD", ends)
+            self.assertNotEqual(ends[0], ends[1])
+            self.assertAlmostEqual(device.parameter("R"), draw.COMMON_SIZE[1] / draw.COMMON_SIZE[0], places=3)
 
     def test_clock_pair_off_centroid_fails(self):
         # Units 4 and 7 stay A, since the tracking sources land over them.

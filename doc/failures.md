@@ -320,3 +320,10 @@ misses the least at ss_cold by 1.5 dB. At tt the whole channel on transistors gi
   tap columns stopped 0.3 um under the upper tap rail. Fix: one rpm over xrct, xrbp and xrbn, a
   1.27 um rpm over xrcs, one nsdm over each latch row and over the tail row, and psdm bridging each
   column to the rail.
+- **capm.8 (Magic) on the decoupling caps.** The via2 that took TOP up to the bottom plate of
+  xctm and xcts sat under capm, and Magic's rules keep via2 0.1 um clear of capm. Fix: the via2
+  stands on a met3 tab beyond the capm.
+- **The centroid check read the n-diffusion resistor as a wire.** Its extraction took all
+  n-diffusion outside poly as source and drain, so xrmc and xrsc joined VDD to TOP there. Fix:
+  diffusion under the 65/13 marker is a resistor body, with a test that the two resistors keep
+  VDD apart from TOP.
