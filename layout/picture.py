@@ -6,7 +6,7 @@ import klayout.lay as lay
 # PNG views of the drawn cells, in the kit's layer colours.
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
                           "libs.tech", "klayout", "tech", "sky130A.lyp")
-# Pixels across each view; the divider's is small because its caps make the cell tall
+# Pixels across each view
 WIDTHS = {"mixer_core": 900, "dac_array": 900, "lo_divider": 600}
 
 
