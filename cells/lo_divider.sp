@@ -15,10 +15,11 @@ xrbn CKN CKB VSS sky130_fd_pr__res_high_po w=0.69 l=5
 
 * CLOCK BIAS
 * The diode runs at the clock pairs' current density at the clock crossing, so the tails sit near
-* CKS, about 0.3 V at tt.
-xrct VDD CKB VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ 41 kohm, 20 uA
-xckd CKB CKB CKS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the W/L of a clock device over 24, for 20 uA against 0.47 mA
-xrcs CKS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=14  $ 15 kohm
+* CKS, about 0.3 V at tt. CKB drives the 9.4 pF of coupling through xrbp and xrbn, so the branch
+* runs at 80 uA to settle it within the power-up ramp; at 20 uA the divider locked 120 ns late.
+xrct VDD CKB VSS sky130_fd_pr__res_high_po w=1.4 l=40  $ 9.6 kohm, 80 uA
+xckd CKB CKB CKS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ a clock device's W/L over 6, for 80 uA against 0.46 mA
+xrcs CKS VSS VSS sky130_fd_pr__res_high_po w=1.4 l=14  $ 3.5 kohm
 
 * TAIL MIRROR
 * Each tail is 48 units of the pin diode, because a single 180 um device drifted 3.5 % from the
@@ -133,7 +134,7 @@ xmtp IN QN AM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 xmtn IP QP AM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmhp IN IP BM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ hold pair at the track pair's size
 xmhn IP IN BM VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrmc VDD TOPM VSS sky130_fd_pr__res_generic_nd w=5 l=5.88  $ n-diffusion, 141 ohm within 1 % over the corners, so the high level follows VDD
+xrmc VDD TOPM VSS sky130_fd_pr__res_generic_nd w=5 l=5.88  $ n-diffusion, 141 ohm within 2 % over the corners, so the high level follows VDD
 xctm1 VDD TOPM sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 2.3 pF with xctm2, holds TOPM's ripple at twice the LO2 to a few mV
 xctm2 VDD TOPM sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xrmp TOPM IP VSS sky130_fd_pr__res_high_po w=8.55 l=14.5  $ 600 ohm, 0.55 V of swing at 0.91 mA

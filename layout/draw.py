@@ -867,8 +867,8 @@ DIVIDER_HALVES = (
     (1, {"out_p": "QP", "out_n": "QN", "in_p": "IN", "in_n": "IP", "cap": "INN"}),
     (-1, {"out_p": "IP", "out_n": "IN", "in_p": "QP", "in_n": "QN", "cap": "INP"}),
 )
-BIAS_SIZES = {"xrct": (0.35, 40.0), "xrbp": (0.69, 5.0), "xrcs": (0.35, 14.0)}
-CKD_WIDTH, CKD_LENGTH = 8.0, 0.3        # xckd
+BIAS_SIZES = {"xrct": (1.4, 40.0), "xrbp": (0.69, 5.0), "xrcs": (1.4, 14.0)}
+CKD_WIDTH, CKD_LENGTH, CKD_FINGERS = 8.0, 0.3, 4      # xckd, w = 32 in four fingers
 CAP_SIDE = 24.0
 CAP_GAP = 2.0                            # between capm plates
 CAP_PITCH = CAP_SIDE + CAP_GAP
@@ -979,7 +979,7 @@ def draw_lo_divider(canvas):
     y_rct = y_vdd + 0.6 + 0.75
     y_rb = y_rct + BIAS_SIZES["xrct"][0] + 0.6
     y_ckd = y_rb + BIAS_SIZES["xrbp"][0] + 1.5
-    y_vss = y_ckd + mos_length(CKD_LENGTH, 1) + 0.7
+    y_vss = y_ckd + mos_length(CKD_LENGTH, CKD_FINGERS) + 0.7
     y_cap = y_vss + TAP_WIDTH + 0.8
     # Every strap crosses all four output rows, whichever it lands on, so an I net and a Q net carry
     # the same length of strap.
@@ -1198,23 +1198,32 @@ def draw_lo_divider(canvas):
         via2(canvas, x, y + 0.7)
         canvas.box("met3", x - 0.25, y + 0.7 - VIA2_LANDING / 2, x + 0.25, y_cap)
 
-    # Clock diode lying left of the axis, gate at its right end. xrcs lies right of the axis, since
-    # the two don't fit on one side.
+    # Clock diode lying left of the axis, sources outermost, gate at its right end. Its fingers are
+    # 8 um wide, since the centroid check takes any 16 um finger of L = 0.3 for the clock pair.
+    # xrcs lies right of the axis on the upper drain's line, since the two don't fit on one side.
     right = -start - 1.9
-    columns, gates = fingers(side, y_ckd, right - CKD_WIDTH, CKD_WIDTH, CKD_LENGTH, 1)
-    drain_y, source_y = columns
-    gate_bar(side, gates, right, False, [drain_y])
+    left = right - CKD_WIDTH
+    columns, gates = fingers(side, y_ckd, left, CKD_WIDTH, CKD_LENGTH, CKD_FINGERS)
+    sources, drains = columns[::2], columns[1::2]
+    source_y, drain_y = sources[-1], drains[-1]
+    gate_bar(side, gates, right, False, drains)
     gate_x = right + GATE_PAD_GAP + PAD_HIGH / 2
-    canvas.box("met1", right - 0.5, drain_y - STRAP / 2, gate_x, drain_y + STRAP / 2)
+    for y in drains:
+        canvas.box("met1", right - 0.5, y - STRAP / 2, gate_x, y + STRAP / 2)
     canvas.box("met1", gate_x - STRAP / 2, ckb_y, gate_x + STRAP / 2, drain_y)
+    # Sources joined past the left end
+    for y in sources:
+        canvas.box("met1", left - 0.5, y - STRAP / 2, left + 0.5, y + STRAP / 2)
+    canvas.box("met1", left - 0.5, sources[0] - STRAP / 2, left - 0.5 + STRAP, source_y + STRAP / 2)
     width, length = BIAS_SIZES["xrcs"]
     total = 2 * RES_HEAD + length
     x0 = start + 1.4
-    foot, head = (lying(plate) for plate in resistor(side, source_y - width / 2, x0, width, length))
-    # rpm stretched across the strip to its minimum width
-    canvas.box("rpm", x0 - RES_RPM, source_y - RPM_WIDTH / 2, x0 + total + RES_RPM, source_y + RPM_WIDTH / 2)
-    canvas.box("psdm", x0 - RES_PSDM, source_y - width / 2 - RES_PSDM, x0 + total + RES_PSDM,
-               source_y + width / 2 + RES_PSDM)
+    foot, head = (lying(plate) for plate in resistor(side, drain_y - width / 2, x0, width, length))
+    # rpm across the strip at least its minimum width
+    rpm = max(RPM_WIDTH, width + 2 * RES_RPM)
+    canvas.box("rpm", x0 - RES_RPM, drain_y - rpm / 2, x0 + total + RES_RPM, drain_y + rpm / 2)
+    canvas.box("psdm", x0 - RES_PSDM, drain_y - width / 2 - RES_PSDM, x0 + total + RES_PSDM,
+               drain_y + width / 2 + RES_PSDM)
     canvas.box("met1", right - 0.5, source_y - STRAP / 2, foot[0] + 0.3, source_y + STRAP / 2)
     strap(canvas, (head[0] + head[2]) / 2, head[1], y_vss + TAP_WIDTH / 2)
 

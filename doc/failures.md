@@ -327,3 +327,7 @@ misses the least at ss_cold by 1.5 dB. At tt the whole channel on transistors gi
   n-diffusion outside poly as source and drain, so xrmc and xrsc joined VDD to TOP there. Fix:
   diffusion under the 65/13 marker is a resistor body, with a test that the two resistors keep
   VDD apart from TOP.
+- **The centroid check took the widened clock diode for a clock finger.** xckd at w = 32 was first
+  drawn as two 16 um fingers of L = 0.3, the clock pair's own finger size, and the check stopped on
+  a device of that size wired as a diode. Fix: four 8 um fingers, sources outermost, with xrcs on
+  the upper drain's line.
