@@ -480,3 +480,25 @@ commit df8db20, whose ``.ci/run`` on a clean clone ended SIGNOFF PASS on every c
      - The bench reads the bias input (``xdac.xtrack.xbias_diode``) and prints the reference's
        current as its own figure.
      - ``tests/review_figures.py``: 19.9 to 20.2 uA in the release 4 run.
+   * - Q1
+     - The I/Q power budget counted the mixer at 0.9 mA, but it draws 1.24 mA, so an I/Q top with a
+       limiter in each channel would draw at least 18.5 mW before the divider.
+     - serious
+     - The divider drives both mixers' switch gates directly, so the I/Q top has no limiter, and
+       the divider is held at 2.0 mA. The I/Q top is not yet the product (its parts stand on the
+       pending list). An operating point of that top at tt, outside CI, drew 10.37 mA (18.7 mW):
+       LNA 3.44, divider 1.85, each channel path 2.43, bias 0.20 mA, so the LNA at 2.4 mA and one
+       Gm bias reference for both mixers are needed to reach the 17 mW budget.
+     - Row divider_current (at most 2.0 mA) on the divider bench. The power row on the whole I/Q
+       top waits for it (iq-power on the pending list).
+   * - Q5
+     - A cal sample of the I/Q top at the 2xLO with twice the devices could take 270 to 470 s,
+       which would put CI at 24 to 37 minutes.
+     - serious
+     - One sample of each long bench was timed on the I/Q top outside CI. The step is not the
+       limit: the solver takes about 20 ps steps whatever the cap (42500 points for the cal
+       bench's 850 ns), and one cal sample takes 6.0 to 6.7 min, a channel run 9.5 min at tt, and
+       the power-up run more than 30 min. The sign-off of that top would take about 45 minutes
+       on 8 cores, so the I/Q top stays off CI until its run time is cut (rx-iq-top on the
+       pending list). The divider's own benches run in CI.
+     - CI wall time printed by ``.ci/run``.

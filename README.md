@@ -190,8 +190,16 @@ P side after it, so the residual lies within half a step.
 | DAC array | `dac_array` | OUTP OUTN B0..B5 BB0..BB5 H HB VB VDD VSS |
 | Offset DAC | `offset_dac` | OUTP OUTN CODE5..CODE0 HALF IBIAS VDD VSS |
 | Logic buffer | `logic_buf` | A Y VDD VSS |
+| LO divider (for the I/Q front end) | `lo_divider` | INP INN IP IN QP QN IBIAS VDD VSS |
 | Search logic | `sar_cal` | clk rst_n cal_en cmp, code[5:0] half lna_en cmp_clk_en cmp_clk done |
 | Top | `rx_i` | RFG RFS LO_P LO_N BBOUT_P BBOUT_N CLK CAL_EN RST_N DONE CODE5..CODE0 IBIAS VDD VSS |
+
+The LO divider is the first block of release 5, which turns the channel into an I/Q front end.
+It divides an LO at twice the frequency (LO2, 1820 MHz) by two with two CML latches in a loop, the
+master giving I and the slave Q, and drives two mixers' switch gates directly at the levels the
+limiter gives today. It is built, drawn and signed off with its own bench of two mixers, but the
+I channel's top still takes its LO through the limiter. The parts of the I/Q front end that are
+not built into the product stand on the pending list.
 
 The mixer has two output pairs: DACP/DACN are the core's load nodes, where the offset DAC sinks its
 current ahead of the filter, and OUTP/OUTN are the filtered outputs to the BB amp. In the core, XP
@@ -204,19 +212,21 @@ transistor inverters, and every logic input and output pin has a `logic_buf`.
 
 ## Layout
 
-The mixer core and the DAC array are drawn by `layout/draw.py`, a klayout.db script that `make gds`
+The mixer core, the DAC array and the LO divider are drawn by `layout/draw.py`, a klayout.db script that `make gds`
 runs into `build/gds/`. Each cell has its own configuration of kind analog: zero DRC errors in the
 kit's KLayout deck and in Magic, an LVS match by Magic and netgen, and the extracted netlist (wiring
 capacitance) simulated at the three corners in a short bench of the block alone. The sign-off
-configuration gives both cells their layout key, so every bench that holds one of them (channel,
-cal, settle and bbamp hold both, lna holds the mixer core as its load) simulates the netlists
-extracted in the same run, and a missing layout fails the run. The
+configuration gives every drawn cell its layout key, so every bench that holds one of them
+(channel, cal, settle and bbamp hold the mixer core and the DAC array, lna holds the mixer core as
+its load, lo_divider holds the divider) simulates the netlists extracted in the same run, and a
+missing layout fails the run. The
 estimated wire loads in `rx_i` stay: they stand for the routes between blocks, which are not drawn.
 
 | Cell | Size | Configuration | Row on the block |
 |---|---|---|---|
 | `mixer_core` | 26.7 x 29.5 um | `signoff/mixer_core.toml` | core_gain, 5 MHz conversion gain from the Gm gate |
 | `dac_array` | 113.7 x 66.1 um | `signoff/dac_array.toml` | step_error, worst step against the average step over 64 codes, mismatch run |
+| `lo_divider` | 102.4 x 131.4 um | `signoff/lo_divider.toml` | quadrature_error, I against Q at 910 MHz from a 1820 MHz LO2, at most 0.5 deg |
 
 ![mixer_core](doc/figures/mixer_core.png)
 
@@ -257,17 +267,29 @@ pairs, beyond the OUTN line, ties the switch bodies to VSS, so every point of a 
 lies within 1.95 um of a tap. Magic's full rule deck checks tap distance (LU.2, 15 um) and
 passes on the array.
 
+![lo_divider](doc/figures/lo_divider.png)
+
+The divider's two latches are mirror images about the vertical axis, the master (I) on the left,
+so I and Q see the same layout. Each latch's clock pair is a row of 16/0.3 fingers laid ABBA in
+units of two, common centroid, with a dummy at each end, and the two clock tracks swap at the
+axis so CKP and CKN have the same length. The four outputs run between VSS shields, so no I net
+runs beside a Q net. The coupling capacitors, the clock-bias branch and the tail diode sit on the
+axis. `layout/centroid.py` checks that both clock nets' fingers have their centroid on the row's
+centre within 0.01 um and that every latch device has its mirror image. In
+`signoff run signoff/lo_divider.toml` at commit 3f3f0f5 the extracted divider's quadrature error
+is 0.0071, 0.0189 and 0.0017 deg at tt, ss_cold and ff_hot.
+
 The pictures are made by `make pictures` (`layout/picture.py`) from the GDS that `make gds` draws.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | one block a file: bias, lna, mixer_core, mixer, lo_limiter, bbamp, comparator, dac_array, dac_ref, offset_dac, logic_buf, and rx_i, which only wires them |
+| `cells/` | one block a file: bias, lna, mixer_core, mixer, lo_limiter, bbamp, comparator, dac_array, dac_ref, offset_dac, logic_buf, lo_divider (for the I/Q front end), and rx_i, which only wires them |
 | `rtl/sar_cal.sv` | the search logic |
 | `model/` | the channel's real-number model (`rx_i_model.sv`), its tone and calibration benches, the `model` bench that takes the parameters from the transistors (`characterise.py`, with its block decks in `model/decks/`), and the long records (`records.py`) |
 | `flow/` | the OpenROAD flow's configuration and constraints for the search logic, the timing script for its slow and fast corners, and the script that reads the slacks and routing violations |
-| `layout/` | the drawing script of the two drawn cells, the DAC centroid check, and the script that makes the pictures |
+| `layout/` | the drawing script of the three drawn cells, the DAC centroid check, and the script that makes the pictures |
 | `tb/` | benches (plain ngspice decks), the measurement scripts that read their waveforms, the crossings configuration, and the search logic's bench and reset test (`tb/sar/`) |
 | `tests/` | Icarus tests of the search logic, tests of the measurement, model, flow and plot readers on the inputs in `tests/cases/`, the netlist and centroid checks, and the planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
@@ -291,7 +313,7 @@ The project needs these tools on the machine:
 | `make test` | builds the logic, runs `signoff run` on every configuration in `signoff/`, prints the pending list and runs the project's own tests. It fails unless every run ends SIGNOFF PASS or SIGNOFF OPEN |
 | `make test-sar` | the Icarus tests of the search logic only |
 | `make flow` | the search logic through the flow into `build/flow`, timed at the slow and fast corners |
-| `make gds` | draws the mixer core and the DAC array into `build/gds/` |
+| `make gds` | draws the mixer core, the DAC array and the LO divider into `build/gds/` |
 | `make pictures` | remakes the layout pictures in `doc/figures/` |
 | `make plots` | remakes the datasheet's plots in `doc/figures/` from a sign-off run's folder (`PLOTS_RUN`) and a schematic run of the channel and cal benches (`PLOTS_SCHEMATIC`) |
 | `make model-parameters` | the `model` bench at tt, ss_cold and ff_hot into `build/model_parameters` |
@@ -299,12 +321,14 @@ The project needs these tools on the machine:
 | `make crossings` | each block's shortest bench and the channel at the six crossings of `tb/crossings.toml`, outside CI |
 | `make two-tone` | the whole channel on transistors at tt with two tones at four levels, outside CI |
 | `make noisy-cal` | the cal bench at ss_cold with seeded noise at a mixer output beside the model's calibration, outside CI |
+| `make divider-range` | the divider bench over the input range (1.7 to 2.0 GHz, 0.3 to 1.2 V peak differential) at ss_cold and ff_hot, outside CI |
 
 `signoff sim signoff/nitpick_zero.toml BENCH --corner tt` runs one bench at one corner. The benches
 are `lna`, `mixer`, `bbamp`, `comparator`, `calnoise`, `settle`, `settle_late`, `channel`, `cal`,
-`gain`, `two_tone`, `stress`, `dac_ref`, `powerup` and `model`, the commands `sar` and `flow`, and
-the drawn cells' own `mixer_core` and `dac_array` in their configurations. The `calnoise` and
-`two_tone` benches carry no row, so `signoff run` does not run them. `tests/review_figures.py` runs
+`gain`, `two_tone`, `stress`, `dac_ref`, `powerup`, `lo_divider`, `lo_divider_range` and `model`,
+the commands `sar` and `flow`, and the drawn cells' own `mixer_core`, `dac_array` and
+`lo_divider_core` in their configurations. The `calnoise`,
+`two_tone` and `lo_divider_range` benches carry no row, so `signoff run` does not run them. `tests/review_figures.py` runs
 calnoise for the design review's bounds, and `make two-tone` runs the other. The `model` bench fails unless
 the run's netlist holds the drawn cells as extracted, so it cannot run with `--schematic`.
 

@@ -340,6 +340,31 @@ BB amp bench (with the DAC, the mixer loads, the comparator and the output load)
 | Mixer core conversion gain, 915 MHz at the Gm gate to 5 MHz across the outputs | extracted | 3.46 | 5.20 | 6.67 | dB | at least 2.4 (own) | cell runs |
 | | extracted with resistance | 3.09 | 4.81 | 6.22 | dB | | README, Layout |
 | DAC worst step against the average step, over 64 codes, 30 samples | extracted | 0.06 | | 0.23 | steps | at most 0.5 (own) | cell runs |
+| Divider quadrature error, I against Q at 910 MHz | extracted | 0.0017 | 0.0071 | 0.0189 | deg | at most 0.5 (own) | divider cell run |
+
+The divider cell run is `signoff run signoff/lo_divider.toml` at commit 3f3f0f5.
+
+### LO divider
+
+The divider belongs to the I/Q front end of release 5 and is not yet in the channel's top, which
+takes its LO through the limiter. Its bench drives it from a 1820 MHz LO2 through 2 x 50 ohm at
+0.6 V peak differential and loads it with two mixers. The figures are from
+`signoff sim signoff/nitpick_zero.toml lo_divider --corner tt --samples 0` at commit 5cca155, on the
+extracted divider.
+
+| Parameter | Typ | Limit (own) | Unit |
+|---|---|---|---|
+| Supply current | 1.92 | at most 2.0 | mA |
+| High level at the switch gates, I and Q | 1.689 | 1.57 to 1.79 | V |
+| Common mode at the switch gates, I and Q | 1.394 | 1.24 to 1.54 | V |
+| Switched current of each mixer | 448.5 | 405 to 495 | uA |
+| Lock after the power-up ramp, LO2 running | 0 | at most 40 | ns |
+| Lock after a late LO2, running free until then | 1.25 | at most 40 | ns |
+| Highest output above the ramping supply | 11.6 | at most 50 | mV |
+
+Without an input the divider runs free, and when the LO2 arrives it locks within the bound above.
+Q lags I by 90 degrees at the LO. The quadrature error over mismatch (ten samples a corner) is a
+row of its own in the sign-off run.
 
 ### Model
 
@@ -464,6 +489,9 @@ The stretch row iip3 is missed: the model gives -17.0 to -19.5 dBm against -12 d
 switches and the BB amp share the intercept (-14.6 to -15.4 and -13.1 to -17.4 dBm at the pin),
 and the LNA alone is at +1.0 to +1.8 dBm. The whole channel on transistors gives -16.7 dBm at tt,
 1.9 dB above the model. The analysis and three attempts are in Design failures.
+
+The I/Q front end of release 5 is not the product yet. Of its parts only the LO divider is built;
+the Q channel, the I/Q top, its logic, its rows and its documents stand on the pending list.
 
 Not characterised: substrate, package and bond-wire coupling of the LO to the RF pin; the routes
 between blocks, which are not drawn and stand as estimated wire loads; the blocks other than the
