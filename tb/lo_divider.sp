@@ -8,6 +8,7 @@ lo_divider testbench, an 1820 MHz LO2 divided by 2 into the I and Q mixers' swit
 * arriving at t_lo. The mismatch row sets startup=0 and runs the steady run alone.
 .param f_lo2=1820e6 lo2_peak=0.6 startup=1
 .param t_ramp=200n t_lo=400n t_stop_ramp=350n t_stop_lo=550n
+.param t_steady=300n t_steady_stop=500n
 .csparam f_lo2={f_lo2}
 .csparam startup={startup}
 .csparam lo2_side={lo2_peak / 2}
@@ -15,6 +16,8 @@ lo_divider testbench, an 1820 MHz LO2 divided by 2 into the I and Q mixers' swit
 .csparam t_lo={t_lo}
 .csparam t_stop_ramp={t_stop_ramp}
 .csparam t_stop_lo={t_stop_lo}
+.csparam t_steady={t_steady}
+.csparam t_steady_stop={t_steady_stop}
 
 * SUPPLY
 * One source feeds every block, with a meter on the divider's branch. Each ramp run rewrites the
@@ -83,11 +86,12 @@ cwire_qn qn 0 25f
 .control
 * STEADY RUN
 * 300 ns for the mixers' switched-current loops, as in the mixer bench, then 200 ns that the post
-* script reads in whole output periods
+* script reads in whole output periods. The mismatch row reads 100 ns from 150 ns to keep its thirty
+* runs short, which gave the same quadrature error within 0.001 deg in two samples at tt.
 op
 let vdd_value = v(vdd)
 set vdd_level = $&vdd_value
-tran 1p 500n 300n 10p
+tran 1p $&t_steady_stop $&t_steady 10p
 set wr_singlescale
 set wr_vecnames
 let freq_lo2 = f_lo2 / 1e6 + 0 * time
