@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all gds pictures crossings two-tone gain-band noisy-cal sim test test-sar flow signoff clean
+.PHONY: all gds pictures crossings two-tone gain-band noisy-cal divider-range sim test test-sar flow signoff clean
 
 all: $(BUILD)/sar.vvp $(BUILD)/sar_late.vvp gds
 
@@ -53,6 +53,18 @@ GAIN_BAND_RF := 902e6,915e6,928e6
 gain-band: all
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt,ss_cold,ff_hot --samples 0 --at f_rf=$(GAIN_BAND_RF) \
 	  --at t_stop=1.1e-6 -j 3 --out $(BUILD)/gain_band 2>&1 | tee $(BUILD)/gain_band.log
+
+# DIVIDER INPUT RANGE
+# The divider runs free until the LO2 arrives, at the ends of the input range and of the band, at
+# four levels and at the two extreme corners. Run outside CI; the result is recorded in Divider
+# input range.
+DIVIDER_RANGE_LO2 := 1.7e9,1.804e9,1.856e9,2.0e9
+DIVIDER_RANGE_PEAK := 0.3,0.6,0.9,1.2
+DIVIDER_RANGE_JOBS ?= 2
+divider-range: all
+	$(SIGNOFF) sim $(CONFIG) lo_divider_range --corner ss_cold,ff_hot --at f_lo2=$(DIVIDER_RANGE_LO2) \
+	  --at lo2_peak=$(DIVIDER_RANGE_PEAK) -j $(DIVIDER_RANGE_JOBS) --out $(BUILD)/divider_range 2>&1 \
+	  | tee $(BUILD)/divider_range.log
 
 # DECISION NOISE ON TRANSISTORS
 # The cal bench at ss_cold with a seeded noise current at a mixer output, sized from the .noise

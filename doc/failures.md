@@ -295,3 +295,46 @@ cascade adds the stages' products in phase: -18.60, -19.53 and -16.98 dBm at tt,
 ff_hot in the release 4 run (commit e858a70, after the noise fix of the BB amp), so the model
 misses the least at ss_cold by 1.5 dB. At tt the whole channel on transistors gives -16.7 dBm
 (`make two-tone`), 1.9 dB above the model.
+
+## LO divider (release 5)
+
+- **High level and common mode outside the switch gates' ranges at both extremes.** The first cut
+  gave a high level of 1.566 V at ss_cold and 1.797 V at ff_hot, and a common mode of 1.544 V at
+  ff_hot (lo_divider bench), against 1.57 to 1.79 V and 1.24 to 1.54 V. The supply alone moves
+  the high level by 0.2 V of the 0.22 V that the range allows, so the drop across each latch's
+  shared load must hold within about 20 mV over the corners. The shared resistor was generic poly,
+  which runs from 147 ohm at ss_cold to 123 ohm at ff_hot while IBIAS fixes the tail current, so
+  the drop ran from 0.140 to 0.113 V. Fix: the shared resistor in n-diffusion (res_generic_nd),
+  whose temperature coefficient cancels its process spread (140.6, 139.2 and 138.5 ohm at tt,
+  ss_cold and ff_hot for 5 by 5.88 um).
+- **Quadrature error up to 0.518 deg over mismatch.** With 96/0.15 clock pairs the lag of Q
+  behind I had a sigma of 0.27 to 0.28 deg at each corner (ten samples a corner), and one ss_cold
+  sample missed 0.5 deg. Scratch runs at tt with the kit's mismatch turned off for one group of
+  devices at a time left 0.044 deg without the clock pairs' mismatch and 0.011 deg without any of
+  the divider's, so the clock pairs set it. A 2 mV offset on one clock device moved the lag by
+  0.17 deg. A 384/0.15 pair with four times the coupling capacitance gave 0.279 deg (no gain,
+  with less swing); a 192/0.3 pair gave 0.151 deg. Fix: 192/0.3 clock pairs, the clock-bias
+  diode at the same W/L density, and four 24 um MIM units a side, so the gates keep their share of
+  the LO2.
+- **Lock 120 to 144 ns after the power-up ramp with the larger coupling.** The clock-bias node
+  CKB, fed at 20 uA through about 12 kohm, charges the coupling capacitors through the bias
+  resistors, a time constant near 0.4 us, so the clock pairs' gates lagged the ramp. The 9.9 kohm
+  bias resistors added a time constant of 52 ns of their own. Fix: bias resistors of 2.9 kohm and
+  the clock-bias branch at 80 uA (9.6 kohm, 32/0.3 diode, 3.5 kohm). The divider locks before
+  the ramp ends.
+- **High level 1.792 V at ff_hot with the larger clock pairs.** The outputs overshoot the shared
+  node by up to 18 mV at ff_hot and about 1 mV at ss_cold, and the tail current fell 3.5 % from
+  ss_cold to ff_hot because the 180 um tails and the 4 um diode take the kit's narrow-width VT
+  term differently. Fix: each tail is 48 units of the 4/1 diode, 2.3 pF from VDD to each shared
+  node holds its ripple at twice the LO2, and the shared resistor is 5.88 um long.
+- **Quadrature read at a fixed 910 MHz.** The deck took its one-bin DFT at 910 MHz, so an LO2 at
+  the band ends or over the input range would have been read off its bin, and it took the error
+  as the distance of the magnitude of Q's lag from 90 deg, so Q leading I read as perfect
+  quadrature. Fix: the post script reads the bin at half the LO2 over whole periods, and Q must
+  lag I (Q leading reads 180 deg), with known-answer tests.
+- **A 1 uA offset current into IP** stood in for the mismatch that takes a real divider off its
+  balanced state. Without it the divider still leaves that state and locks in every run at tt,
+  ss_cold and ff_hot, and the offset itself read as 0.005 deg of quadrature error. Fix: removed.
+- **Start-up excursion taken against the final supply.** The outputs were compared with VDD at
+  the end of the run, so an output above the supply while it ramps went unseen. Fix: each output
+  is compared with the ramping supply at every point.
