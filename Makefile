@@ -56,8 +56,8 @@ gain-band: all
 
 # DIVIDER INPUT RANGE
 # The divider runs free until the LO2 arrives, at the ends of the input range and of the band, at
-# four levels and at the two extreme corners. Run outside CI. It has not been run to its end yet,
-# so its record stands on the pending list.
+# four levels and at the two extreme corners. Run outside CI; the result is recorded in Divider
+# input range.
 DIVIDER_RANGE_LO2 := 1.7e9,1.804e9,1.856e9,2.0e9
 DIVIDER_RANGE_PEAK := 0.3,0.6,0.9,1.2
 DIVIDER_RANGE_JOBS ?= 2

@@ -199,7 +199,10 @@ It divides an LO at twice the frequency (LO2, 1820 MHz) by two with two CML latc
 master giving I and the slave Q, and drives two mixers' switch gates directly at the levels the
 limiter gives today. It is built, drawn and signed off with its own bench of two mixers, but the
 I channel's top still takes its LO through the limiter. The parts of the I/Q front end that are
-not built into the product stand on the pending list.
+not built into the product stand on the pending list. `.ci/run` on a clean clone of commit d570497, which
+added the divider, ended SIGNOFF PASS on dac_array, lo_divider, mixer_core and nitpick_zero (spec
+47 of 47, faults 3 of 3) in 1816 s, 16 s over CI's 30-minute aim, with one other simulation
+running on the machine.
 
 The mixer has two output pairs: DACP/DACN are the core's load nodes, where the offset DAC sinks its
 current ahead of the filter, and OUTP/OUTN are the filtered outputs to the BB amp. In the core, XP

@@ -363,6 +363,8 @@ extracted divider.
 | Highest output above the ramping supply | 11.6 | at most 50 | mV |
 
 Without an input the divider runs free, and when the LO2 arrives it locks within the bound above.
+Over its input range (1.7 to 2.0 GHz, 0.3 to 1.2 V peak differential, at ss_cold and ff_hot) every
+point locks within 1.31 ns of the LO2's arrival, as the record in Divider input range gives.
 Q lags I by 90 degrees at the LO. The quadrature error over mismatch (ten samples a corner) is a
 row of its own in the sign-off run.
 
