@@ -480,6 +480,12 @@ commit df8db20, whose ``.ci/run`` on a clean clone ended SIGNOFF PASS on every c
      - The bench reads the bias input (``xdac.xtrack.xbias_diode``) and prints the reference's
        current as its own figure.
      - ``tests/review_figures.py``: 19.9 to 20.2 uA in the release 4 run.
+   * - R30
+     - A CAL_EN low at two CLK edges, as documented, can give over 360 ns, and a low at one edge
+       over 400 ns.
+     - minor
+     - The documents ask for three edges, counted after RST_N rises.
+     - Read against the low detector.
    * - Q1
      - The I/Q power budget counted the mixer at 0.9 mA, but it draws 1.24 mA, so an I/Q top with a
        limiter in each channel would draw at least 18.5 mW before the divider.

@@ -159,17 +159,19 @@ specification. Our own misses there:
 
 ## Calibration
 
-A calibration starts on a rise of CAL_EN that follows a low seen on two edges, so a level held
-high through reset starts nothing. The first synchroniser flop's output turns the LNA off (E0),
-and one edge later the second applies code 100000 with the half step (E1). The comparator strobes
-on the next six rising edges, one bit each, MSB first. Each decision drives its bit through a mux
-straight away while the next bit is set, so the baseband has nearly a whole period to settle. The
-comparator clock is gated off after the sixth strobe. On the eighth edge after capture the last bit
-is registered, the half step moves to the P side, DONE rises and the LNA returns. CAL_EN to DONE is
-320 to 360 ns. DONE stays high until CAL_EN has been seen low, and DONE and the LNA enable come from
-flops, so neither can pulse. RST_N is asynchronous and works at either clock level. A clock that
-stops during a search leaves the LNA off and DONE low until the clock runs on or RST_N is taken
-low, which restores the outputs without a clock.
+A calibration starts on a rise of CAL_EN that follows a low at three CLK edges (edges while RST_N is
+low do not count), so a level held high through reset starts nothing. The first synchroniser flop's
+output turns the LNA off (E0), and one edge later the second applies code 100000 with the half step
+(E1). The comparator strobes on the next six rising edges, one bit each, MSB first. Each decision
+drives its bit through a mux straight away while the next bit is set, so the baseband has nearly a
+whole period to settle. The comparator clock is gated off after the sixth strobe. On the eighth edge
+after capture the last bit is registered, the half step moves to the P side, DONE rises and the LNA
+returns. CAL_EN to DONE is 320 to 360 ns. After a shorter low a rise still starts a calibration, but
+it can end later than the specification's 400 ns. A rise before the first CLK edge after RST_N rises
+starts nothing, and DONE stays low. DONE stays high until CAL_EN has been seen low, and DONE and the
+LNA enable come from flops, so neither can pulse. RST_N is asynchronous and works at either clock
+level. A clock that stops during a search leaves the LNA off and DONE low until the clock runs on or
+RST_N is taken low, which restores the outputs without a clock.
 
 The DAC's differential current is (2 code - 63) units, so every code draws the same common-mode
 current. One step is two units. The half-step cell sits on the N side during the search and on the

@@ -122,7 +122,7 @@ the RF pin. The cal bench prints the shift at BBOUT when the LNA is re-enabled.
 | LO_P, LO_N | input | LO | differential LO, AC-coupled inside the limiter |
 | BBOUT_P, BBOUT_N | output | baseband | differential baseband output, common mode VDD/2 |
 | CLK | input | CLK | calibration clock, CMOS levels |
-| CAL_EN | input | asynchronous | a rise that follows a low starts one calibration, synchronised on CLK |
+| CAL_EN | input | asynchronous | a rise that follows a low at three CLK edges starts one calibration, synchronised on CLK |
 | RST_N | input | asynchronous | reset, active low, asserted at once at either clock level and released on the second CLK edge |
 | DONE | output | CLK | high when a calibration has finished, low once CAL_EN has been seen low |
 | CODE5..CODE0 | output | CLK | the DAC code, MSB first, final from DONE on |
@@ -156,15 +156,16 @@ and capacitors high) and ff_hot (1.9 V, 85 C, resistors and capacitors low).
 ## Calibration
 
 After reset the DAC holds code 100000 with the half step on the P side, the LNA is on and DONE is
-low. A calibration starts on a rise of CAL_EN after CAL_EN has been seen low at two CLK edges, so a
-level held high through reset starts nothing. The first synchroniser flop takes the rise at the
-next rising CLK edge (E0) and turns the LNA off at once. The second flop, at E1, applies code
-100000 with the half step on the N side. The comparator strobes on the next six rising edges, one
-bit each, MSB first, and its clock is gated off after the sixth. Each decision drives its bit
-through a mux straight away while the next bit is set, so the baseband has nearly a whole period
-to settle before the next strobe. On E8 the last bit is registered, the half step moves to the P
-side, DONE rises and the LNA returns. DONE stays high until CAL_EN has been seen low, which is
-before the LNA can turn off for the next calibration.
+low. A calibration starts on a rise of CAL_EN after CAL_EN has been low at three rising CLK edges,
+which holds once DONE has fallen and, after a reset, from the third CLK edge after RST_N rises
+(edges while RST_N is low do not count). A level held high through reset therefore starts nothing.
+The first synchroniser flop takes the rise at the next rising CLK edge (E0) and turns the LNA off at
+once. The second flop, at E1, applies code 100000 with the half step on the N side. The comparator
+strobes on the next six rising edges, one bit each, MSB first, and its clock is gated off after the
+sixth. Each decision drives its bit through a mux straight away while the next bit is set, so the
+baseband has nearly a whole period to settle before the next strobe. On E8 the last bit is
+registered, the half step moves to the P side, DONE rises and the LNA returns. DONE stays high until
+CAL_EN has been seen low, which is before the LNA can turn off for the next calibration.
 
 | Edge | Time from E0 | Event |
 |---|---|---|
@@ -180,7 +181,9 @@ enable, so the search still starts at E1, and the LNA is off by E1 at the latest
 bench holds the first strobe's error to 0.3 mV either way (rows first_strobe_settle and
 first_strobe_settle_late).
 
-CAL_EN can rise anywhere in a clock period, so CAL_EN to DONE is 320 to 360 ns at 25 MHz. The
+CAL_EN can rise anywhere in a clock period, so CAL_EN to DONE is 320 to 360 ns at 25 MHz. After a
+shorter low a rise still starts a calibration, but it can end later than the specification's
+400 ns. A rise before the first CLK edge after RST_N rises starts nothing, and DONE stays low. The
 search logic's timing test in Icarus gives done at exactly E8 for CAL_EN 1 ps after an edge,
 mid-period and 1 ps before an edge (360, 340 and 320 ns).
 
@@ -196,10 +199,10 @@ The LNA's return at E8 gives a short transient at BBOUT. The benches read the re
 The powerup bench ramps the supply over 1 us and requests a calibration 1.14 us after the ramp
 starts. The calibration ends 360 ns later with a residual of 1.18 to 1.44 mV right after DONE and
 1.11 to 1.43 mV once every block has settled, as after any other calibration. A calibration can
-therefore be requested as soon as the supply is up, and it is valid from DONE, 1.5 us after the
-ramp starts. The slowest block is the LNA current, which reaches 1 % of its final value 3.96 to
-4.54 us after the ramp starts, while the board's 100 pF DC block charges through the gate-bias
-resistor. The gain reaches its final value with it.
+therefore be requested from the third CLK edge after RST_N rises, as soon as the supply is up, and
+it is valid from DONE, 1.5 us after the ramp starts. The slowest block is the LNA current, which
+reaches 1 % of its final value 3.96 to 4.54 us after the ramp starts, while the board's 100 pF DC
+block charges through the gate-bias resistor. The gain reaches its final value with it.
 
 | Block | Within 1 % after the ramp starts | Unit |
 |---|---|---|
