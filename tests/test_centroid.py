@@ -13,7 +13,6 @@ import draw  # noqa: E402
 
 DRAWINGS = {"dac_array": draw.draw_dac_array, "mixer_core": draw.draw_mixer_core,
             "lo_divider": draw.draw_lo_divider}
-CASES = os.path.join(ROOT, "tests", "cases")
 OFF_CENTROID = "AAAAABBABBBB"
 
 
@@ -214,16 +213,18 @@ class InputTest(FolderTest):
             centroid.check(os.path.join(self.folder.name, "absent.gds"))
 
     def test_garbled_file_fails(self):
-        path = os.path.join(self.folder.name, "garbled.gds")
-        with open(path, "wb") as handle:
-            handle.write(b"\x00\x06\x00\x02\x00\x05garbled layout")
-        with self.assertRaises(centroid.CentroidError):
-            centroid.check(path)
-
-    def test_garbled_case_fails(self):
-        for name in ("centroid_garbled.gds", "centroid_truncated.gds"):
+        cases = {
+            "header_then_text": b"\x00\x06\x00\x02\x00\x05garbled layout",
+            "text": b"This is not a GDS stream but a garbled layout: HEADER BGNLIB\n"
+                    b"\x00\x06\x00\x02\x00\x07 lo_divider\n",
+            "truncated": b"\x00\x06\x00\x02\x02\x58\x00\x1c\x01\x02\x00\x7e\x00\x0c",
+        }
+        for name, stream in cases.items():
+            path = os.path.join(self.folder.name, name + ".gds")
+            with open(path, "wb") as handle:
+                handle.write(stream)
             with self.assertRaises(centroid.CentroidError, msg=name):
-                centroid.check(os.path.join(CASES, name))
+                centroid.check(path)
 
     def test_unknown_cell_fails(self):
         layout = db.Layout()
